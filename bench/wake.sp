@@ -125,10 +125,24 @@ end
 echo "idd_err_pct = $&idd_err_pct"
 echo "idd_err_ready_pct = $&idd_err_ready_pct"
 
-* base step at the release of fast charge
+* base error when fast charge ends
+* Taken 1 ns before the middle of the fc_on edge. The switches' gates kick the
+* base by about 2 mV for under a nanosecond, which vbase_kick_mv reports apart.
 let t_before = t_release - 1n
-let t_after = t_release + 10n
 meas tran vbase_before find v(xdut.base) at=$&t_before
+let vbase_release_err_mv = abs(vbase_before - vbase_final)*1e3
+echo "vbase_release_err_mv = $&vbase_release_err_mv"
+let t_kick_end = t_release + 5n
+meas tran vbase_kick_max max v(xdut.base) from=$&t_before to=$&t_kick_end
+meas tran vbase_kick_min min v(xdut.base) from=$&t_before to=$&t_kick_end
+let vbase_kick_mv = (vbase_kick_max - vbase_before)*1e3
+if vbase_before - vbase_kick_min > vbase_kick_max - vbase_before
+  let vbase_kick_mv = (vbase_before - vbase_kick_min)*1e3
+end
+echo "vbase_kick_mv = $&vbase_kick_mv"
+
+* base step at the release of fast charge
+let t_after = t_release + 10n
 meas tran vbase_after find v(xdut.base) at=$&t_after
 let vbase_step_mv = (vbase_after - vbase_before)*1e3
 echo "vbase_step_mv = $&vbase_step_mv"

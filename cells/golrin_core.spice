@@ -9,17 +9,47 @@
 * costs 0.08 dB. A smaller Cex brings Ropt up toward 50 ohm but needs a longer L1, whose loss
 * is already the largest part of F-1; a larger Cex lowers the effective fT and Ropt with it.
 
-* Q1, 40 emitters as 10 instances so that the mismatch draws average
-xq1_0 col base emit vss npn13G2 Nx=4 $ 0.126 mA per emitter, sizing/npn13g2.csv rows tt nx=4 ic_per_emitter_ma=0.1 and 0.2 (Fmin 0.27 and 0.32 dB)
-xq1_1 col base emit vss npn13G2 Nx=4 $ same as xq1_0
-xq1_2 col base emit vss npn13G2 Nx=4 $ same as xq1_0
-xq1_3 col base emit vss npn13G2 Nx=4 $ same as xq1_0
-xq1_4 col base emit vss npn13G2 Nx=4 $ same as xq1_0
-xq1_5 col base emit vss npn13G2 Nx=4 $ same as xq1_0
-xq1_6 col base emit vss npn13G2 Nx=4 $ same as xq1_0
-xq1_7 col base emit vss npn13G2 Nx=4 $ same as xq1_0
-xq1_8 col base emit vss npn13G2 Nx=4 $ same as xq1_0
-xq1_9 col base emit vss npn13G2 Nx=4 $ same as xq1_0
+* Q1, 40 single-emitter instances, because the kit's fixed npn13G2 cell has one emitter
+xq1_0 col base emit vss npn13G2 Nx=1 $ 0.126 mA per emitter, sizing/npn13g2.csv rows tt ic_per_emitter_ma=0.1 and 0.2
+xq1_1 col base emit vss npn13G2 Nx=1 $ same as xq1_0
+xq1_2 col base emit vss npn13G2 Nx=1 $ same as xq1_0
+xq1_3 col base emit vss npn13G2 Nx=1 $ same as xq1_0
+xq1_4 col base emit vss npn13G2 Nx=1 $ same as xq1_0
+xq1_5 col base emit vss npn13G2 Nx=1 $ same as xq1_0
+xq1_6 col base emit vss npn13G2 Nx=1 $ same as xq1_0
+xq1_7 col base emit vss npn13G2 Nx=1 $ same as xq1_0
+xq1_8 col base emit vss npn13G2 Nx=1 $ same as xq1_0
+xq1_9 col base emit vss npn13G2 Nx=1 $ same as xq1_0
+xq1_10 col base emit vss npn13G2 Nx=1 $ same as xq1_0
+xq1_11 col base emit vss npn13G2 Nx=1 $ same as xq1_0
+xq1_12 col base emit vss npn13G2 Nx=1 $ same as xq1_0
+xq1_13 col base emit vss npn13G2 Nx=1 $ same as xq1_0
+xq1_14 col base emit vss npn13G2 Nx=1 $ same as xq1_0
+xq1_15 col base emit vss npn13G2 Nx=1 $ same as xq1_0
+xq1_16 col base emit vss npn13G2 Nx=1 $ same as xq1_0
+xq1_17 col base emit vss npn13G2 Nx=1 $ same as xq1_0
+xq1_18 col base emit vss npn13G2 Nx=1 $ same as xq1_0
+xq1_19 col base emit vss npn13G2 Nx=1 $ same as xq1_0
+xq1_20 col base emit vss npn13G2 Nx=1 $ same as xq1_0
+xq1_21 col base emit vss npn13G2 Nx=1 $ same as xq1_0
+xq1_22 col base emit vss npn13G2 Nx=1 $ same as xq1_0
+xq1_23 col base emit vss npn13G2 Nx=1 $ same as xq1_0
+xq1_24 col base emit vss npn13G2 Nx=1 $ same as xq1_0
+xq1_25 col base emit vss npn13G2 Nx=1 $ same as xq1_0
+xq1_26 col base emit vss npn13G2 Nx=1 $ same as xq1_0
+xq1_27 col base emit vss npn13G2 Nx=1 $ same as xq1_0
+xq1_28 col base emit vss npn13G2 Nx=1 $ same as xq1_0
+xq1_29 col base emit vss npn13G2 Nx=1 $ same as xq1_0
+xq1_30 col base emit vss npn13G2 Nx=1 $ same as xq1_0
+xq1_31 col base emit vss npn13G2 Nx=1 $ same as xq1_0
+xq1_32 col base emit vss npn13G2 Nx=1 $ same as xq1_0
+xq1_33 col base emit vss npn13G2 Nx=1 $ same as xq1_0
+xq1_34 col base emit vss npn13G2 Nx=1 $ same as xq1_0
+xq1_35 col base emit vss npn13G2 Nx=1 $ same as xq1_0
+xq1_36 col base emit vss npn13G2 Nx=1 $ same as xq1_0
+xq1_37 col base emit vss npn13G2 Nx=1 $ same as xq1_0
+xq1_38 col base emit vss npn13G2 Nx=1 $ same as xq1_0
+xq1_39 col base emit vss npn13G2 Nx=1 $ same as xq1_0
 xcex base emit cap_cmim w=21.5u l=21.5u $ 0.7 pF (17.5 fF per emitter), between rows tt nx=4 cex_ff=0 and 100 of sizing/npn13g2.csv, set by NF of the macro
 
 * cascode
@@ -45,14 +75,34 @@ xqb_1 bline qbb qbe vss npn13G2 Nx=1 $ same as xqb_0
 * makes up for the base currents that Q1 and Qb take from the reference.
 xreb qbe vss vss rppd w=14u l=0.5u b=0 $ 14 ohm, Q1 at 5.05 mA at tt
 xrf bline base vss rppd w=1u l=12.5u b=0 $ 3.3 kohm, noise current under 0.03 of F-1, 46 ns with C1 and Cin
-xrc bline qbb vss rppd w=0.5u l=126u b=0 $ 66 kohm, 20 times Rf so that both base drops match
+* Rc is 20 units of Rf in series, so that both base drops match over process
+xrc_0 bline rc_1 vss rppd w=1u l=12.5u b=0 $ one Rf unit
+xrc_1 rc_1 rc_2 vss rppd w=1u l=12.5u b=0 $ same as xrc_0
+xrc_2 rc_2 rc_3 vss rppd w=1u l=12.5u b=0 $ same as xrc_0
+xrc_3 rc_3 rc_4 vss rppd w=1u l=12.5u b=0 $ same as xrc_0
+xrc_4 rc_4 rc_5 vss rppd w=1u l=12.5u b=0 $ same as xrc_0
+xrc_5 rc_5 rc_6 vss rppd w=1u l=12.5u b=0 $ same as xrc_0
+xrc_6 rc_6 rc_7 vss rppd w=1u l=12.5u b=0 $ same as xrc_0
+xrc_7 rc_7 rc_8 vss rppd w=1u l=12.5u b=0 $ same as xrc_0
+xrc_8 rc_8 rc_9 vss rppd w=1u l=12.5u b=0 $ same as xrc_0
+xrc_9 rc_9 rc_10 vss rppd w=1u l=12.5u b=0 $ same as xrc_0
+xrc_10 rc_10 rc_11 vss rppd w=1u l=12.5u b=0 $ same as xrc_0
+xrc_11 rc_11 rc_12 vss rppd w=1u l=12.5u b=0 $ same as xrc_0
+xrc_12 rc_12 rc_13 vss rppd w=1u l=12.5u b=0 $ same as xrc_0
+xrc_13 rc_13 rc_14 vss rppd w=1u l=12.5u b=0 $ same as xrc_0
+xrc_14 rc_14 rc_15 vss rppd w=1u l=12.5u b=0 $ same as xrc_0
+xrc_15 rc_15 rc_16 vss rppd w=1u l=12.5u b=0 $ same as xrc_0
+xrc_16 rc_16 rc_17 vss rppd w=1u l=12.5u b=0 $ same as xrc_0
+xrc_17 rc_17 rc_18 vss rppd w=1u l=12.5u b=0 $ same as xrc_0
+xrc_18 rc_18 rc_19 vss rppd w=1u l=12.5u b=0 $ same as xrc_0
+xrc_19 rc_19 qbb vss rppd w=1u l=12.5u b=0 $ same as xrc_0
 xcf bline vss cap_cmim w=51.5u l=51.5u $ 4 pF, filters reference and Qb noise
 
 * fast charge, shorts Rf and Rc while asserted
-xfc_rf_p bline fc_onb base vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 $ about 1 kohm near 0.9 V, small load on the base
-xfc_rf_n bline fc_on base vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 $ minimum, off-state capacitance adds to Cin
-xfc_rc_p bline fc_onb qbb vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 $ same as xfc_rf_p
-xfc_rc_n bline fc_on qbb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 $ same as xfc_rf_n
+xfc_rf_p bline fc_onb base vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=0 ad=0 ps=0 pd=0 $ far below Rf at the 0.75 V VSG of slow_hot, base within 0.8 mV at release
+xfc_rf_n bline fc_on base vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 $ helps only at high vdd, its capacitance adds to Cin
+xfc_rc_p bline fc_onb qbb vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 $ 1/20 of xfc_rf_p, as Rc is 20 Rf, so both base drops stay matched
+xfc_rc_n bline fc_on qbb vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 $ minimum width
 
 * base clamp in power-down
 xclamp base bias_onb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 $ minimum, holds the base at vss against leakage
