@@ -107,11 +107,4 @@ xfc_rc_n bline fc_on qbb vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0 ad=0 ps=0 pd
 * base clamp in power-down
 xclamp base bias_onb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 $ minimum, holds the base at vss against leakage
 
-* estimated wire loads
-xw_base base vss cparasitic c=20f
-xw_emit emit vss cparasitic c=20f
-xw_col col vss cparasitic c=10f
-xw_drain drain vss cparasitic c=20f
-xw_bline bline vss cparasitic c=20f
-xw_vcas vcas vss cparasitic c=10f
 .ends golrin_core
