@@ -110,3 +110,50 @@ Cause
 Fix
    The wake bench lists ``vbase_err_mv`` and ``vbase_err_ready_mv`` under
    ``as_printed``.
+
+Fast charge hardly sped the base at slow_hot
+--------------------------------------------
+
+What failed
+   At slow_hot, with code 3 and ``en`` 1 ns before a clk edge, the base of
+   Q1 was still 22.7 mV below its final value when fast charge ended, 158 ns
+   after ``en``, and the supply current was about 30% low. Over the last
+   35 ns of the hold the base error fell only from 59 mV to 23 mV. ``ready``
+   still passed (0.17% at 283 ns), but only because of the 125 ns that
+   follow the release (wake bench, ``--corner slow_hot --at fc_code=3 --at
+   en_offset=-1n``, with the 2 um switches).
+
+Cause
+   The switches across Rf and Rc were 2 um PMOS devices. At slow_hot their
+   VSG is only about 0.75 V, so their on-resistance was of the order of Rf,
+   and the base charged through the pair no faster than through Rf alone
+   (a time constant near 25 ns with C1 and Cin).
+
+Fix
+   The switch across Rf is now a 16 um PMOS, far below Rf at slow_hot, and
+   the one across Rc is 0.8 um, a twentieth of it, so that both base drops
+   stay matched while fast charge is on, as Rc is 20 times Rf. The base is
+   now within 0.72 mV of its final value when fast charge ends at every
+   corner with codes 3 and 5 in both clock phases (worst at slow_hot), and
+   NF at 2.44 GHz moved by less than 0.01 dB (rf bench at tt and slow_hot).
+   The new row ``vbase_release`` holds it to 2 mV.
+
+Halving Rf did not help the base at release
+-------------------------------------------
+
+What failed
+   With the wider switches, the wake bench first reported the base 1.0 to
+   2.5 mV off its final value at the release, the worst at fast_hot. Rf
+   made from two units in parallel (1.65 kohm) lowered this by only 0.15 mV
+   and raised NF by 0.15 dB at tt.
+
+Cause
+   The figure was read at the middle of the fc_on edge, where the gates of
+   the 16 um switch kick the base by up to 2.9 mV for under a nanosecond.
+   The charge itself was within 0.2 mV at tt.
+
+Fix
+   Rf is back to one 3.3 kohm unit. The bench reads the base 1 ns before the
+   edge for ``vbase_release_err_mv`` and prints the kick apart as
+   ``vbase_kick_mv``. The kick dies out long before ``ready``, whose rows
+   judge it.
