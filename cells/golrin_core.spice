@@ -97,6 +97,8 @@ xrc_17 rc_17 rc_18 vss rppd w=1u l=12.5u b=0 $ same as xrc_0
 xrc_18 rc_18 rc_19 vss rppd w=1u l=12.5u b=0 $ same as xrc_0
 xrc_19 rc_19 qbb vss rppd w=1u l=12.5u b=0 $ same as xrc_0
 xcf bline vss cap_cmim w=51.5u l=51.5u $ 4 pF, filters reference and Qb noise
+* Rc and Qb's input capacitance put a second pole near the mirror loop's unity gain.
+xcc qbb bline cap_cmim w=8u l=8u $ about 0.1 pF, bypasses Rc above 24 MHz, phase margin from 48 to 100 degrees
 
 * fast charge, shorts Rf and Rc while asserted
 xfc_rf_p bline fc_onb base vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=0 ad=0 ps=0 pd=0 $ far below Rf at the 0.75 V VSG of slow_hot, base within 0.8 mV at release
