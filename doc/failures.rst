@@ -157,3 +157,24 @@ Fix
    edge for ``vbase_release_err_mv`` and prints the kick apart as
    ``vbase_kick_mv``. The kick dies out long before ``ready``, whose rows
    judge it.
+
+The bias mirror rang
+--------------------
+
+What failed
+   A 5% step of ibias made the bias line overshoot its new value by 24% at
+   tt, 25% at slow_cold and 29% at fast_hot (core bench, ``signoff sim
+   signoff/golrin_core.toml core --schematic``, before the fix).
+
+Cause
+   Qb is diode-connected through Rc (66 kohm), and Rc with Qb's input
+   capacitance makes a second pole near the loop's unity gain, which Cf and
+   Qb's transconductance set near 100 MHz.
+
+Fix
+   A 0.1 pF capacitor across Rc bypasses it above about 24 MHz. The
+   overshoot is now under 0.1% at every corner, and the core bench holds it
+   to 10% (``mirror_overshoot``). The capacitor makes the base step at the
+   release larger (4.4 mV ten nanoseconds after it at slow_hot, from
+   1.1 mV), and the base is within 0.06 mV of its final value again by
+   ``ready`` (wake bench at slow_hot, slow_cold and fast_hot with code 3).
