@@ -1,0 +1,228 @@
+#!/usr/bin/env python3
+"""Table of the crossings run from signoff's values.csv and the configuration's rows and corners."""
+
+import argparse
+import csv
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+PASSIVES = ("res", "cap", "hbt")
+
+
+class CrossingsError(Exception):
+    pass
+
+
+def read_toml(path):
+    try:
+        with open(path, "rb") as source:
+            return tomllib.load(source)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CrossingsError(f"can't read {path}: {error}")
+
+
+def read_rows(document, root):
+    """Rows of a configuration and of all it includes, the included ones first."""
+    rows = {}
+    includes = document.get("include", [])
+    for name in [includes] if isinstance(includes, str) else includes:
+        rows.update(read_rows(read_toml(Path(root) / name), root))
+    for row in document.get("spec", []):
+        rows[row["name"]] = row
+    return rows
+
+
+def read_configuration(path, root):
+    """Rows of the whole include chain, and the corners of the top file alone."""
+    top = read_toml(path)
+    rows = read_rows(top, root)
+    corners = {corner["name"]: corner for corner in top.get("corner", [])}
+    if not corners:
+        raise CrossingsError(f"{path} adds no corner")
+    return rows, corners
+
+
+def read_values(path):
+    try:
+        with open(path, newline="") as source:
+            lines = list(csv.reader(source))
+    except OSError as error:
+        raise CrossingsError(f"can't read {path}: {error}")
+    header = ["row", "where", "value", "unit", "netlist"]
+    if not lines or lines[0] != header:
+        raise CrossingsError(f"{path} does not start with the header {','.join(header)}")
+    values = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line:
+            continue
+        if len(line) != len(header):
+            raise CrossingsError(f"{path} line {number} has {len(line)} fields: {line}")
+        entry = dict(zip(header, line))
+        words = entry["where"].split()
+        if not words or any("=" not in word for word in words[1:]):
+            raise CrossingsError(f"{path} line {number}: can't read the corner in '{entry['where']}'")
+        entry["corner"] = words[0]
+        entry["at"] = words[1:]
+        if entry["value"].strip():
+            try:
+                entry["value"] = float(entry["value"])
+            except ValueError:
+                raise CrossingsError(f"{path} line {number}: '{entry['value']}' is no number")
+            if not math.isfinite(entry["value"]):
+                raise CrossingsError(f"{path} line {number}: the figure is {entry['value']}")
+        else:
+            entry["value"] = None
+        values.append(entry)
+    if not values:
+        raise CrossingsError(f"{path} holds no figure")
+    return values
+
+
+def margin(row, value):
+    """Distance inside the nearer limit, negative when missed."""
+    margins = []
+    if "min" in row:
+        margins.append(value - row["min"])
+    if "max" in row:
+        margins.append(row["max"] - value)
+    if not margins:
+        raise CrossingsError(f"row {row['name']} has no limit")
+    return min(margins)
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    return ", ".join(parts)
+
+
+def worst_lines(rows, corners, values, benches):
+    """One line per row and crossing, the worst over the row's parameter sets."""
+    worst = {}
+    for entry in values:
+        if entry["row"] not in rows:
+            raise CrossingsError(f"values.csv has a row '{entry['row']}' that the configuration lacks")
+        if entry["corner"] not in corners:
+            continue
+        key = (entry["row"], entry["corner"])
+        row = rows[entry["row"]]
+        kept = worst.get(key)
+
+        # a run with no figure stands for the row, since it can't be judged
+        if kept is None or entry["value"] is None:
+            if kept is None or kept["value"] is not None:
+                worst[key] = entry
+        elif kept["value"] is not None and margin(row, entry["value"]) < margin(row, kept["value"]):
+            worst[key] = entry
+
+    expected = [name for name, row in rows.items()
+                if row["figure"].split(".")[0] in benches and not row.get("samples")]
+    lines = []
+    for name in expected:
+        for corner in corners:
+            entry = worst.get((name, corner))
+            if entry is None:
+                raise CrossingsError(f"no figure of row {name} at {corner} in values.csv")
+            lines.append((rows[name], entry))
+    return lines
+
+
+def status(row, value):
+    if value is None:
+        text = "not measured"
+    else:
+        text = "met" if margin(row, value) >= 0 else "missed"
+    return f"{text} (stretch)" if row.get("stretch") else text
+
+
+def rerun_command(configuration, row, entry):
+    # With --at, signoff would judge the bench's other rows at these settings too, and
+    # print misses that the table does not have. The bench alone runs each row's own.
+    return f"signoff sim {configuration} {row['figure'].split('.')[0]} --corner {entry['corner']}"
+
+
+def corner_table(corners):
+    lines = ["| Crossing | Process | vdd (V) | Temperature (°C) | Passives (res, cap, hbt) |",
+             "|---|---|---|---|---|"]
+    for name, corner in corners.items():
+        passives = [corner.get(kind, "typ") for kind in PASSIVES]
+        passives = passives[0] if len(set(passives)) == 1 else ", ".join(passives)
+        lines.append(f"| {name} | {corner['process']} | {corner['vdd']:.2f} | {corner['temp']:g} | {passives} |")
+    return lines
+
+
+def row_table(lines):
+    table = ["| Row | About |", "|---|---|"]
+    for name, about in dict((row["name"], row.get("about", "")) for row, _ in lines).items():
+        table.append(f"| {name} | {about} |")
+    return table
+
+
+def results_table(configuration, lines):
+    table = ["| Row | Crossing | Worst at | Figure | Unit | Limit | Status | Netlist | Command |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for row, entry in lines:
+        figure = "" if entry["value"] is None else f"{entry['value']:.5g}"
+        table.append(f"| {row['name']} | {entry['corner']} | {' '.join(entry['at'])} | {figure} | "
+                     f"{entry['unit']} | {limit_text(row)} | {status(row, entry['value'])} | "
+                     f"{entry['netlist']} | `{rerun_command(configuration, row, entry)}` |")
+    return table
+
+
+def netlist_sentence(lines):
+    netlists = sorted({entry["netlist"] for _, entry in lines})
+    if netlists == ["schematic"]:
+        return "Every figure is from the schematic."
+    return "The figures are from these netlists, as the Netlist column says: " + " and ".join(netlists) + "."
+
+
+def write_results(output, configuration, values, corners, lines, command, wall_seconds):
+    missed = [(row, entry) for row, entry in lines
+              if entry["value"] is not None and margin(row, entry["value"]) < 0 and not row.get("stretch")]
+    text = ["# Golrin at the crossings", "",
+            f"Generated by `crossings/crossings.py` from `{values}`, which `make crossings` writes "
+            f"with `{command}`.",
+            "",
+            f"{netlist_sentence(lines)} Each line is the worst over the row's parameter sets, "
+            f"named under Worst at. Its command reruns the bench at that crossing, which prints "
+            f"the figure among the others. "
+            f"Of {len(lines)} lines, {len(missed)} missed a limit that is not a stretch."]
+    if wall_seconds is not None:
+        text[-1] += f" The run took {wall_seconds:.0f} s of wall time."
+    text += ["", *corner_table(corners), "", *row_table(lines), "", *results_table(configuration, lines), ""]
+    Path(output).write_text("\n".join(text))
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("configuration")
+    parser.add_argument("values")
+    parser.add_argument("output")
+    parser.add_argument("--benches", required=True, nargs="+", help="the benches run")
+    parser.add_argument("--command", required=True, help="the signoff command that made the values")
+    parser.add_argument("--wall-seconds", type=float)
+    parser.add_argument("--root", default=".")
+    arguments = parser.parse_args(argv)
+
+    rows, corners = read_configuration(arguments.configuration, arguments.root)
+    values = read_values(arguments.values)
+    lines = worst_lines(rows, corners, values, set(arguments.benches))
+    write_results(arguments.output, arguments.configuration, arguments.values, corners, lines,
+                  arguments.command, arguments.wall_seconds)
+
+    unmeasured = [f"{row['name']} at {entry['corner']}" for row, entry in lines if entry["value"] is None]
+    if unmeasured:
+        raise CrossingsError("no figure for " + ", ".join(unmeasured))
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except CrossingsError as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        sys.exit(1)
