@@ -7,7 +7,7 @@ COSIM    := $(BUILD)/cosim
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES  := rf stab wake pd function p1db
 
-.PHONY: all cosim gds venv table test clean
+.PHONY: all cosim gds rules venv table test clean
 
 # The post scripts run as python3, so the venv comes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -31,9 +31,13 @@ $(COSIM)/golrin_seq.vvp: rtl/golrin_seq.sv rtl/golrin_seq_cosim.sv
 # drawn core, from the kit's fixed HBT cell and IHP's PCells
 gds: $(BUILD)/gds/golrin_core.gds
 
-$(BUILD)/gds/golrin_core.gds: layout/golrin_core.py | venv
+$(BUILD)/gds/golrin_core.gds: layout/golrin_core.py layout/pcell.py | venv
 	mkdir -p $(BUILD)/gds
 	python3 layout/golrin_core.py $@
+
+# LU.b and the wide-line spaces, which the sign-off's command benches can't take
+rules: gds
+	python3 layout/rules.py $(BUILD)/gds/golrin_core.gds --cell golrin_core --max-tie-um 20 --min-margin-um 0
 
 # every bench at typical, then the table of rows
 table: venv cosim gds
@@ -48,6 +52,8 @@ test: venv cosim gds
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \
 	done; \
+	echo "== make rules"; \
+	$(MAKE) --no-print-directory rules || status=1; \
 	echo "== pytest"; \
 	python3 -m pytest -q tests || status=1; \
 	echo "test wall time: $$(( $$(date +%s) - start )) s"; \

@@ -187,6 +187,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="LU.b tie distance and wide-line space margins of an SG13G2 GDS")
     parser.add_argument("gds")
     parser.add_argument("--cell", help="top cell (default: the only top cell)")
+    parser.add_argument("--max-tie-um", type=float, help="fail when lub_max_um exceeds this")
+    parser.add_argument("--min-margin-um", type=float, help="fail when wide_space_margin_um is below this")
     arguments = parser.parse_args(argv)
 
     try:
@@ -215,6 +217,16 @@ def main(argv=None):
             print("no wide line on any metal, so the margin is the search window", file=sys.stderr)
         for name, margin in margins.items():
             print(f"wide_space_margin_{name}_um = {margin:.3f}")
+
+        # limits
+        least_margin = min(margins.values()) if margins else MARGIN_WINDOW_UM
+        missed = []
+        if arguments.max_tie_um is not None and distance * dbu > arguments.max_tie_um:
+            missed.append(f"lub_max_um {distance * dbu:.3f} is above {arguments.max_tie_um}")
+        if arguments.min_margin_um is not None and least_margin < arguments.min_margin_um:
+            missed.append(f"wide_space_margin_um {least_margin:.3f} is below {arguments.min_margin_um}")
+        if missed:
+            raise RuleError("; ".join(missed))
     except RuleError as error:
         print(f"rules.py: {error}", file=sys.stderr)
         return 1

@@ -256,3 +256,24 @@ def test_missing_top_cell_fails(tmp_path):
     result = run_rules(path, "--cell", "golrin_core")
     assert result.returncode != 0
     assert "no cell golrin_core" in result.stderr
+
+
+# limits
+
+@pytest.mark.parametrize("gap, passes", [(9.0, True), (11.0, False)])
+def test_tie_limit_fails_past_20_um(tmp_path, gap, passes):
+    boxes = [(ACTIV, 0, 0, 10, 2), *tie(-gap - 1, 0, -gap, 2)]
+    result = run_rules(write_gds(tmp_path / "lub.gds", boxes), "--max-tie-um", "20")
+    assert (result.returncode == 0) == passes, result.stderr
+    if not passes:
+        assert "lub_max_um 21.000 is above 20" in result.stderr
+
+
+@pytest.mark.parametrize("offset, passes", [(0.01, True), (-0.01, False)])
+def test_margin_limit_fails_below_zero(tmp_path, offset, passes):
+    boxes = [(ACTIV, 0, 0, 1, 1), *tie(2, 0, 3, 1),
+             (rules.WIDE_RULES[0].layer, 0, 10, 20, 10.5),
+             (rules.WIDE_RULES[0].layer, 0, 10.5 + 0.22 + offset, 20, 11)]
+    result = run_rules(write_gds(tmp_path / "space.gds", boxes), "--min-margin-um", "0")
+    assert (result.returncode == 0) == passes, result.stderr
+    assert figures(result.stdout)["wide_space_margin_m1e_um"] == pytest.approx(offset, abs=0.001)
