@@ -7,7 +7,7 @@ COSIM    := $(BUILD)/cosim
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES  := rf stab wake pd function p1db
 
-.PHONY: all cosim gds rules venv table test clean
+.PHONY: all cosim gds rules plot venv table test clean
 
 # The post scripts run as python3, so the venv comes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -34,6 +34,10 @@ gds: $(BUILD)/gds/golrin_core.gds
 $(BUILD)/gds/golrin_core.gds: layout/golrin_core.py layout/pcell.py | venv
 	mkdir -p $(BUILD)/gds
 	python3 layout/golrin_core.py $@
+
+# layout picture for the documents
+plot: gds
+	python3 layout/plot_layout.py $(BUILD)/gds/golrin_core.gds doc/golrin_core_layout.png
 
 # LU.b and the wide-line spaces, which the sign-off's command benches can't take
 rules: gds

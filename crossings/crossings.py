@@ -34,14 +34,30 @@ def read_rows(document, root):
     return rows
 
 
+def read_drawn(document, root):
+    """Cells of the whole include chain that are simulated from their layout."""
+    drawn = []
+    includes = document.get("include", [])
+    for name in [includes] if isinstance(includes, str) else includes:
+        drawn += read_drawn(read_toml(Path(root) / name), root)
+    if document.get("library", {}).get("layout"):
+        drawn += document["library"].get("cells", [])
+    for cell in document.get("cell", []):
+        if cell.get("layout"):
+            drawn.append(cell["name"])
+        elif "layout" in cell and cell["name"] in drawn:
+            drawn.remove(cell["name"])
+    return sorted(set(drawn))
+
+
 def read_configuration(path, root):
-    """Rows of the whole include chain, and the corners of the top file alone."""
+    """Rows and drawn cells of the whole include chain, and the corners of the top file alone."""
     top = read_toml(path)
     rows = read_rows(top, root)
     corners = {corner["name"]: corner for corner in top.get("corner", [])}
     if not corners:
         raise CrossingsError(f"{path} adds no corner")
-    return rows, corners
+    return rows, corners, read_drawn(top, root)
 
 
 def read_values(path):
@@ -174,10 +190,19 @@ def results_table(configuration, lines):
     return table
 
 
+def netlist_name(netlist, drawn):
+    """signoff calls a run with any schematic block a schematic run, so the drawn cells are named."""
+    if netlist == "schematic" and drawn:
+        return f"extracted {', '.join(drawn)}, other blocks schematic"
+    return netlist
+
+
 def netlist_sentence(lines):
     netlists = sorted({entry["netlist"] for _, entry in lines})
     if netlists == ["schematic"]:
         return "Every figure is from the schematic."
+    if len(netlists) == 1:
+        return f"Every figure is from the {netlists[0]} netlist."
     return "The figures are from these netlists, as the Netlist column says: " + " and ".join(netlists) + "."
 
 
@@ -209,8 +234,10 @@ def main(argv):
     parser.add_argument("--root", default=".")
     arguments = parser.parse_args(argv)
 
-    rows, corners = read_configuration(arguments.configuration, arguments.root)
+    rows, corners, drawn = read_configuration(arguments.configuration, arguments.root)
     values = read_values(arguments.values)
+    for entry in values:
+        entry["netlist"] = netlist_name(entry["netlist"], drawn)
     lines = worst_lines(rows, corners, values, set(arguments.benches))
     write_results(arguments.output, arguments.configuration, arguments.values, corners, lines,
                   arguments.command, arguments.wall_seconds)

@@ -188,3 +188,102 @@ the amended plan and worked its cases by hand. Its findings follow.
      - The README's port and wake-up tables give the clamped hold, the
        default code 3 and the ibias delay.
      - README.
+
+Corners, crossings and the drawn core
+-------------------------------------
+
+With every row met on the schematic, the corners were closed against the
+crossings that the specification's ranges allow, and the core was drawn.
+Every figure below is from ``signoff run signoff/golrin.toml`` on the
+extracted core (the input network, load and drivers are still schematics),
+or from ``signoff run signoff/golrin_core.toml`` on the extracted core
+alone, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - At slow_hot with code 3 and ``en`` 1 ns before a clk edge, the base
+       was still 22.7 mV low when fast charge ended, and the supply current
+       about 30% low. The 2 um switches had an on-resistance of the order
+       of Rf at a VSG of 0.75 V, so ``ready`` was met only through the
+       125 ns after the release.
+     - high
+     - A 16 um PMOS across Rf and a 0.8 um one across Rc, in the ratio of
+       Rf to Rc. The base is now within 0.72 mV of its final value at the
+       release (slow_hot), and the current error at ``ready`` fell from
+       0.60% to 0.17% (slow_cold, code 15).
+     - ``vbase_release`` at codes 3 and 5, ``en`` before and after a clk
+       edge (CI, every corner). The wake bench also prints the switches'
+       sub-nanosecond kick, ``vbase_kick_mv`` (2.9 mV at fast_hot).
+   * - D2
+     - The bias mirror is the core's one feedback loop, Qb diode-connected
+       through Rc with Cf. Rc and Qb's input capacitance put a second pole
+       near the loop's unity gain, and a 5% step of ibias overshot by 24
+       to 29%.
+     - medium
+     - 0.1 pF across Rc. The overshoot is under 3% at every corner on the
+       extracted core.
+     - ``mirror_overshoot`` in the core bench (CI, every corner).
+   * - D3
+     - The kit's fixed npn13G2 cell has one emitter, so Q1 can't be ten
+       four-emitter devices as the plan drew it.
+     - medium
+     - Q1 is 40 single-emitter instances and Qb two, in one 6 by 9
+       common-centroid array with Qb at the centre and dummies at the row
+       ends. NF at tt moved from 1.18 to 1.17 dB on the schematic, and the
+       mismatch spread of the current fell from 0.23 to 0.14 mA (sigma).
+     - LVS of the core (CI); rf rows at every corner and over 16 samples
+       (CI).
+   * - D4
+     - Rc and Rf must keep their ratio of 20 over process, or the base
+       drops stop matching and the current moves at release.
+     - medium
+     - Rc is 20 units of the rppd that makes Rf, in one row of the same
+       orientation with Rf in the middle and dummies at the ends.
+     - LVS of the core (CI); ``release_time``, ``vbase_release`` and the
+       wake rows (CI, every corner).
+   * - D5
+     - The wiring of the base adds about 80 fF, and coupling from the
+       drain to the base would lower mu, whose least value lies at 20 GHz.
+     - medium
+     - The drain leaves the core at the top edge and the base at the
+       bottom, and the extraction finds no capacitance between them. Least
+       mu is 1.158 at fast_hot, as on the schematic. The base load moves
+       S11 at slow_hot from -12.8 to -11.6 dB and NF from 1.63 to 1.69 dB.
+     - ``mu``, ``s11`` and ``nf`` rows (CI, every corner).
+   * - D6
+     - The crossings of supply, temperature and passives outside the four
+       sign-off corners were not simulated.
+     - medium
+     - Seven crossings were run once with the shortest benches (rf, stab,
+       wake and pd). No row was missed there.
+     - ``make crossings`` (outside CI), ``crossings/results.md``.
+   * - D7
+     - LU.b and the spaces beside wide lines are not in the kit's DRC
+       deck as run by the sign-off.
+     - medium
+     - The project's own script measures both on the built GDS. The
+       sign-off takes no command bench that reads a GDS, so its rows stand
+       in ``signoff/pending`` with a reason that starts with 'tool:'.
+     - ``make rules`` (CI) and ``tests/test_rules.py`` (CI).
+   * - D8
+     - A slip in a circuit or in the layout script could pass unseen.
+     - medium
+     - Two planted faults. L2 typed as 2.8 nH fails the ``s11`` row, and
+       the resistor row drawn at a 1.4 um pitch fails DRC.
+     - ``faults`` in both configurations (CI).
+
+The signal path has no feedback amplifier. Q1 and M1 form one open-loop
+cascode stage, and its stability as a two-port is judged by mu from 0.1 to
+20 GHz at every corner and at the crossings. The bias has no self-biased
+block and so no start-up state to escape, because its current comes from
+the SoC's ibias: with ibias off the core is simply off, which is
+power-down. The one local loop, the diode-connected mirror, is shown by its
+step response in D2.

@@ -137,6 +137,17 @@ def test_met_and_missed(tmp_path, order):
     assert "Every figure is from the schematic." in text
 
 
+def test_drawn_cell_is_named(tmp_path):
+    folder = project(tmp_path, [HEADER] + VALUES)
+    (folder / "crossings.toml").write_text(
+        CROSSINGS + '\n[[cell]]\nname = "core"\nlayout = "build/gds/core.gds"\n')
+    result = run(folder)
+    assert result.returncode == 0, result.stderr
+    assert table(folder)["s21", "ff_wcs_hot"][7] == "extracted core, other blocks schematic"
+    assert "Every figure is from the extracted core, other blocks schematic netlist." in (
+        folder / "results.md").read_text()
+
+
 def test_two_sided_worst_is_nearer_edge(tmp_path):
     # 159.9 lies 0.1 ns inside the top, 155.5 lies 0.5 ns inside the bottom
     values = [line for line in VALUES if not line.startswith("release_time")]
