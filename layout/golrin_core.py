@@ -2,7 +2,6 @@
 """Golrin core layout, from the kit's npn13G2 cell and IHP's SG13_dev PCells."""
 
 import json
-import math
 import os
 import subprocess
 import sys
@@ -66,6 +65,7 @@ def stack(cell, low, high, x0, y0, x1, y1):
             cuts(cell, VIA[5], x0 + 0.42, y0 + 0.42, x1 - 0.42, y1 - 0.42, 0.42, 0.42)
         else:
             cuts(cell, VIA[level], x0 + 0.05, y0 + 0.05, x1 - 0.05, y1 - 0.05, 0.19, VIA_SPACE)
+    return (x0, y0, x1, y1)
 
 
 def tap(cell, kind, x0, y0, x1, y1):
@@ -106,7 +106,7 @@ def rects(cell, layer):
     return sorted(found)
 
 
-def mos(cell, device, x, y):
+def mos(cell, device, x, y, bar_height=0.6):
     """Places a MOS PCell with its gates strapped on top, sources joined below on Metal1
     and drains joined above on Metal2. Returns the gate pad, source bar and drain bar."""
     cell.add(gdstk.Reference(device, (x, y)))
@@ -138,13 +138,13 @@ def mos(cell, device, x, y):
     gate = box(cell, METAL[1], pad_left, contact - 0.17, pad_left + 0.5, contact + 0.33)
 
     # source bar
-    bar = (bottom - 0.9, bottom - 0.3)
+    bar = (bottom - 0.3 - bar_height, bottom - 0.3)
     for x0, y0, x1, _ in sources:
         box(cell, METAL[1], x0, bar[0], x1, y0 + 0.01)
     source = box(cell, METAL[1], min(sources[0][0], sources[-1][2] - 0.5), bar[0], sources[-1][2], bar[1])
 
     # drain bar
-    rail = (strap[1] + 0.2, strap[1] + 0.8)
+    rail = (strap[1] + 0.2, strap[1] + 0.2 + bar_height)
     for x0, _, x1, _ in drains:
         middle = (x0 + x1) / 2
         box(cell, METAL[2], middle - 0.15, bottom, middle + 0.15, rail[1])
@@ -193,26 +193,27 @@ def hbt_array(cell, npn, x0, y0):
             x_first, x_last = centre(first, row)[0], centre(last, row)[0]
             box(cell, METAL[1], x_first - 0.975, y + 1.02, x_last + 0.975, y + 1.72)
             box(cell, METAL[1], x_first - 0.975, y - 1.75, x_last + 0.975, y - 1.01)
-            emit_left = corridor(0) - 1.0 if first == 1 else x_first - 0.925
-            emit_right = corridor(COLUMNS - 2) + 1.0 if last == COLUMNS - 2 else x_last + 0.925
+            emit_left = corridor(0) - 1.5 if first == 1 else x_first - 0.925
+            emit_right = corridor(COLUMNS - 2) + 1.5 if last == COLUMNS - 2 else x_last + 0.925
             box(cell, METAL[2], emit_left, y - 0.77, emit_right, y + 0.785)
 
     # buses: emitter outermost, then base, then collector
     buses = {}
     for net, columns in (("emit", (0, 7)), ("base", (1, 6)), ("col", (2, 5))):
+        reach = 1.5 if net == "emit" else 1.0
         for column in columns:
             xc = corridor(column)
             for row in range(ROWS):
                 y = y0 + row * PITCH_Y
                 if net == "emit":
-                    cuts(cell, VIA[2], xc - 0.9, y - 0.7, xc + 0.9, y + 0.7, 0.19, VIA_SPACE)
+                    cuts(cell, VIA[2], xc - 1.4, y - 0.7, xc + 1.4, y + 0.7, 0.19, VIA_SPACE)
                 elif net == "base":
                     stack(cell, 1, 3, xc - 1.0, y - 1.75, xc + 1.0, y - 1.1)
                 else:
-                    stack(cell, 1, 3, xc - 1.0, y + 1.11, xc + 1.0, y + 1.72)
-            buses.setdefault(net, []).append((xc - 1.0, xc + 1.0))
+                    stack(cell, 1, 3, xc - 1.0, y + 1.11, xc + 1.0, y + 2.8)
+            buses.setdefault(net, []).append((xc - reach, xc + reach))
 
-    # Qb: base to the left corridor, emitter and collector to the right one
+    # Qb: base to the left corridor, collector to the right one
     xq = centre(4, 0)[0]
     rows = sorted(row for _, row in QB_PLACES)
     low, high = y0 + rows[0] * PITCH_Y, y0 + rows[-1] * PITCH_Y
@@ -220,30 +221,37 @@ def hbt_array(cell, npn, x0, y0):
         y = y0 + row * PITCH_Y
         box(cell, METAL[1], xq - 3.65, y - 1.75, xq + 0.975, y - 1.01)
         stack(cell, 1, 3, xq - 3.65, y - 1.75, xq - 2.65, y - 1.1)
-        box(cell, METAL[2], xq, y - 0.5, xq + 2.45, y + 0.5)
-        cuts(cell, VIA[2], xq + 1.45, y - 0.45, xq + 2.45, y + 0.45, 0.19, VIA_SPACE)
         box(cell, METAL[1], xq - 0.975, y + 1.02, xq + 4.85, y + 1.72)
-        stack(cell, 1, 3, xq + 3.85, y + 1.11, xq + 4.85, y + 1.72)
+        stack(cell, 1, 3, xq + 3.85, y + 1.11, xq + 4.85, y + 2.8)
     box(cell, METAL[3], xq - 3.65, low - 1.75, xq - 2.65, high - 1.1)
-    box(cell, METAL[3], xq + 1.45, low - 0.5, xq + 2.45, high + 0.5)
-    box(cell, METAL[3], xq + 3.85, low + 1.11, xq + 4.85, high + 1.72)
+    box(cell, METAL[3], xq + 3.85, low + 1.11, xq + 4.85, high + 2.8)
+
+    # Qb's emitters on one Metal2 and Metal3 plate between its corridors
+    plate = (xq - 2.35, low - 0.77, xq + 3.55, high + 0.785)
+    box(cell, METAL[2], *plate)
+    box(cell, METAL[3], *plate)
+    cuts(cell, VIA[2], plate[0] + 0.05, plate[1] + 0.05, plate[2] - 0.05, plate[3] - 0.05, 0.19, VIA_SPACE)
+
     middle = (low + high) / 2
     buses["qbb"] = (xq - 3.65, xq - 2.65, middle - 0.3, middle + 0.3)
-    buses["bline"] = (xq + 3.85, xq + 4.85, middle - 1.3, middle - 0.7)
-    buses["qbe"] = (xq + 1.45, xq + 2.45, middle + 0.7, middle + 1.3)
+    buses["bline"] = (xq + 3.85, xq + 4.85, middle - 1.9, middle - 0.7)
+    buses["qbe"] = plate
+    buses["qbb_bottom"] = low - 1.75
     buses["rows"] = [y0 + row * PITCH_Y for row in range(ROWS)]
     return buses
 
 
-def stub(cell, x, start, end):
+def stub(cell, x, start, end, width=0.3):
     """A Metal3 line at x between two (y0, y1, level) ends, with via stacks at both."""
     for y0, y1, level in (start, end):
-        stack(cell, min(level, 3), max(level, 3), x - 0.15, y0, x + 0.15, y1)
-    box(cell, METAL[3], x - 0.15, min(start[0], end[0]), x + 0.15, max(start[1], end[1]))
+        stack(cell, min(level, 3), max(level, 3), x - width / 2, y0, x + width / 2, y1)
+    box(cell, METAL[3], x - width / 2, min(start[0], end[0]), x + width / 2, max(start[1], end[1]))
 
 
-# switch nets on Metal4 between the rows, top to bottom
+# switch nets on Metal4 between the rows, top to bottom, and their widths
 TRUNKS = ["fc_onb", "bias_onb", "vcas", "ibias", "bline", "qbb", "bias_on", "fc_on", "base"]
+TRUNK_WIDTH = {"ibias": 1.0, "bline": 1.0}
+TRUNK_SPACE = 0.375
 
 
 def switches(cell, library, x0, y0, east):
@@ -257,13 +265,18 @@ def switches(cell, library, x0, y0, east):
     p16 = pcell(library, "golrin_pmos_16u", "pmos", w="16u", l="0.13u", ng="4")
     p08 = pcell(library, "golrin_pmos_08u", "pmos", w="0.8u", l="0.13u", ng="1")
 
-    # device, x, gate, source, drain
-    nmos_row = [(n1, 1.5, "bias_onb", "vss", "vcas"), (n1, 4.5, "bias_onb", "vss", "base"),
-                (n2, 7.5, "bias_on", "bline", "ibias"), (n1, 10.5, "fc_on", "bline", "base"),
-                (n015, 13.5, "fc_on", "bline", "qbb")]
-    pmos_row = [(p4, 18.5, "bias_onb", "vdd", "vcas"), (p40, 22.0, "bias_onb", "bline", "ibias"),
-                (p16, 29.0, "fc_onb", "bline", "base"), (p08, 34.0, "fc_onb", "bline", "qbb")]
-    trunks = {net: (y0 + 14.0 - 1.0 * i, y0 + 14.5 - 1.0 * i) for i, net in enumerate(TRUNKS)}
+    # device, x, gate, source, drain, and the width of the source and drain stubs
+    nmos_row = [(n1, 1.5, "bias_onb", "vss", "vcas", 0.3), (n1, 4.5, "bias_onb", "vss", "base", 0.3),
+                (n2, 7.5, "bias_on", "bline", "ibias", 0.8), (n1, 10.5, "fc_on", "bline", "base", 0.8),
+                (n015, 13.5, "fc_on", "bline", "qbb", 0.8)]
+    pmos_row = [(p4, 18.5, "bias_onb", "vdd", "vcas", 0.8), (p40, 22.0, "bias_onb", "bline", "ibias", 1.0),
+                (p16, 29.0, "fc_onb", "bline", "base", 0.8), (p08, 34.0, "fc_onb", "bline", "qbb", 0.8)]
+    trunks = {}
+    y_high = y0 + 14.5
+    for net in TRUNKS:
+        y_low = y_high - TRUNK_WIDTH.get(net, 0.5)
+        trunks[net] = (snap(y_low), snap(y_high))
+        y_high = y_low - TRUNK_SPACE
     ptap = (x0, y0, x0 + 16.0, y0 + 0.6)
     ntap = (x0 + 17.5, y0 + 23.8, x0 + 35.5, y0 + 24.4)
     tap(cell, "p", *ptap)
@@ -271,18 +284,27 @@ def switches(cell, library, x0, y0, east):
     box(cell, NWELL, x0 + 17.0, y0 + 15.3, x0 + 36.0, y0 + 24.8)
 
     for row, y in ((nmos_row, y0 + 2.2), (pmos_row, y0 + 16.5)):
-        for device, x, *nets in row:
-            pins = mos(cell, device, x0 + x, y)
+        for device, x, gate, source, drain, width in row:
+            pins = mos(cell, device, x0 + x, y, 0.6 if width < 0.8 else 0.9)
             places = {"g": pins["g"][0] + 0.25, "s": pins["s"][0] + 0.25, "d": pins["d"][2] - 0.15}
-            for pin, net in zip("gsd", nets):
+            if width >= 0.8:
+                # A wide source stub goes next to the gate pad and a wide drain stub right of it,
+                # on a longer rail.
+                left = max(pins["s"][0], pins["g"][2] + 0.3)
+                places["s"] = left + width / 2
+                right = max(pins["d"][2], left + 2 * width + 0.3)
+                box(cell, METAL[2], pins["d"][0], pins["d"][1], right, pins["d"][3])
+                places["d"] = right - width / 2
+            widths = {"g": 0.3, "s": width, "d": width}
+            for pin, net in zip("gsd", (gate, source, drain)):
                 y_low, y_high = pins[pin][1], pins[pin][3]
                 level = 2 if pin == "d" else 1
                 if net == "vss":
                     box(cell, METAL[1], pins[pin][0], ptap[3] - 0.1, pins[pin][2], y_low)
                 elif net == "vdd":
-                    stub(cell, places[pin], (y_low, y_high, level), (ntap[1], ntap[3], 1))
+                    stub(cell, places[pin], (y_low, y_high, level), (ntap[1], ntap[3], 1), widths[pin])
                 else:
-                    stub(cell, places[pin], (y_low, y_high, level), (*trunks[net], 4))
+                    stub(cell, places[pin], (y_low, y_high, level), (*trunks[net], 4), widths[pin])
 
     for net, (y_low, y_high) in trunks.items():
         box(cell, METAL[4], x0, y_low, east.get(net, x0 + 36.0), y_high)
@@ -290,11 +312,10 @@ def switches(cell, library, x0, y0, east):
 
 
 def resistors(cell, library, x0, y0, trunks, east, base_bar):
-    """Rc's 20 units and Rf in one row of equal rppd between two dummies, Reb turned beside them.
+    """Rc's 20 units and Rf in one row of equal rppd between two dummies.
     x0, y0 is the lower left corner of the first body, and the trunks above the row end at east.
     Returns the ends that leave the row."""
     unit = pcell(library, "golrin_rppd_unit", "rppd", w="1u", l="12.5u", b="0")
-    reb = pcell(library, "golrin_rppd_reb", "rppd", w="14u", l="0.5u", b="0")
     lower, upper = rects(unit, METAL[1])
 
     def node(n):
@@ -359,14 +380,37 @@ def resistors(cell, library, x0, y0, trunks, east, base_bar):
     for ptap in taps:
         stack(cell, 1, 2, ptap[0], y0 - 1.3, ptap[2], y0 - 0.9)
         box(cell, METAL[1], ptap[0], y0 - 1.3, ptap[2], ptap[1])
+    return {"vss": taps[1], "base": middle - 0.35}
 
-    # Reb stands on its side: its left head on the tie, its right head is qbe
-    origin = (right + 3.0, y0 - 0.75)
-    cell.add(gdstk.Reference(reb, origin, rotation=math.pi / 2))
-    turned = sorted((origin[0] - d, origin[1] + a, origin[0] - b, origin[1] + c)
-                    for a, b, c, d in rects(reb, METAL[1]))
-    box(cell, METAL[1], taps[1][2], turned[0][1], turned[0][2], turned[0][3])
-    return {"qbe": turned[1], "vss": taps[1], "base": middle - 0.35}
+
+def emitter_resistor(cell, library, plate, strap, tie_band, floor, upper_span):
+    """Reb under the array, below Qb's emitter plate. qbe comes down to its upper head on a wide
+    Metal3 strap, doubled on Metal4 over upper_span, and its lower head goes straight down to the
+    floor on Metal1 to Metal3. strap is the strap's x span and the top of its wide part, tie_band
+    the y of the array's lowest tie. Returns the vss strap."""
+    reb = pcell(library, "golrin_rppd_reb", "rppd", w="14u", l="0.5u", b="0")
+    lower, upper = rects(reb, METAL[1])
+    middle = (strap[0] + strap[1]) / 2
+    top = tie_band - 0.65
+    origin = (snap(middle - 7.0), snap(top - 3.7))
+    cell.add(gdstk.Reference(reb, origin))
+    head_low = origin[1] + lower[3]
+    head_high = origin[1] + upper[1]
+
+    # qbe: plate, strap and the upper head
+    box(cell, METAL[3], plate[0], strap[2], plate[2], plate[1])
+    box(cell, METAL[3], strap[0], head_high, strap[1], strap[2])
+    box(cell, METAL[1], strap[0], head_high, strap[1], top)
+    stack(cell, 1, 3, strap[0], head_high + 0.35, strap[1], top)
+    for x0, x1, y0, y1 in ((strap[0], strap[1], upper_span[0], strap[2]),
+                           (plate[0], plate[2], strap[2], upper_span[1])):
+        box(cell, METAL[4], x0, y0, x1, y1)
+        cuts(cell, VIA[3], x0 + 0.05, y0 + 0.05, x1 - 0.05, y1 - 0.05, 0.19, VIA_SPACE)
+
+    # vss: lower head to the floor
+    box(cell, METAL[1], strap[0], floor, strap[1], head_low)
+    stack(cell, 1, 3, strap[0], floor, strap[1], head_low - 0.35)
+    return (strap[0], floor, strap[1], head_low - 0.35)
 
 
 def cascode(cell, library, x, y):
@@ -389,17 +433,18 @@ def capacitors(cell, library, places):
 
 def wiring(cell, library):
     """Places the groups and joins them: switches, resistors and Cf on the left, the array on the right
-    with Cex below it and M1 and Cvcas above it. Labels the ports."""
+    with Reb and Cex below it and M1 and Cvcas above it. Labels the ports."""
     npn = next(c for c in gdstk.read_gds(str(KIT / "libs.ref" / "sg13g2_pr" / "gds" / "sg13g2_pr.gds")).cells
                if c.name == "npn13G2")
     library.add(npn, *npn.dependencies(True))
 
     # vertical lines between the left column and the array
-    channel = {"vcas": 52.6, "bline": 53.6, "qbb": 54.6, "base": 56.1}
+    channel = {"vcas": 51.6, "bline": 52.85, "qbb": 54.35, "base": 56.1}
+    half = {"vcas": 0.25, "bline": 0.5, "qbb": 0.25, "base": 0.25}
     spine = (57.0, 57.8)
-    east = {net: x + 0.25 for net, x in channel.items()}
+    east = {net: x + half[net] for net, x in channel.items()}
     trunks, ptap, ntap = switches(cell, library, 1.0, 1.0, east)
-    base_bar, emit_bar = (29.6, 30.4), (26.6, 28.6)
+    base_bar, emit_bar = (29.6, 30.4), (24.6, 28.6)
     resistor_trunks = {"bline": (46.3, 46.8), "qbb": (47.3, 47.8)}
     ends = resistors(cell, library, 3.0, 32.2, resistor_trunks, east, base_bar)
     x0, y0 = 63.5, 35.0
@@ -414,44 +459,71 @@ def wiring(cell, library):
                "bline": (trunks["bline"], resistor_trunks["bline"], buses["bline"][2:]),
                "qbb": (trunks["qbb"], resistor_trunks["qbb"], buses["qbb"][2:])}
     for net, spans in reaches.items():
-        x = channel[net]
-        box(cell, METAL[3], x - 0.25, spans[0][0], x + 0.25, spans[-1][1])
+        x, w = channel[net], half[net]
+        box(cell, METAL[3], x - w, spans[0][0], x + w, spans[-1][1])
         for y_low, y_high in spans:
-            stack(cell, 3, 4, x - 0.25, y_low, x + 0.25, y_high)
+            stack(cell, 3, 4, x - w, y_low, x + w, y_high)
     for net in ("bline", "qbb"):
         x_bus0, x_bus1, y_low, y_high = buses[net]
-        box(cell, METAL[4], channel[net] - 0.25, y_low, x_bus1, y_high)
+        box(cell, METAL[4], channel[net] - half[net], y_low, x_bus1, y_high)
         stack(cell, 3, 4, x_bus0, y_low, x_bus1, y_high)
 
-    # qbe from Qb to Reb
-    x_bus0, x_bus1, y_low, y_high = buses["qbe"]
-    head = ends["qbe"]
-    box(cell, METAL[4], head[0], y_low, x_bus1, y_high)
-    stack(cell, 3, 4, x_bus0, y_low, x_bus1, y_high)
-    stub(cell, (head[0] + head[2]) / 2, (head[1] + 6.0, head[1] + 7.0, 1), (y_low, y_high, 4))
+    # Reb below Qb, between the Q1 collector buses. Every ohm in series with Reb raises Q1's
+    # current by about 0.4%, so qbe and Reb's return are short and wide.
+    xq = x0 + 4 * PITCH_X
+    strap = (xq - 7.8, xq + 7.8, buses["qbb_bottom"] - 0.65)
+    upper_span = (base_bar[0] + 2.65, buses["bline"][2] - 0.3)
+    reb_vss = emitter_resistor(cell, library, buses["qbe"], strap, rows[0] - 3.13, ptap[1], upper_span)
 
-    # Q1's buses: emitter and base down to their bars, collector up to M1's source
+    # Q1's buses: emitter and base down to their bars, collector up to M1's source. The extraction
+    # ties the npn emitters straight to the port and never sees the emitter wiring. Each 0.1 ohm
+    # of it lowers Q1's current by about 0.9%, so the emitter buses run on Metal3 to Metal5.
     col_bar = (72.6, gate["s"][3])
-    for (x_low, x_high), (y_low, y_high) in zip(buses["emit"], ((emit_bar[0], rows[-1] + 0.785),) * 2):
-        box(cell, METAL[3], x_low, y_low, x_high, y_high)
-        stack(cell, 3, 4, x_low, emit_bar[0], x_high, emit_bar[1])
+    pads = []
+    trunk_band = (buses["bline"][2] - 0.3, buses["qbb"][3] + 0.3)
+    for x_low, x_high in buses["emit"]:
+        top = rows[-1] + 0.785
+        box(cell, METAL[3], x_low, emit_bar[0], x_high, top)
+        middle = (x_low + x_high) / 2
+        pads.append(stack(cell, 3, 4, middle - 2.0, emit_bar[0], middle + 2.0, emit_bar[1]))
+
+        # The west bus's Metal4 breaks where the base bar and the trunks cross.
+        if x_high < buses["bline"][1]:
+            spans = [(base_bar[1] + 0.3, trunk_band[0]), (trunk_band[1], top)]
+        else:
+            spans = [(emit_bar[1], top)]
+        box(cell, METAL[5], x_low, emit_bar[1], x_high, top)
+        for y_low, y_high in spans:
+            box(cell, METAL[4], x_low, y_low, x_high, y_high)
+            y_low = max(y_low, emit_bar[1] + 0.25)
+            for via in (VIA[3], VIA[4]):
+                cuts(cell, via, x_low + 0.05, y_low + 0.05, x_high - 0.05, y_high - 0.05, 0.19, VIA_SPACE)
     for x_low, x_high in buses["base"]:
         box(cell, METAL[3], x_low, base_bar[0], x_high, rows[-1] - 1.1)
         stack(cell, 3, 4, x_low, base_bar[0], x_high, base_bar[1])
+    source = (gate["s"][0], col_bar[0] - 0.2, gate["s"][2], gate["s"][3])
+    stack(cell, 1, 4, *source)
     for x_low, x_high in buses["col"]:
         box(cell, METAL[3], x_low, rows[0] + 1.11, x_high, col_bar[1])
-        stack(cell, 3, 4, x_low, col_bar[0], x_high, col_bar[1])
-    box(cell, METAL[4], buses["emit"][0][0], emit_bar[0], buses["emit"][1][1], emit_bar[1])
+        if x_low > source[2]:
+            stack(cell, 3, 4, x_low, col_bar[0], x_high, col_bar[1])
     box(cell, METAL[4], ends["base"], base_bar[0], buses["base"][1][1], base_bar[1])
-    box(cell, METAL[4], gate["s"][0], col_bar[0], buses["col"][1][1], col_bar[1])
-    for x in range(8):
-        x_low = gate["s"][0] + 0.5 + 2.0 * x
-        stack(cell, 1, 4, x_low, gate["s"][1], x_low + 1.0, gate["s"][3])
 
-    # Cex: bottom plate up to the emitter bar, top plate from the base bar
+    # collector bar on Metal3 to Metal5, since the east bus's half of Q1's current runs along it
+    col = (gate["s"][0], col_bar[0], buses["col"][1][1], col_bar[1])
+    for level in (3, 4, 5):
+        box(cell, METAL[level], *col)
+    cuts(cell, VIA[3], source[2] + 0.3, col[1] + 0.05, buses["col"][1][0] - 0.3, col[3] - 0.05, 0.19, VIA_SPACE)
+    cuts(cell, VIA[4], col[0] + 0.05, col[1] + 0.05, col[2] - 0.05, col[3] - 0.05, 0.19, VIA_SPACE)
+
+    # emitter bar on Metal4 and Metal5, into Cex's bottom plate
+    bar = (pads[0][0], emit_bar[0], pads[1][2], emit_bar[1])
+    box(cell, METAL[4], *bar)
+    box(cell, METAL[5], *bar)
+    cuts(cell, VIA[4], bar[0] + 0.05, bar[1] + 0.05, bar[2] - 0.05, bar[3] - 0.05, 0.19, VIA_SPACE)
+
+    # Cex's top plate from the base bar
     cex = plates["cex"]
-    box(cell, METAL[5], cex[0], cex[3], cex[2], emit_bar[1])
-    cuts(cell, VIA[4], cex[0] + 0.05, emit_bar[0] + 0.05, cex[2] - 0.05, emit_bar[1] - 0.05, 0.19, VIA_SPACE)
     base_x = (cex[0] + cex[2]) / 2
     stack(cell, 4, 6, base_x - 0.9, base_bar[0], base_x + 0.9, base_bar[0] + 2.0)
     box(cell, METAL[6], base_x - 0.9, cex[3] - 1.0, base_x + 0.9, base_bar[0] + 2.0)
@@ -469,12 +541,11 @@ def wiring(cell, library):
     top_edge = cvcas[3]
     stack(cell, 2, 3, drain[0], drain[1], drain[2], drain[3] + 1.4)
     middle = (drain[0] + drain[2]) / 2
-    box(cell, METAL[3], middle - 2.0, drain[1], middle + 2.0, top_edge)
+    box(cell, METAL[3], middle - 3.0, drain[1], middle + 3.0, top_edge)
 
-    # vss: spine from the switch tie to the array's ties, Cf and Cvcas on Metal5
+    # vss: spine, floor to Reb's strap, ties, Cf and Cvcas
     box(cell, METAL[3], spine[0], ptap[1], spine[1], 72.0)
-    box(cell, METAL[1], ptap[2], ptap[1], spine[1], ptap[3])
-    stack(cell, 1, 3, spine[0], ptap[1], spine[1], ptap[3])
+    stack(cell, 1, 3, ptap[2], ptap[1], reb_vss[0], ptap[1] + 2.0)
     tie = ends["vss"]
     box(cell, METAL[4], tie[0], tie[1] + 1.6, spine[1], tie[1] + 2.2)
     stack(cell, 1, 4, tie[0], tie[1] + 1.6, tie[2], tie[1] + 2.2)
@@ -495,19 +566,20 @@ def wiring(cell, library):
 
     # Cc: bline on its bottom plate, qbb on its top plate
     cc = plates["cc"]
-    box(cell, METAL[5], cc[2], 18.0, channel["bline"] + 0.25, 19.0)
-    stack(cell, 3, 5, channel["bline"] - 0.25, 18.0, channel["bline"] + 0.25, 19.0)
+    box(cell, METAL[5], cc[2], 18.0, east["bline"], 19.0)
+    stack(cell, 3, 5, channel["bline"] - half["bline"], 18.0, east["bline"], 19.0)
     stack(cell, 4, 6, cc[2] + 0.8, 21.0, cc[2] + 2.6, 22.8)
     box(cell, METAL[6], cc[2] - 3.0, 21.0, cc[2] + 2.6, 22.8)
     box(cell, METAL[4], cc[2] + 0.8, 21.0, channel["qbb"] + 0.25, 21.6)
     stack(cell, 3, 4, channel["qbb"] - 0.25, 21.0, channel["qbb"] + 0.25, 21.6)
 
-    # ports
+    # The vss port sits at the foot of Reb's strap, so Reb's return shares no wire with the other
+    # vss currents.
     ports = {"vdd": (1, (ntap[0], ntap[1], ntap[0] + 1.0, ntap[3])),
-             "vss": (1, (ptap[0], ptap[1], ptap[0] + 1.0, ptap[3])),
+             "vss": (3, (reb_vss[0], reb_vss[1], reb_vss[0] + 2.0, reb_vss[1] + 2.0)),
              "base": (6, (base_x - 0.9, base_bar[0] - 2.0, base_x + 0.9, base_bar[0])),
              "emit": (5, (cex[0] + 0.5, cex[1] + 0.5, cex[0] + 2.0, cex[1] + 2.0)),
-             "drain": (3, (middle - 2.0, top_edge - 1.5, middle + 2.0, top_edge))}
+             "drain": (3, (middle - 3.0, top_edge - 1.5, middle + 3.0, top_edge))}
     for net in ("ibias", "bias_on", "bias_onb", "fc_on", "fc_onb"):
         ports[net] = (4, (1.0, trunks[net][0], 2.0, trunks[net][1]))
     for net, (level, where) in ports.items():
