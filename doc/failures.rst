@@ -178,3 +178,76 @@ Fix
    release larger (4.4 mV ten nanoseconds after it at slow_hot, from
    1.1 mV), and the base is within 0.06 mV of its final value again by
    ``ready`` (wake bench at slow_hot, slow_cold and fast_hot with code 3).
+
+Layout of the core
+------------------
+
+These failures were met while drawing the core with ``layout/golrin_core.py``.
+Each was found by ``signoff run signoff/golrin_core.toml --only drc,lvs``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - What failed
+     - Cause
+     - Fix
+   * - pSD.b and EXTB.b between rppd units at a 1.4 um pitch, and EXTB.c
+       and Sal.b as well at 1.6 um
+     - The gaps in pSD, EXTBlock and SalBlock between neighbouring units
+       fell just under their spacing rules.
+     - A 2.0 um pitch. The planted fault ``resistor_pitch`` goes back to
+       1.4 um.
+   * - EXTB.c at the resistor row's right tie
+     - The tie's pSD lay 0.30 um from the dummy's EXTBlock, where 0.31 um
+       is needed.
+     - The tie moved 0.2 um outward.
+   * - CntB.a, CntB.b, Cnt.b and M1.c1 at the corners of the HBT array
+     - Contact rows on the ring's vertical sides overlapped those on the
+       horizontal bands and merged into contact bars.
+     - Contacts only on the horizontal bands. Metal1 on the sides still
+       joins them.
+   * - M1.d on the 0.15 um NMOS drain pad
+     - The pad, widened for Via1, had 0.061 um² of Metal1, under the
+       0.09 um² minimum.
+     - Drain pads at least 0.45 um tall.
+   * - V4.b1, 55 places
+     - Via4 arrays larger than 3 by 3 need 0.29 um spacing.
+     - Every via array uses 0.29 um.
+   * - LVS found three MIM capacitors where the schematic has four
+     - The 0.1 pF capacitor across Rc was added to the schematic after the
+       layout was started.
+     - Cc drawn, with qbb on the top plate.
+   * - V1.a, V2.a, M2.c1 and M3.c1 at the foot of the vss spine
+     - Two via stacks drawn over overlapping boxes each filled their own
+       cut arrays, and the misaligned cuts merged.
+     - One stack covers the joint.
+   * - LVS found base and emit shorted
+     - Metal4 and Via4 drawn along the whole west emitter bus landed on the
+       base bar, which crosses it on Metal4.
+     - That bus's Metal4 and its cuts stop short of the base bar and of the
+       bias trunks.
+
+Q1 ran at 7.1 mA once wire resistance was extracted
+---------------------------------------------------
+
+What failed
+   With ``parasitics = "rc"``, the core bench gave Q1 7.13 mA at tt and
+   7.71 mA at fast_hot, where the extraction of capacitance alone gave
+   5.08 and 5.32 mA (``signoff sim signoff/golrin_core.toml core``).
+
+Cause
+   The mirror is set by Reb, 14 ohm in Qb's emitter. The wire from Qb's
+   emitters to Reb was a 0.3 um Metal3 stub with single via cuts (about
+   9 ohm a cut) and a 40 um run of 0.6 um Metal4, 36.9 ohm in all, and
+   Reb's return to the vss port went through single-cut stacks to the far
+   corner of the core. Each ohm there raises Q1's current by about 0.4%.
+
+Fix
+   Reb now lies directly below Qb. Its head joins Qb's emitters through a
+   15.6 um wide Metal3 strap with via arrays (qbe now extracts as 1.8
+   ohm, 1.1 ohm of which are the vias inside the kit's npn13G2 cell), and
+   its other end drops on a wide stack to the vss port, which moved there
+   (0.46 ohm). The bias line, Q1's emitter buses and the collector path to
+   M1 were widened too. Q1 now runs at 5.09 mA at tt and 5.33 mA at
+   fast_hot with wire resistance, and both configurations extract it.
