@@ -279,6 +279,24 @@ alone, unless the row says otherwise.
      - Two planted faults. L2 typed as 2.8 nH fails the ``s11`` row, and
        the resistor row drawn at a 1.4 um pitch fails DRC.
      - ``faults`` in both configurations (CI).
+   * - D9
+     - With capacitance alone extracted, the wires in series with Reb were
+       invisible. With their resistance, Q1 ran at 7.1 mA at tt.
+     - high
+     - Reb lies below Qb with wide, short paths to Qb's emitters and to
+       the vss port. Both configurations extract wire resistance, and Q1
+       runs at 5.09 mA at tt.
+     - ``core_ic`` (CI, every corner) and every row of the macro (CI).
+   * - D10
+     - Magic extracts no resistance in the wires to an npn13G2, so the
+       wiring of Q1's emitters is not simulated.
+     - low
+     - None in the circuit. From the drawn widths the wiring is about
+       0.4 ohm, and raising the core bench's ``remit`` from 0.43 to
+       0.93 ohm in a copy lowered Q1's current by 4.3% at tt, so Q1 is likely about 3.5%
+       below the signed-off current. Reb is not trimmed for it, because no
+       run can check the estimate, and the rows keep their margins.
+     - Not covered by a run. The pex check prints the limit as a note.
 
 The signal path has no feedback amplifier. Q1 and M1 form one open-loop
 cascode stage, and its stability as a two-port is judged by mu from 0.1 to
