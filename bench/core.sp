@@ -18,7 +18,7 @@ vibias ref_out ibias 0
 istep 0 ibias pulse(0 12.5u 2u 1n 1n 10u 20u)
 
 * L2's loss in the emitter, the load's coil as a short
-remit emit 0 0.43
+remit emit 0 0.52
 vdrain vdd drain 0
 
 * The base is held only by Rf, as behind C1 in the macro.

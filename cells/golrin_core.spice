@@ -71,7 +71,7 @@ xsw_ref_n ibias bias_on bline vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0 ad=0 ps=0 
 * bias mirror, 1:20 by current against Q1
 xqb_0 bline qbb qbe vss npn13G2 Nx=1 $ Q1's current density, sizing/npn13g2.csv row tt nx=1 ic_per_emitter_ma=0.1 (VBE 0.790 V, beta 800)
 xqb_1 bline qbb qbe vss npn13G2 Nx=1 $ same as xqb_0
-* The coil's series resistance in Q1's emitter is copied here 20 times (8.6 ohm). The rest
+* The series resistance of L2 in Q1's emitter is copied here 20 times (10.4 ohm). The rest
 * makes up for the base currents that Q1 and Qb take from the reference.
 xreb qbe vss vss rppd w=14u l=0.5u b=0 $ 14 ohm, Q1 at 5.05 mA at tt
 xrf bline base vss rppd w=1u l=12.5u b=0 $ 3.3 kohm, noise current under 0.03 of F-1, 46 ns with C1 and Cin

@@ -276,7 +276,7 @@ alone, unless the row says otherwise.
    * - D8
      - A slip in a circuit or in the layout script could pass unseen.
      - medium
-     - Two planted faults. L2 typed as 2.8 nH fails the ``s11`` row, and
+     - Two planted faults. L2 typed as 3.4 nH fails the ``s11`` row, and
        the resistor row drawn at a 1.4 um pitch fails DRC.
      - ``faults`` in both configurations (CI).
    * - D9

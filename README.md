@@ -86,21 +86,38 @@ The ibias pin voltage and the VDS left to the SoC's current source are printed b
 
 These times are from `signoff sim signoff/golrin.toml wake --corner slow_cold --at fc_code=0,3,15 --at en_offset=-1n,30p` on the schematic. The times at the other corners differ by less than 1 ns, because they are set by the clock.
 
+## Layout
+
+![golrin_core layout](doc/golrin_core_layout.png)
+
+Only the core is drawn so far (`layout/golrin_core.py`, gdstk). The input network, the load and the drivers are still simulated from their schematics. The core is 116.8 µm by 113.3 µm. Q1's 40 single-emitter npn13G2 cells and Qb's two sit in one array of 6 rows by 9, all in one orientation, with Qb at the two centre places and a dummy at each row end. The cells are the kit's fixed npn13G2 from `sg13g2_pr.gds`, read when the GDS is built. Rf and Rc's 20 units are one rppd of 1 µm by 12.5 µm in a row at a 2 µm pitch, with Rf in the middle and a dummy at each end, so the ratio of 20 holds over process. Reb lies directly below Qb, with short, wide paths to Qb's emitters and to the vss port, because every ohm in series with it moves Q1's current by about 0.4%. The base leaves the array at the bottom and the drain at the top, and the extraction finds no capacitance between them. The MOS devices, rppd and MIM capacitors are IHP's SG13_dev PCells.
+
+Every port is labelled on metal in the top cell. The sign-off extracts the core with Magic, with wire resistance (`parasitics = "rc"`), and every row of the macro runs on that netlist. Magic gives the wires to an npn13G2 no resistance, so Q1's emitter wiring (about 0.4 Ω by hand) is not simulated. It would lower Q1's current by about 3.5%.
+
 ## Running it
 
-The project needs ngspice, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, and the sign-off command `signoff`. Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, which CI prints.
+The project needs ngspice, Icarus Verilog, KLayout (for IHP's PCells), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 or later with venv, and the sign-off command `signoff`, which runs Magic and Netgen for the core's extraction. Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, which CI prints.
 
 Every bench at the typical corner, printing the table of rows (about 4 minutes on 8 cores):
 
     make table
 
-The tests, as CI runs them: `signoff run` whole on each configuration in `signoff/`, then the pytest tests of the measurement scripts, the sizing tables and the noise fit:
+The tests, as CI runs them: `signoff run` whole on each configuration in `signoff/` (`golrin.toml` for the macro, `golrin_core.toml` for the drawn core's DRC, LVS, extraction and its own rows), then `make rules`, then the pytest tests of the measurement scripts, the rule script, the crossings table, the sizing tables and the noise fit:
 
     make test
 
-`.ci/run` installs what is missing (make, python3-venv) and then runs `make test`. Both make targets build the Python venv from `requirements.txt` and the sequencer's Icarus image for d_cosim first.
+`.ci/run` installs what is missing (make, python3-venv) and then runs `make test`. Both make targets build the Python venv from `requirements.txt`, the sequencer's Icarus image for d_cosim and the core's GDS first.
 
 While working on one bench, run it at one corner with `signoff sim signoff/golrin.toml BENCH --corner tt`.
+
+Other targets:
+
+| Target | Does |
+|---|---|
+| `make gds` | builds `build/gds/golrin_core.gds` from `layout/golrin_core.py` (about 35 s) |
+| `make rules` | measures LU.b and the wide-line spaces on the built GDS, and fails past their limits |
+| `make plot` | redraws `doc/golrin_core_layout.png` from the built GDS |
+| `make crossings` | runs rf, stab, wake and pd at the seven crossings and writes `crossings/results.md` (about 20 minutes on 3 cores, not part of CI) |
 
 ## Benches
 
@@ -108,10 +125,11 @@ While working on one bench, run it at one corner with `signoff sim signoff/golri
 |---|---|---|
 | rf | `.sp` and `.noise`, sequencer released | s21_db at 2.44 GHz, worst s11_db from 2.40 to 2.48 GHz, nf_db (IEEE, 290 K, noiseless 50 Ω), ic_ma |
 | stab | `.sp` from 0.1 to 20 GHz, scikit-rf | mu_min, mu at 0.1, 2.44 and 20 GHz, frequency of the least |
-| wake | transient, sequencer in d_cosim | ready_ns, errors from 400 ns and from `ready`, power_mw, ibias_v, iref_vds_v, ibias_ns, vbase_step_mv |
+| wake | transient, sequencer in d_cosim | ready_ns, release_ns, errors from 400 ns and from `ready`, base error when fast charge ends (vbase_release_err_mv), the switches' kick (vbase_kick_mv), power_mw, ibias_v, iref_vds_v, ibias_ns, vbase_step_mv |
 | pd | transient ending in power-down, clk running | idd_ua into vdd and ibias |
 | function | transient, `en` to `ready` to a −40 dBm tone | gain_db from `ready`, ready_ns |
 | p1db | transient power sweep, sequencer released | gain_ss_db, ip1db_dbm |
+| core | transient of the core alone, 5% step of ibias | ic_ma (Q1), mirror_overshoot_pct |
 
 The AC benches hold the sequencer's outputs at their released levels through sg13g2 tie cells, so Q1 runs at its working current. The wake bench takes `fc_code`, `en_offset` and `ref_current` as parameters. The project's own rows run it at codes 0, 3 and 15, with `en` 1 ns before a clk edge (fastest release) and 30 ps after one (slowest `ready`), and once with ibias 10% low.
 
@@ -119,4 +137,5 @@ The AC benches hold the sequencer's outputs at their released levels through sg1
 
 - `doc/design_review.rst`: findings of the plan's review and the run that covers each.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
+- `crossings/results.md`: the rows at the crossings, generated by `make crossings`.
 - `sizing/`: scripts and generated tables for npn13G2 and sg13_lv_nmos at the four corners.
