@@ -193,7 +193,7 @@ def results_table(configuration, lines):
 def netlist_name(netlist, drawn):
     """signoff calls a run with any schematic block a schematic run, so the drawn cells are named."""
     if netlist == "schematic" and drawn:
-        return f"extracted {', '.join(drawn)}, other blocks schematic"
+        return f"extracted {', '.join(drawn)} with the other blocks' schematics"
     return netlist
 
 
@@ -202,7 +202,7 @@ def netlist_sentence(lines):
     if netlists == ["schematic"]:
         return "Every figure is from the schematic."
     if len(netlists) == 1:
-        return f"Every figure is from the {netlists[0]} netlist."
+        return f"Every figure is from the {netlists[0]}."
     return "The figures are from these netlists, as the Netlist column says: " + " and ".join(netlists) + "."
 
 

@@ -216,9 +216,9 @@ alone, unless the row says otherwise.
        125 ns after the release.
      - high
      - A 16 um PMOS across Rf and a 0.8 um one across Rc, in the ratio of
-       Rf to Rc. The base is now within 0.72 mV of its final value at the
-       release (slow_hot), and the current error at ``ready`` fell from
-       0.60% to 0.17% (slow_cold, code 15).
+       Rf to Rc. The base is now within 0.90 mV of its final value at the
+       release (fast_hot), and the current error at ``ready`` fell from
+       0.60% to 0.19% (slow_cold, code 15).
      - ``vbase_release`` at codes 3 and 5, ``en`` before and after a clk
        edge (CI, every corner). The wake bench also prints the switches'
        sub-nanosecond kick, ``vbase_kick_mv`` (2.9 mV at fast_hot).
@@ -228,8 +228,8 @@ alone, unless the row says otherwise.
        near the loop's unity gain, and a 5% step of ibias overshot by 24
        to 29%.
      - medium
-     - 0.1 pF across Rc. The overshoot is under 3% at every corner on the
-       extracted core.
+     - 0.1 pF across Rc. The overshoot is under 1.3% at every corner on
+       the extracted core.
      - ``mirror_overshoot`` in the core bench (CI, every corner).
    * - D3
      - The kit's fixed npn13G2 cell has one emitter, so Q1 can't be ten
@@ -255,15 +255,19 @@ alone, unless the row says otherwise.
      - medium
      - The drain leaves the core at the top edge and the base at the
        bottom, and the extraction finds no capacitance between them. Least
-       mu is 1.158 at fast_hot, as on the schematic. The base load moves
-       S11 at slow_hot from -12.8 to -11.6 dB and NF from 1.63 to 1.69 dB.
+       mu is 1.159 at fast_hot, as on the schematic. The base load moved
+       the worst S11 from -12.8 to -9.8 dB, so L1 and L2 were set again on
+       the extracted core, and S11 is back at -12.7 dB at slow_hot.
      - ``mu``, ``s11`` and ``nf`` rows (CI, every corner).
    * - D6
      - The crossings of supply, temperature and passives outside the four
        sign-off corners were not simulated.
      - medium
      - Seven crossings were run once with the shortest benches (rf, stab,
-       wake and pd). No row was missed there.
+       wake and pd) on the extracted core. No row was missed there. The
+       closest were S21 at 15.07 dB and NF at 1.64 dB (ff at 85 C with
+       wcs passives), S11 at -13.6 dB (ss at 85 C with bcs passives) and
+       mu at 1.159, all inside the sign-off corners' worst figures.
      - ``make crossings`` (outside CI), ``crossings/results.md``.
    * - D7
      - LU.b and the spaces beside wide lines are not in the kit's DRC

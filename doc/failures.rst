@@ -132,9 +132,10 @@ Cause
 Fix
    The switch across Rf is now a 16 um PMOS, far below Rf at slow_hot, and
    the one across Rc is 0.8 um, a twentieth of it, so that both base drops
-   stay matched while fast charge is on, as Rc is 20 times Rf. The base is
-   now within 0.72 mV of its final value when fast charge ends at every
-   corner with codes 3 and 5 in both clock phases (worst at slow_hot), and
+   stay matched while fast charge is on, as Rc is 20 times Rf. On the
+   schematic the base was then within 0.72 mV of its final value when fast
+   charge ends at every corner with codes 3 and 5 in both clock phases
+   (worst at slow_hot), and
    NF at 2.44 GHz moved by less than 0.01 dB (rf bench at tt and slow_hot).
    The new row ``vbase_release`` holds it to 2 mV.
 
@@ -173,8 +174,9 @@ Cause
 
 Fix
    A 0.1 pF capacitor across Rc bypasses it above about 24 MHz. The
-   overshoot is now under 0.1% at every corner, and the core bench holds it
-   to 10% (``mirror_overshoot``). The capacitor makes the base step at the
+   overshoot is now under 0.1% at every corner on the schematic, and the
+   core bench holds it to 10% (``mirror_overshoot``). The capacitor makes
+   the base step at the
    release larger (4.4 mV ten nanoseconds after it at slow_hot, from
    1.1 mV), and the base is within 0.06 mV of its final value again by
    ``ready`` (wake bench at slow_hot, slow_cold and fast_hot with code 3).
@@ -251,3 +253,23 @@ Fix
    (0.46 ohm). The bias line, Q1's emitter buses and the collector path to
    M1 were widened too. Q1 now runs at 5.09 mA at tt and 5.33 mA at
    fast_hot with wire resistance, and both configurations extract it.
+
+The input match lost 3 dB on the extracted core
+-----------------------------------------------
+
+What failed
+   With the core extracted with wire resistance, the worst S11 at slow_hot
+   rose from -12.8 dB on the schematic to -9.8 dB, within 1.8 dB of the
+   limit, and to -12.9 dB at tt (``signoff run signoff/golrin.toml``).
+
+Cause
+   The base wiring of the 40 HBTs adds about 80 fF, half of it to vss, and
+   the wiring's resistance adds to Q1's input. L1 and L2 had been set on
+   the schematic with estimated wire loads.
+
+Fix
+   L1 went from 4.0 to 3.4 nH and L2 from 0.28 to 0.34 nH, chosen from a
+   sweep of three by three values with the rf bench at tt, slow_hot and
+   fast_hot on the extracted core. The worst S11 is now -12.7 dB at
+   slow_hot, S21 there fell from 14.8 to 14.5 dB, and NF improved from
+   1.79 to 1.69 dB because L1 loses less.

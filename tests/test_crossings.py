@@ -143,8 +143,8 @@ def test_drawn_cell_is_named(tmp_path):
         CROSSINGS + '\n[[cell]]\nname = "core"\nlayout = "build/gds/core.gds"\n')
     result = run(folder)
     assert result.returncode == 0, result.stderr
-    assert table(folder)["s21", "ff_wcs_hot"][7] == "extracted core, other blocks schematic"
-    assert "Every figure is from the extracted core, other blocks schematic netlist." in (
+    assert table(folder)["s21", "ff_wcs_hot"][7] == "extracted core with the other blocks' schematics"
+    assert "Every figure is from the extracted core with the other blocks' schematics." in (
         folder / "results.md").read_text()
 
 

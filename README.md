@@ -28,35 +28,49 @@ The signal path is a common-emitter npn13G2 stage (Q1) with inductive emitter de
 
 ## Results
 
-The table below is `build/signoff/golrin/spec/table.md` from a run of `.ci/run` in a fresh clone, which runs `signoff run signoff/golrin.toml` over the four corners (tt, slow_cold at ss, 1.14 V and −40 °C, slow_hot at ss, 1.14 V and 85 °C, fast_hot at ff, 1.26 V and 85 °C) and 16 mismatch samples at typical. Every figure is from the schematic, because no layout has been drawn yet. The run ended in SIGNOFF OPEN: the rows marked "not measured" have no bench yet and stand in `signoff/pending`, with the drawn core and the four planted faults. The last six rows are the project's own wake-up rows, beyond the specification's. The whole of CI took 241 s of wall time on 8 cores.
+The tables below are `spec/table.md` from `signoff run signoff/golrin.toml` and `signoff run signoff/golrin_core.toml`, the runs that `.ci/run` makes. The macro's rows run over the four corners (tt, slow_cold at ss, 1.14 V and −40 °C, slow_hot at ss, 1.14 V and 85 °C, fast_hot at ff, 1.26 V and 85 °C) and 16 mismatch samples at typical. The core is simulated from its extracted layout, with wire resistance and capacitance, and the input network, load, drivers and sequencer from their schematics. The sign-off calls such a run "on the schematic" because some blocks are still schematics, so the Netlist column says which parts were extracted. Both runs end in SIGNOFF OPEN. The rows marked "not measured" have no bench yet and stand in `signoff/pending`. The last seven rows of the macro's table are the project's own wake-up rows, beyond the specification's.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| S21 at 2.44 GHz | at least 12 | 15.18 | dB | slow_hot | 15.18 | 17.459 | met on the schematic |
-| Noise figure at 2.44 GHz from .noise, 50 ohm source at 290 K | at most 3.5 | 1.6336 | dB | slow_hot | 0.99776 | 1.6336 | met on the schematic |
-| Worst S11 from 2.40 to 2.48 GHz | at most -8 | -12.976 | dB | slow_hot | -18.969 | -12.976 | met on the schematic |
-| Least stability factor mu from 0.1 to 20 GHz, by scikit-rf | at least 1 | 1.1582 |  | fast_hot | 1.1582 | 1.1873 | met on the schematic |
-| S21 at 2.44 GHz over mismatch samples | at least 12 | 17.195 | dB | tt sample 4 | 17.195 | 17.739 | met on the schematic |
-| Noise figure at 2.44 GHz over mismatch samples | at most 3.5 | 1.1946 | dB | tt sample 4 | 1.1686 | 1.1946 | met on the schematic |
-| Worst S11 from 2.40 to 2.48 GHz over mismatch samples | at most -8 | -18.168 | dB | tt sample 11 | -20.014 | -18.168 | met on the schematic |
-| Active power from vdd and ibias after wake-up | at most 10 | 6.3665 | mW | tt | 6.3665 | 6.3665 | met on the schematic |
-| Power-down current into vdd and ibias, from a transient | at most 3 | 0.51469 | uA | fast_hot | 0.51469 | 0.51469 | met on the schematic |
-| Worst supply current error from 400 ns after enable on, against its final value | at most 2 | 0.016682 | % | slow_cold | 0.0022294 | 0.016682 | met on the schematic |
-| Worst base bias error from 400 ns after enable on, against its final value | at most 2 | 0.0091485 | mV | slow_cold | 0.0018659 | 0.0091485 | met on the schematic |
-| Transient gain of a 2.44 GHz tone after ready, whole macro | at least 12 | 17.433 | dB | tt | 17.433 | 17.433 | met on the schematic |
-| Model NF against transistor NF at 2.44 GHz, 50 ohm source | at most 0.3 |  | dB |  |  |  | not measured |
-| Failures of the self-checking sequencer bench | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack of the routed sequencer, slow and fast | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed sequencer, slow and fast | at least 0 |  | ns |  |  |  | not measured |
-| Routing and antenna violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
-| Noise figure at 2.44 GHz, stretch | at most 3 | 1.6336 | dB | slow_hot | 0.99776 | 1.6336 | met on the schematic (stretch) |
-| Input 1 dB compression point at 2.44 GHz | at least -18 | -13.268 | dBm | tt | -13.268 | -13.268 | met on the schematic (stretch) |
-| Enable to ready | at most 400 | 375.52 | ns | slow_hot en_offset=30p fc_code=15 | 282.64 | 375.52 | met on the schematic |
-| Worst supply current error from ready, or 400 ns if earlier, against its final value | at most 2 | 0.59609 | % | slow_cold en_offset=-1n fc_code=0 | 0.065856 | 0.59609 | met on the schematic |
-| Worst base bias error from ready, or 400 ns if earlier, against its final value | at most 2 | 0.27794 | mV | slow_cold en_offset=-1n fc_code=0 | 0.04931 | 0.27794 | met on the schematic |
-| Enable to the end of fast charge, en 1 ns before a clk edge, five cycles | at least 155, at most 160 | 157.87 | ns | slow_hot en_offset=-1n fc_code=3 | 157.67 | 157.87 | met on the schematic |
-| Worst supply current error from ready, fastest release, ibias 10% low | at most 2 | 0.85062 | % | slow_cold en_offset=-1n fc_code=3 ref_current=225u | 0.078866 | 0.85062 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| S21 at 2.44 GHz | at least 12 | 14.471 | dB | slow_hot | 14.471 | 16.78 | met on the schematic | extracted core, other blocks schematic |
+| Noise figure at 2.44 GHz from .noise, 50 ohm source at 290 K | at most 3.5 | 1.688 | dB | slow_hot | 1.0263 | 1.688 | met on the schematic | extracted core, other blocks schematic |
+| Worst S11 from 2.40 to 2.48 GHz | at most -8 | -12.746 | dB | slow_hot | -18.226 | -12.746 | met on the schematic | extracted core, other blocks schematic |
+| Least stability factor mu from 0.1 to 20 GHz, by scikit-rf | at least 1 | 1.1586 |  | fast_hot | 1.1586 | 1.1875 | met on the schematic | extracted core, other blocks schematic |
+| S21 at 2.44 GHz over mismatch samples | at least 12 | 16.488 | dB | tt sample 11 | 16.488 | 17.115 | met on the schematic | extracted core, other blocks schematic |
+| Noise figure at 2.44 GHz over mismatch samples | at most 3.5 | 1.2151 | dB | tt sample 11 | 1.1866 | 1.2151 | met on the schematic | extracted core, other blocks schematic |
+| Worst S11 from 2.40 to 2.48 GHz over mismatch samples | at most -8 | -15.222 | dB | tt sample 11 | -17.232 | -15.222 | met on the schematic | extracted core, other blocks schematic |
+| Active power from vdd and ibias after wake-up | at most 10 | 6.3657 | mW | tt | 6.3657 | 6.3657 | met on the schematic | extracted core, other blocks schematic |
+| Power-down current into vdd and ibias, from a transient | at most 3 | 0.51706 | uA | fast_hot | 0.51706 | 0.51706 | met on the schematic | extracted core, other blocks schematic |
+| Worst supply current error from 400 ns after enable on, against its final value | at most 2 | 0.011165 | % | slow_cold | 0.0020168 | 0.011165 | met on the schematic | extracted core, other blocks schematic |
+| Worst base bias error from 400 ns after enable on, against its final value | at most 2 | 0.0061554 | mV | slow_cold | 0.0019707 | 0.0061554 | met on the schematic | extracted core, other blocks schematic |
+| Transient gain of a 2.44 GHz tone after ready, whole macro | at least 12 | 16.747 | dB | tt | 16.747 | 16.747 | met on the schematic | extracted core, other blocks schematic |
+| Model NF against transistor NF at 2.44 GHz, 50 ohm source | at most 0.3 |  | dB |  |  |  | not measured | — |
+| Failures of the self-checking sequencer bench | at most 0 |  |  |  |  |  | not measured | — |
+| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured | — |
+| Worst setup slack of the routed sequencer, slow and fast | at least 0 |  | ns |  |  |  | not measured | — |
+| Worst hold slack of the routed sequencer, slow and fast | at least 0 |  | ns |  |  |  | not measured | — |
+| Routing and antenna violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured | — |
+| Noise figure at 2.44 GHz, stretch | at most 3 | 1.688 | dB | slow_hot | 1.0263 | 1.688 | met on the schematic (stretch) | extracted core, other blocks schematic |
+| Input 1 dB compression point at 2.44 GHz | at least -18 | -13.747 | dBm | tt | -13.747 | -13.747 | met on the schematic (stretch) | extracted core, other blocks schematic |
+| Enable to ready | at most 400 | 375.52 | ns | slow_hot en_offset=30p fc_code=15 | 282.64 | 375.52 | met on the schematic | extracted core, other blocks schematic |
+| Worst supply current error from ready, or 400 ns if earlier, against its final value | at most 2 | 0.1908 | % | slow_cold en_offset=-1n fc_code=15 | 0.033097 | 0.1908 | met on the schematic | extracted core, other blocks schematic |
+| Worst base bias error from ready, or 400 ns if earlier, against its final value | at most 2 | 0.091686 | mV | slow_cold en_offset=-1n fc_code=15 | 0.027398 | 0.091686 | met on the schematic | extracted core, other blocks schematic |
+| Enable to the end of fast charge, en 1 ns before a clk edge, five cycles | at least 155, at most 160 | 157.91 | ns | slow_hot en_offset=-1n fc_code=3 | 157.69 | 157.91 | met on the schematic | extracted core, other blocks schematic |
+| Base bias error against its final value when fast charge ends | at most 2 | 0.9025 | mV | fast_hot en_offset=-1n fc_code=3 | 0.3186 | 0.9025 | met on the schematic | extracted core, other blocks schematic |
+| Worst supply current error from ready, fastest release, ibias 10% low | at most 2 | 0.20455 | % | slow_cold en_offset=-1n fc_code=3 ref_current=225u | 0.035428 | 0.20455 | met on the schematic | extracted core, other blocks schematic |
+
+The drawn core's own configuration checks its DRC (no errors), LVS (match) and extraction, and holds two rows on the core alone at the four corners of its locked limits. Its area is 13,233 µm².
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| Q1 collector current, ibias 250 uA | at least 4.5, at most 5.6 | 4.7751 | mA | slow_hot | 4.7751 | 5.2866 | met | extracted core |
+| Greatest distance from N+ active outside a well to a substrate tie (LU.b) | at most 20 |  | um |  |  |  | not measured | — |
+| Least margin of the space beside a wide line, Metal1 to TopMetal2 | at least 0 |  | um |  |  |  | not measured | — |
+| Overshoot of the bias line after a 5% step of ibias | at most 10 | 1.2712 | % | fast_hot | 0 | 1.2712 | met | extracted core |
+
+The sign-off takes no command bench that reads the GDS rather than a netlist, so its two rule rows are not measured there and stand in `signoff/pending` with a reason that starts with 'tool:'. `make rules`, which CI runs, measures them on the built GDS instead: the farthest N+ area outside a well lies 7.87 µm from a substrate tie (LU.b, at most 20 µm), and the least margin beside a wide line is 0.050 µm (on Metal1).
+
+The crossings of the specification's ranges beyond the four corners (slow and cold at 1.26 V, fast and hot at 1.14 V, fast and cold at 1.26 V, and ss or ff transistors against passives at the other extreme) were run once with `make crossings`, which takes about 25 minutes on 3 cores and is not part of CI. No row was missed there. `crossings/results.md` has every figure and the command that made it.
 
 ## Ports
 
@@ -72,11 +86,11 @@ The table below is `build/signoff/golrin/spec/table.md` from a run of `.ci/run` 
 | fc_cycles[3:0] | input | CMOS, static | fast-charge hold in clk cycles after the synchroniser, clamped to 3 to 5 (codes 0 to 2 act as 3, codes 6 to 15 as 5); default 3 |
 | ready | output | CMOS | asserted once the bias and the supply current have settled |
 
-The ibias pin voltage and the VDS left to the SoC's current source are printed by the wake bench at every corner (`ibias_v`, `iref_vds_v`). The pin range in the table is from those figures in the CI run above, on the schematic.
+The ibias pin voltage and the VDS left to the SoC's current source are printed by the wake bench at every corner (`ibias_v`, `iref_vds_v`). The pin range in the table, 0.78 to 0.92 V, is from those figures in `signoff run signoff/golrin.toml` above, with the core extracted.
 
 ## Wake-up
 
-`en` closes the bias switches and both fast-charge switches at once, and the reference charges C1, Cin and Cf to VBE. The sequencer brings `en` into the clock domain in two flops, holds fast charge for the clamped code, releases it and asserts `ready` four cycles later. The wake budget counts the 20 ns allowed for ibias. The base of Q1 then needs about 130 ns at slow_cold to charge, so the hold is never shorter than three cycles. A hold longer than five cycles would put `ready` past 400 ns, so it is never longer than that either.
+`en` closes the bias switches and both fast-charge switches at once, and the reference charges C1, Cin and Cf to VBE. The sequencer brings `en` into the clock domain in two flops, holds fast charge for the clamped code, releases it and asserts `ready` four cycles later. The wake budget counts the 20 ns allowed for ibias. The base of Q1 then needs about 130 ns at slow_cold to charge, so the hold is never shorter than three cycles. A hold longer than five cycles would put `ready` past 400 ns, so it is never longer than that either. The switch across Rf is wide enough that the base is within 1 mV of its final value when the hold ends, at every corner, and a 0.1 pF capacitor across Rc keeps the diode-connected mirror from ringing.
 
 | Step after `en` rises, slow_cold | Code 3 | Code 5 |
 |---|---|---|
@@ -84,7 +98,7 @@ The ibias pin voltage and the VDS left to the SoC's current source are printed b
 | end of fast charge, `en` before / after a clk edge | 158 / 188 ns | 220 / 251 ns |
 | `ready`, `en` before / after a clk edge | 283 / 313 ns | 345 / 376 ns |
 
-These times are from `signoff sim signoff/golrin.toml wake --corner slow_cold --at fc_code=0,3,15 --at en_offset=-1n,30p` on the schematic. The times at the other corners differ by less than 1 ns, because they are set by the clock.
+These times are from `signoff sim signoff/golrin.toml wake --corner slow_cold --at fc_code=0,3,15 --at en_offset=-1n,30p` on the schematic, before the core was drawn. The run above, with the core extracted, gives the same worst `ready` (375.5 ns). The times at the other corners differ by less than 1 ns, because they are set by the clock.
 
 ## Layout
 
@@ -131,7 +145,7 @@ Other targets:
 | p1db | transient power sweep, sequencer released | gain_ss_db, ip1db_dbm |
 | core | transient of the core alone, 5% step of ibias | ic_ma (Q1), mirror_overshoot_pct |
 
-The AC benches hold the sequencer's outputs at their released levels through sg13g2 tie cells, so Q1 runs at its working current. The wake bench takes `fc_code`, `en_offset` and `ref_current` as parameters. The project's own rows run it at codes 0, 3 and 15, with `en` 1 ns before a clk edge (fastest release) and 30 ps after one (slowest `ready`), and once with ibias 10% low.
+The AC benches hold the sequencer's outputs at their released levels through sg13g2 tie cells, so Q1 runs at its working current. The wake bench takes `fc_code`, `en_offset` and `ref_current` as parameters. The project's own rows run it at codes 0, 3 and 15, with `en` 1 ns before a clk edge (fastest release) and 30 ps after one (slowest `ready`), at codes 3 and 5 for the base error at release, and once with ibias 10% low.
 
 ## Documents
 
