@@ -11,6 +11,7 @@ import rules  # noqa: E402
 
 SCRIPT = ROOT / "layout" / "rules.py"
 
+# Typed again from the kit's layer map, so that a wrong number in rules.py fails.
 ACTIV = (1, 0)
 NSD_BLOCK = (7, 21)
 PSD = (14, 0)

@@ -131,7 +131,7 @@ Other targets:
 | `make gds` | builds `build/gds/golrin_core.gds` from `layout/golrin_core.py` (about 35 s) |
 | `make rules` | measures LU.b and the wide-line spaces on the built GDS, and fails past their limits |
 | `make plot` | redraws `doc/golrin_core_layout.png` from the built GDS |
-| `make crossings` | runs rf, stab, wake and pd at the seven crossings and writes `crossings/results.md` (about 20 minutes on 3 cores, not part of CI) |
+| `make crossings` | runs rf, stab, wake and pd at the seven crossings and writes `crossings/results.md` (about 25 minutes on 3 cores, not part of CI) |
 
 ## Benches
 
