@@ -28,7 +28,7 @@ The signal path is a common-emitter npn13G2 stage (Q1) with inductive emitter de
 
 ## Results
 
-The tables below are `spec/table.md` from `signoff run signoff/golrin.toml` and `signoff run signoff/golrin_core.toml`, the runs that `.ci/run` makes. The macro's rows run over the four corners (tt, slow_cold at ss, 1.14 V and −40 °C, slow_hot at ss, 1.14 V and 85 °C, fast_hot at ff, 1.26 V and 85 °C) and 16 mismatch samples at typical. The core is simulated from its extracted layout, with wire resistance and capacitance, and the input network, load, drivers and sequencer from their schematics. The sign-off calls such a run "on the schematic" because some blocks are still schematics, so the Netlist column says which parts were extracted. Both runs end in SIGNOFF OPEN. The rows marked "not measured" have no bench yet and stand in `signoff/pending`. The last seven rows of the macro's table are the project's own wake-up rows, beyond the specification's.
+The tables below are `spec/table.md` from `signoff run signoff/golrin.toml` and `signoff run signoff/golrin_core.toml` in a run of `.ci/run` in a fresh clone with an empty HOME, which took 1181 s of wall time on 8 cores. The macro's rows run over the four corners (tt, slow_cold at ss, 1.14 V and −40 °C, slow_hot at ss, 1.14 V and 85 °C, fast_hot at ff, 1.26 V and 85 °C) and 16 mismatch samples at typical. The core is simulated from its extracted layout, with wire resistance and capacitance, and the input network, load, drivers and sequencer from their schematics. The sign-off calls such a run "on the schematic" because some blocks are still schematics, so the Netlist column says which parts were extracted. Both runs end in SIGNOFF OPEN. The rows marked "not measured" have no bench yet and stand in `signoff/pending`. The last six rows of the macro's table are the project's own wake-up rows, beyond the specification's.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -40,9 +40,9 @@ The tables below are `spec/table.md` from `signoff run signoff/golrin.toml` and 
 | Noise figure at 2.44 GHz over mismatch samples | at most 3.5 | 1.2151 | dB | tt sample 11 | 1.1866 | 1.2151 | met on the schematic | extracted core, other blocks schematic |
 | Worst S11 from 2.40 to 2.48 GHz over mismatch samples | at most -8 | -15.222 | dB | tt sample 11 | -17.232 | -15.222 | met on the schematic | extracted core, other blocks schematic |
 | Active power from vdd and ibias after wake-up | at most 10 | 6.3657 | mW | tt | 6.3657 | 6.3657 | met on the schematic | extracted core, other blocks schematic |
-| Power-down current into vdd and ibias, from a transient | at most 3 | 0.51706 | uA | fast_hot | 0.51706 | 0.51706 | met on the schematic | extracted core, other blocks schematic |
-| Worst supply current error from 400 ns after enable on, against its final value | at most 2 | 0.011165 | % | slow_cold | 0.0020168 | 0.011165 | met on the schematic | extracted core, other blocks schematic |
-| Worst base bias error from 400 ns after enable on, against its final value | at most 2 | 0.0061554 | mV | slow_cold | 0.0019707 | 0.0061554 | met on the schematic | extracted core, other blocks schematic |
+| Power-down current into vdd and ibias, from a transient | at most 3 | 0.51714 | uA | fast_hot | 0.51714 | 0.51714 | met on the schematic | extracted core, other blocks schematic |
+| Worst supply current error from 400 ns after enable on, against its final value | at most 2 | 0.011184 | % | slow_cold | 0.0017287 | 0.011184 | met on the schematic | extracted core, other blocks schematic |
+| Worst base bias error from 400 ns after enable on, against its final value | at most 2 | 0.0060591 | mV | slow_cold | 0.0019709 | 0.0060591 | met on the schematic | extracted core, other blocks schematic |
 | Transient gain of a 2.44 GHz tone after ready, whole macro | at least 12 | 16.747 | dB | tt | 16.747 | 16.747 | met on the schematic | extracted core, other blocks schematic |
 | Model NF against transistor NF at 2.44 GHz, 50 ohm source | at most 0.3 |  | dB |  |  |  | not measured | — |
 | Failures of the self-checking sequencer bench | at most 0 |  |  |  |  |  | not measured | — |
@@ -53,11 +53,11 @@ The tables below are `spec/table.md` from `signoff run signoff/golrin.toml` and 
 | Noise figure at 2.44 GHz, stretch | at most 3 | 1.688 | dB | slow_hot | 1.0263 | 1.688 | met on the schematic (stretch) | extracted core, other blocks schematic |
 | Input 1 dB compression point at 2.44 GHz | at least -18 | -13.747 | dBm | tt | -13.747 | -13.747 | met on the schematic (stretch) | extracted core, other blocks schematic |
 | Enable to ready | at most 400 | 375.52 | ns | slow_hot en_offset=30p fc_code=15 | 282.64 | 375.52 | met on the schematic | extracted core, other blocks schematic |
-| Worst supply current error from ready, or 400 ns if earlier, against its final value | at most 2 | 0.1908 | % | slow_cold en_offset=-1n fc_code=15 | 0.033097 | 0.1908 | met on the schematic | extracted core, other blocks schematic |
-| Worst base bias error from ready, or 400 ns if earlier, against its final value | at most 2 | 0.091686 | mV | slow_cold en_offset=-1n fc_code=15 | 0.027398 | 0.091686 | met on the schematic | extracted core, other blocks schematic |
+| Worst supply current error from ready, or 400 ns if earlier, against its final value | at most 2 | 0.1908 | % | slow_cold en_offset=-1n fc_code=15 | 0.033475 | 0.1908 | met on the schematic | extracted core, other blocks schematic |
+| Worst base bias error from ready, or 400 ns if earlier, against its final value | at most 2 | 0.091686 | mV | slow_cold en_offset=-1n fc_code=15 | 0.027393 | 0.091686 | met on the schematic | extracted core, other blocks schematic |
 | Enable to the end of fast charge, en 1 ns before a clk edge, five cycles | at least 155, at most 160 | 157.91 | ns | slow_hot en_offset=-1n fc_code=3 | 157.69 | 157.91 | met on the schematic | extracted core, other blocks schematic |
 | Base bias error against its final value when fast charge ends | at most 2 | 0.9025 | mV | fast_hot en_offset=-1n fc_code=3 | 0.3186 | 0.9025 | met on the schematic | extracted core, other blocks schematic |
-| Worst supply current error from ready, fastest release, ibias 10% low | at most 2 | 0.20455 | % | slow_cold en_offset=-1n fc_code=3 ref_current=225u | 0.035428 | 0.20455 | met on the schematic | extracted core, other blocks schematic |
+| Worst supply current error from ready, fastest release, ibias 10% low | at most 2 | 0.20461 | % | slow_cold en_offset=-1n fc_code=3 ref_current=225u | 0.035488 | 0.20461 | met on the schematic | extracted core, other blocks schematic |
 
 The drawn core's own configuration checks its DRC (no errors), LVS (match) and extraction, and holds two rows on the core alone at the four corners of its locked limits. Its area is 13,233 µm².
 
