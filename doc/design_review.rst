@@ -309,3 +309,76 @@ block and so no start-up state to escape, because its current comes from
 the SoC's ibias: with ibias off the core is simply off, which is
 power-down. The one local loop, the diode-connected mirror, is shown by its
 step response in D2.
+
+The changes above (the capacitor across Rc, the switch sizes, Q1 as 40
+single-emitter cells, the drawn core and its extraction with wire
+resistance) went to one more reviewer, who saw only the specification and
+the amended plan, worked its cases by hand and ran no simulation. Its
+findings follow, with our answer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - B1
+     - At slow_cold with ibias 10% low, the charge would end about 10 ns
+       after the release at code 3, leaving about 0.8 mV of base error at
+       ``ready``, and more with wcs capacitors.
+     - high
+     - None needed. The case is simulated: ibias at 225 uA, code 3 and
+       ``en`` before a clk edge at every corner, where the slow corners
+       carry wcs capacitors. The worst current error at ``ready`` is 0.20%
+       (slow_cold), against 2%.
+     - ``wake_idd_low_ibias`` (CI, every corner) and the crossings.
+   * - B2
+     - The pin voltage of ibias could exceed 0.92 V at slow_cold and leave
+       the SoC's reference in triode, and fall under 0.78 V at fast_hot.
+     - medium
+     - None in the circuit. The wake bench prints the pin voltage and the
+       reference's VDS at every corner: 0.78 V (fast_hot) to 0.92 V
+       (slow_cold), with 0.22 V of VDS left at slow_cold. The bench's
+       reference is a kit PMOS mirror sized to stay saturated there, and
+       its current arrives within 1% by ``ibias_ns``.
+     - wake bench figures (CI, every corner). No row holds the VDS.
+   * - B3
+     - Q1's emitter wiring is not extracted, neither its resistance
+       (about 0.4 ohm, 3.5% of current, see D10) nor its inductance (an
+       estimated 20 to 50 pH against L2's 0.34 nH), so the retune of L2
+       and the mirror's ratio cannot see it.
+     - medium
+     - Open. The drawn widths give the estimate, and a fix would add the
+       wiring's resistance and inductance as an estimate beside L2 and
+       fold 20 times the resistance into Reb. Until then the rows keep
+       their margins (S21 14.5 dB and S11 -12.7 dB at slow_hot), and an
+       added 50 pH is within the sweep of L2 that set it (0.03 nH steps
+       moved S11 by about 1 dB).
+     - Not covered by a run.
+   * - B4
+     - Reb at 14 ohm does not follow from L2's loss alone, and rppd moves
+       by 10% over corners while the coil's loss does not.
+     - low
+     - None needed. Reb was set by simulation to give 5.05 mA at tt with
+       the base currents of both sides included, and its spread over
+       corners is simulated. Q1's current stays within 4.78 to 5.29 mA.
+     - ``core_ic`` (CI, every corner) and ``ic_ma`` of every bench.
+   * - B5
+     - The 32 MHz clock keeps running while the macro is active, and its
+       75th to 77th harmonics fall at 2.400, 2.432 and 2.464 GHz.
+     - low
+     - Open. The specification sets no spur limit, and no bench measures
+       the clock's coupling into the base. A fix would stop the gated
+       clock once ``ready`` is set, and belongs with the sequencer's own
+       bench and flow.
+     - Not covered by a run.
+   * - B6
+     - The dummy HBTs and resistors are not in the schematic, so LVS might
+       report a device mismatch.
+     - low
+     - None needed. Their terminals are all on vss, and the sign-off's LVS
+       drops shorted dummies. The core matches.
+     - ``lvs`` of the core (CI).
