@@ -23,41 +23,45 @@ def read_toml(path):
         raise CrossingsError(f"can't read {path}: {error}")
 
 
-def read_rows(document, root):
-    """Rows of a configuration and of all it includes, the included ones first."""
-    rows = {}
+def include_chain(document, root):
+    """The documents that a configuration includes, depth first, and then the configuration."""
     includes = document.get("include", [])
     for name in [includes] if isinstance(includes, str) else includes:
-        rows.update(read_rows(read_toml(Path(root) / name), root))
-    for row in document.get("spec", []):
-        rows[row["name"]] = row
+        yield from include_chain(read_toml(Path(root) / name), root)
+    yield document
+
+
+def read_rows(documents):
+    """Rows of the documents, a later one replacing an earlier one of the same name."""
+    rows = {}
+    for document in documents:
+        for row in document.get("spec", []):
+            rows[row["name"]] = row
     return rows
 
 
-def read_drawn(document, root):
-    """Cells of the whole include chain that are simulated from their layout."""
+def read_drawn(documents):
+    """Cells that the documents simulate from their layout."""
     drawn = []
-    includes = document.get("include", [])
-    for name in [includes] if isinstance(includes, str) else includes:
-        drawn += read_drawn(read_toml(Path(root) / name), root)
-    if document.get("library", {}).get("layout"):
-        drawn += document["library"].get("cells", [])
-    for cell in document.get("cell", []):
-        if cell.get("layout"):
-            drawn.append(cell["name"])
-        elif "layout" in cell and cell["name"] in drawn:
-            drawn.remove(cell["name"])
+    for document in documents:
+        if document.get("library", {}).get("layout"):
+            drawn += document["library"].get("cells", [])
+        for cell in document.get("cell", []):
+            if cell.get("layout"):
+                drawn.append(cell["name"])
+            elif "layout" in cell and cell["name"] in drawn:
+                drawn.remove(cell["name"])
     return sorted(set(drawn))
 
 
 def read_configuration(path, root):
     """Rows and drawn cells of the whole include chain, and the corners of the top file alone."""
     top = read_toml(path)
-    rows = read_rows(top, root)
+    documents = list(include_chain(top, root))
     corners = {corner["name"]: corner for corner in top.get("corner", [])}
     if not corners:
         raise CrossingsError(f"{path} adds no corner")
-    return rows, corners, read_drawn(top, root)
+    return read_rows(documents), corners, read_drawn(documents)
 
 
 def read_values(path):

@@ -210,16 +210,14 @@ def main(argv=None):
             margins[rule.name] = margin
             if where is not None:
                 print(f"{rule.name}: least space near ({where.x * dbu:.3f}, {where.y * dbu:.3f}) um", file=sys.stderr)
-        if margins:
-            print(f"wide_space_margin_um = {min(margins.values()):.3f}")
-        else:
-            print(f"wide_space_margin_um = {MARGIN_WINDOW_UM:.3f}")
+        least_margin = min(margins.values()) if margins else MARGIN_WINDOW_UM
+        print(f"wide_space_margin_um = {least_margin:.3f}")
+        if not margins:
             print("no wide line on any metal, so the margin is the search window", file=sys.stderr)
         for name, margin in margins.items():
             print(f"wide_space_margin_{name}_um = {margin:.3f}")
 
         # limits
-        least_margin = min(margins.values()) if margins else MARGIN_WINDOW_UM
         missed = []
         if arguments.max_tie_um is not None and distance * dbu > arguments.max_tie_um:
             missed.append(f"lub_max_um {distance * dbu:.3f} is above {arguments.max_tie_um}")
