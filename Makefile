@@ -74,7 +74,7 @@ CROSSINGS_BENCHES := rf stab wake pd
 CROSSINGS_RUN     := signoff sim crossings/golrin_crossings.toml $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) --samples 0 --out $(BUILD)/crossings -j 3
 
 .PHONY: crossings
-crossings: venv cosim
+crossings: venv cosim gds
 	@start=$$(date +%s); \
 	echo "$(CROSSINGS_RUN)"; \
 	$(CROSSINGS_RUN); status=$$?; \
