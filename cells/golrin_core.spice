@@ -98,10 +98,10 @@ xrc_18 rc_18 rc_19 vss rppd w=1u l=12.5u b=0 $ same as xrc_0
 xrc_19 rc_19 qbb vss rppd w=1u l=12.5u b=0 $ same as xrc_0
 xcf bline vss cap_cmim w=51.5u l=51.5u $ 4 pF, filters reference and Qb noise
 * Rc and Qb's input capacitance put a second pole near the mirror loop's unity gain.
-xcc qbb bline cap_cmim w=8u l=8u $ about 0.1 pF, bypasses Rc above 24 MHz, phase margin from 48 to 100 degrees
+xcc qbb bline cap_cmim w=8u l=8u $ about 0.1 pF, bypasses Rc above 24 MHz, overshoot after an ibias step from 29% to under 2%
 
 * fast charge, shorts Rf and Rc while asserted
-xfc_rf_p bline fc_onb base vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=0 ad=0 ps=0 pd=0 $ far below Rf at the 0.75 V VSG of slow_hot, base within 0.8 mV at release
+xfc_rf_p bline fc_onb base vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=0 ad=0 ps=0 pd=0 $ far below Rf at the 0.75 V VSG of slow_hot, base within 1 mV of final at release
 xfc_rf_n bline fc_on base vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 $ helps only at high vdd, its capacitance adds to Cin
 xfc_rc_p bline fc_onb qbb vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 $ 1/20 of xfc_rf_p, as Rc is 20 Rf, so both base drops stay matched
 xfc_rc_n bline fc_on qbb vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 $ minimum width
