@@ -90,7 +90,7 @@ The ibias pin voltage and the VDS left to the SoC's current source are printed b
 
 ## Wake-up
 
-`en` closes the bias switches and both fast-charge switches at once, and the reference charges C1, Cin and Cf to VBE. The sequencer brings `en` into the clock domain in two flops, holds fast charge for the clamped code, releases it and asserts `ready` four cycles later. The wake budget counts the 20 ns allowed for ibias. The base of Q1 then needs about 130 ns at slow_cold to charge, so the hold is never shorter than three cycles. A hold longer than five cycles would put `ready` past 400 ns, so it is never longer than that either. The switch across Rf is wide enough that the base is within 1 mV of its final value when the hold ends, at every corner, and a 0.1 pF capacitor across Rc keeps the diode-connected mirror from ringing.
+`en` closes the bias switches and both fast-charge switches at once, and the reference charges C1, Cin and Cf to VBE. The sequencer brings `en` into the clock domain in two flops, holds fast charge for the clamped code, releases it and asserts `ready` four cycles later. The wake budget counts the 20 ns allowed for ibias. The base of Q1 then needs about 130 ns at slow_cold to charge, so the hold is never shorter than three cycles. A hold longer than five cycles would put `ready` past 400 ns, so it is never longer than that either. The switch across Rf is wide enough that the base is within 1 mV of its final value when the hold ends, at every corner (row `vbase_release` in the results above, extracted core), and a 0.1 pF capacitor across Rc keeps the diode-connected mirror from ringing.
 
 | Step after `en` rises, slow_cold | Code 3 | Code 5 |
 |---|---|---|
@@ -104,9 +104,9 @@ These times are from `signoff sim signoff/golrin.toml wake --corner slow_cold --
 
 ![golrin_core layout](doc/golrin_core_layout.png)
 
-Only the core is drawn so far (`layout/golrin_core.py`, gdstk). The input network, the load and the drivers are still simulated from their schematics. The core is 116.8 µm by 113.3 µm. Q1's 40 single-emitter npn13G2 cells and Qb's two sit in one array of 6 rows by 9, all in one orientation, with Qb at the two centre places and a dummy at each row end. The cells are the kit's fixed npn13G2 from `sg13g2_pr.gds`, read when the GDS is built. Rf and Rc's 20 units are one rppd of 1 µm by 12.5 µm in a row at a 2 µm pitch, with Rf in the middle and a dummy at each end, so the ratio of 20 holds over process. Reb lies directly below Qb, with short, wide paths to Qb's emitters and to the vss port, because every ohm in series with it moves Q1's current by about 0.4%. The base leaves the array at the bottom and the drain at the top, and the extraction finds no capacitance between them. The MOS devices, rppd and MIM capacitors are IHP's SG13_dev PCells.
+Only the core is drawn so far (`layout/golrin_core.py`, gdstk). The input network, the load and the drivers are still simulated from their schematics. The core is 116.8 µm by 113.3 µm. Q1's 40 single-emitter npn13G2 cells and Qb's two sit in one array of 6 rows by 9, all in one orientation, with Qb at the two centre places and a dummy at each row end. The cells are the kit's fixed npn13G2 from `sg13g2_pr.gds`, read when the GDS is built. Rf and Rc's 20 units are one rppd of 1 µm by 12.5 µm in a row at a 2 µm pitch, with Rf in the middle and a dummy at each end, so the ratio of 20 holds over process. Reb lies directly below Qb, with short, wide paths to Qb's emitters and to the vss port, because every ohm in series with it moves Q1's current by about 0.4% (core bench on the extracted core, rerun by hand in a copy with the wire resistances of qbe set to zero). The base leaves the array at the bottom and the drain at the top, and the extraction finds no capacitance between them. The MOS devices, rppd and MIM capacitors are IHP's SG13_dev PCells.
 
-Every port is labelled on metal in the top cell. The sign-off extracts the core with Magic, with wire resistance (`parasitics = "rc"`), and every row of the macro runs on that netlist. Magic gives the wires to an npn13G2 no resistance, so Q1's emitter wiring (about 0.4 Ω by hand) is not simulated. It would lower Q1's current by about 3.5%.
+Every port is labelled on metal in the top cell. The sign-off extracts the core with Magic, with wire resistance (`parasitics = "rc"`), and every row of the macro runs on that netlist. Magic gives the wires to an npn13G2 no resistance, so Q1's emitter wiring (about 0.4 Ω, a hand estimate from the drawn widths) is not simulated. It would lower Q1's current by about 3.5%, taking the sensitivity from the core bench rerun by hand in a copy with `remit` raised by 0.5 Ω (4.3% lower at tt, extracted core).
 
 ## Running it
 
