@@ -1,0 +1,68 @@
+#!/usr/bin/env bash
+# Sequencer bench in Verilator and reset test in Icarus, built from rtl/ on every run
+set -euo pipefail
+
+fail() {
+    echo "seq.sh: $1" >&2
+    if [ -n "${2:-}" ] && [ -f "$2" ]; then
+        tail -n 20 "$2" >&2
+    fi
+    exit 1
+}
+
+# The count must stand once, on its own line, or the run is void.
+read_count() {
+    local name=$1 log=$2 lines
+    lines=$(grep -E "^$name = [0-9]+$" "$log" || true)
+    if [ -z "$lines" ] || [ "$(printf '%s\n' "$lines" | wc -l)" -ne 1 ]; then
+        fail "no single '$name = N' line in $log" "$log"
+    fi
+    echo "${lines##* = }"
+}
+
+for tool in verilator iverilog vvp timeout make; do
+    command -v "$tool" > /dev/null || fail "$tool is not on PATH"
+done
+
+if [ -n "${SIGNOFF_DIR:-}" ]; then
+    out=$SIGNOFF_DIR
+else
+    mkdir -p build/seq
+    out=$(mktemp -d build/seq/run.XXXXXX)
+fi
+mkdir -p "$out"
+
+sources=(rtl/golrin_seq.sv)
+for file in "${sources[@]}" verif/golrin_seq_model.sv verif/seq_bench.sv verif/seq_reset.sv; do
+    [ -f "$file" ] || fail "$file is missing"
+done
+
+# bench
+# OBJCACHE is cleared so that no ccache on the host keeps objects between runs.
+rm -rf "$out/bench"
+OBJCACHE= timeout 300 verilator --binary --timing --no-sched-zero-delay -j 1 \
+    --top-module seq_bench -Mdir "$out/bench" -o seq_bench \
+    verif/golrin_seq_model.sv verif/seq_bench.sv "${sources[@]}" \
+    > "$out/bench_build.log" 2>&1 || fail "the bench did not build" "$out/bench_build.log"
+timeout 60 "$out/bench/seq_bench" > "$out/bench.log" 2>&1 \
+    || fail "the bench simulation failed" "$out/bench.log"
+bench_samples=$(read_count samples "$out/bench.log")
+failures=$(read_count failures "$out/bench.log")
+[ "$bench_samples" -gt 0 ] || fail "the bench compared no samples" "$out/bench.log"
+
+# reset test
+iverilog -g2012 -Wall -s seq_reset -o "$out/reset.vvp" verif/seq_reset.sv "${sources[@]}" \
+    > "$out/reset_build.log" 2>&1 || fail "the reset test did not build" "$out/reset_build.log"
+timeout 60 vvp -n "$out/reset.vvp" > "$out/reset.log" 2>&1 \
+    || fail "the reset simulation failed" "$out/reset.log"
+reset_samples=$(read_count samples "$out/reset.log")
+unknown_outputs=$(read_count unknown_outputs "$out/reset.log")
+[ "$reset_samples" -gt 0 ] || fail "the reset test took no samples" "$out/reset.log"
+
+# figures
+echo "seq bench: $bench_samples samples compared with the model, log $out/bench.log"
+grep '^mismatch' "$out/bench.log" | head -n 20 || true
+echo "seq reset: $reset_samples output samples, log $out/reset.log"
+grep '^unknown output' "$out/reset.log" | head -n 20 || true
+echo "failures = $failures"
+echo "unknown_outputs = $unknown_outputs"
