@@ -5,14 +5,14 @@ BUILD    := build
 VENV     := .venv
 COSIM    := $(BUILD)/cosim
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := rf stab wake pd function p1db
+BENCHES  := rf stab wake pd function p1db model seq flow
 
-.PHONY: all cosim gds rules plot venv table test clean
+.PHONY: all cosim gds rules plot venv table test clean datasheet datasheet-table
 
 # The post scripts run as python3, so the venv comes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-all: cosim gds
+all: cosim gds seq_spice
 
 venv: $(VENV)/installed
 
@@ -44,13 +44,13 @@ rules: gds
 	python3 layout/rules.py $(BUILD)/gds/golrin_core.gds --cell golrin_core --max-tie-um 20 --min-margin-um 0
 
 # every bench at typical, then the table of rows
-table: venv cosim gds
+table: venv cosim gds seq_spice
 	signoff sim signoff/golrin.toml $(BENCHES) --corner tt --out $(BUILD)/table
 	cat $(BUILD)/table/spec/table.md
 
 # Every configuration and the unit tests run even when one fails, and the
 # target fails at the end if any of them did.
-test: venv cosim gds
+test: venv cosim gds seq_spice
 	@start=$$(date +%s); status=0; \
 	for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
@@ -82,3 +82,46 @@ crossings: venv cosim gds
 	python3 crossings/crossings.py crossings/golrin_crossings.toml $(BUILD)/crossings/spec/values.csv \
 	    crossings/results.md --benches $(CROSSINGS_BENCHES) \
 	    --command "$(CROSSINGS_RUN)" --wall-seconds $$(( $$(date +%s) - start ))
+
+# Sequencer through OpenROAD-flow-scripts on ihp-sg13g2. A change to the RTL or
+# to the flow's settings reruns the whole flow from an empty folder, a few minutes.
+FLOW_WORK    := $(BUILD)/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/golrin_seq/base
+FLOW_INPUTS  := rtl/golrin_seq.sv flow/config.mk flow/constraint.sdc \
+                $(filter-out flow/write_netlist.tcl,$(wildcard flow/*.tcl))
+
+.PHONY: flow seq_spice
+flow: $(FLOW_WORK)/flow.done
+
+$(FLOW_WORK)/flow.done: $(FLOW_INPUTS)
+	rm -rf $(FLOW_WORK)
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	    WORK_HOME=$(CURDIR)/$(FLOW_WORK) NUM_CORES=2 finish || exit 1; \
+	echo "flow wall time: $$(( $$(date +%s) - start )) s"
+	touch $@
+
+# routed sequencer as kit cells at transistor level, for the pd bench
+seq_spice: $(FLOW_WORK)/golrin_seq.spice
+
+$(FLOW_WORK)/golrin_seq.spice: $(FLOW_WORK)/flow.done flow/write_netlist.tcl flow/seq_spice.py cells/golrin_seq_cosim.spice
+	ROUTED_ODB=$(FLOW_RESULTS)/6_final.odb ROUTED_NETLIST=$(FLOW_WORK)/golrin_seq_cells.v \
+	    openroad -no_init -no_splash -threads 1 -exit flow/write_netlist.tcl
+	python3 flow/seq_spice.py $(FLOW_WORK)/golrin_seq_cells.v \
+	    $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice \
+	    $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v \
+	    --ports cells/golrin_seq_cosim.spice -o $@
+
+# Datasheet curves from the stab and model benches at the four corners and the wake
+# bench at tt, then its row table from the last make test. signoff sim exits 1 when a
+# row misses, and the curves are still drawn.
+DATASHEET_CORNERS := tt,slow_cold,slow_hot,fast_hot
+
+datasheet: venv cosim gds
+	-signoff sim signoff/golrin.toml stab model --corner $(DATASHEET_CORNERS) --samples 0 --out $(BUILD)/datasheet/ac -j 3
+	-signoff sim signoff/golrin.toml wake --corner tt --at fc_code=3 --out $(BUILD)/datasheet/wake -j 3
+	python3 doc/datasheet.py curves $(BUILD)/datasheet doc
+
+datasheet-table:
+	python3 doc/datasheet.py table $(BUILD)/signoff/golrin/spec/values.csv \
+	    $(BUILD)/signoff/golrin_core/spec/values.csv doc/datasheet_rows.rst

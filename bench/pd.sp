@@ -1,11 +1,11 @@
-* golrin power-down current with clk running, sequencer in d_cosim
+* golrin power-down current with clk running, routed sequencer as kit cells
 .include ../cells/golrin.spice
-.include ../cells/golrin_seq_cosim.spice
+.include ../build/flow/golrin_seq.spice
 .include iref.spice
 
-* The flops in d_cosim draw no current, so the sequencer's own leakage and
-* clock power are not counted here. The clock gate, drivers and analog core
-* are transistors.
+* The routed sequencer's cells are transistors, so its leakage counts here with
+* that of the clock gate, drivers and analog core. Its flops start unknown and
+* take their reset when en falls.
 .param period=31.25n
 .param clk_start=5n
 .param en_fall=400n
