@@ -153,6 +153,9 @@ meas tran ibias_final avg i(vibias) from=$&t_last to=$&stop_time
 let ibias_waiting = (i(vibias) lt 0.99*ibias_final) + (time lt t_ref_en)
 let ibias_ns = (vecmin(time + (ibias_waiting gt 0)) - t_en)*1e9
 echo "ibias_ns = $&ibias_ns"
+
+* waveform for the datasheet, written to the run folder
+wrdata wake_wave.txt vbase idd v(ready)
 .endc
 
 .end

@@ -58,8 +58,8 @@ terms, with the run that now covers it. "CI" means the run is part of
      - No wrap. The hold is clamped to 3 to 5 cycles (see W1 and A1), and
        the default code is 3.
      - wake rows at codes 0, 3 and 15 (CI, every corner). The sequencer's
-       own logic bench over every code is not built yet and is listed in
-       ``signoff/pending``.
+       own bench runs every code against a reference model (``seq_bench``,
+       CI).
    * - R6
      - The ibias pin sits near 0.93 V, so an NMOS switch there cannot turn
        on and the SoC's source keeps about 0.2 V at slow_cold.
@@ -95,8 +95,10 @@ terms, with the run that now covers it. "CI" means the run is part of
      - The model can't cascade L2 in front of the core and leaves out the
        load's noise.
      - low
-     - Open: the model is not built yet.
-     - ``model_nf`` row, listed in ``signoff/pending``.
+     - The model bench fits the core with L2 in its emitter and the load
+       at its output, and measures the input network at the same corner.
+       The model and the macro's ``.noise`` agree to under 1e-6 dB.
+     - ``model_nf`` row (CI, every corner), model bench.
    * - R12
      - The CPU estimate left out faults, the p1db sweep and the core's
        physical checks.
@@ -167,8 +169,9 @@ the amended plan and worked its cases by hand. Its findings follow.
        short at code 3 and above would pass.
      - medium
      - The wake rows run code 3 as well as 0 and 15.
-     - wake rows (CI, every corner). The sequencer's own bench of every
-       code is not built yet (``signoff/pending``).
+     - wake rows (CI, every corner), and the sequencer's own bench of
+       every code, in which a ready count one edge short is a planted
+       fault (``seq_bench``, CI).
    * - A4
      - Nothing shows that the fast-phase run really caught the clk edge, so
        the earliest release might never be simulated.
@@ -372,8 +375,9 @@ findings follow, with our answer.
      - low
      - Open. The specification sets no spur limit, and no bench measures
        the clock's coupling into the base. A fix would stop the gated
-       clock once ``ready`` is set, and belongs with the sequencer's own
-       bench and flow.
+       clock once ``ready`` is set. It changes the clock gate's enable in
+       golrin_drive and the sequence that the reference model checks, so
+       it needs its own review of the plan, and it has not been made.
      - Not covered by a run.
    * - B6
      - The dummy HBTs and resistors are not in the schematic, so LVS might

@@ -1,0 +1,336 @@
+#!/usr/bin/env python3
+"""Datasheet curves and row table of the Golrin macro, from signoff sim and signoff run folders."""
+
+import argparse
+import csv
+import math
+import sys
+import textwrap
+import tomllib
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT / "model"))
+
+from measure import read_two_port, stability_mu  # noqa: E402
+
+CORNERS = ["tt", "slow_cold", "slow_hot", "fast_hot"]
+STYLE = {"tt": ("k", "-"), "slow_cold": ("tab:blue", "--"), "slow_hot": ("tab:red", "--"), "fast_hot": ("tab:orange", ":")}
+COLOUR = {corner: colour for corner, (colour, _) in STYLE.items()}
+BAND = (2.40e9, 2.48e9)
+SIZE = (6.0, 3.4)
+WAKE_RUN = "tt_en_offset_-1n_fc_code_3.0"
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def corner_folder(runs, bench, corner):
+    folder = runs / "spec" / bench / corner
+    if not folder.is_dir():
+        raise DatasheetError(f"no run folder {folder}: run the datasheet benches first")
+    return folder
+
+
+def read_columns(path, count):
+    """Columns of an ngspice wrdata file, which repeats the scale before every vector."""
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise DatasheetError(f"{path} does not parse: {error}") from None
+    if table.shape[1] != 2 * count or table.shape[0] < 2:
+        raise DatasheetError(f"{path} has {table.shape[1]} columns, not {2 * count}")
+    return table[:, 0], [table[:, 2 * n + 1] for n in range(count)]
+
+
+def finish(figure, axes, path, caption):
+    for one in np.atleast_1d(axes):
+        one.grid(True, alpha=0.3)
+    figure.text(0.01, 0.005, textwrap.fill(caption, 120), fontsize=6.5, color="0.3", ha="left", va="bottom")
+    figure.tight_layout(rect=(0, 0.09, 1, 1))
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+    print(f"wrote {path}")
+
+
+# S-parameters around the band
+def plot_sparameters(runs, out, caption):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        network = read_two_port(corner_folder(runs, "stab", corner) / "stab.s2p")
+        keep = (network.f >= 1.5e9) & (network.f <= 3.5e9)
+        for (row, column), name, line in [((1, 0), "S21", "-"), ((0, 0), "S11", "--"), ((1, 1), "S22", ":")]:
+            decibels = 20 * np.log10(np.abs(network.s[keep, row, column]))
+            axes.plot(network.f[keep] / 1e9, decibels, color=COLOUR[corner], linestyle=line, linewidth=1.0,
+                      label=f"{name}, {corner}")
+    axes.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.9")
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("dB")
+    axes.set_title("S21 (solid), S11 (dashed) and S22 (dotted) at the four corners", fontsize=9)
+    axes.legend(fontsize=5.5, ncol=4, loc="lower center")
+    axes.set_ylim(-40, 25)
+    finish(figure, axes, out / "datasheet_sparameters.png", caption)
+
+
+# stability factor
+def plot_mu(runs, out, caption):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        network = read_two_port(corner_folder(runs, "stab", corner) / "stab.s2p")
+        colour, line = STYLE[corner]
+        axes.semilogx(network.f / 1e9, stability_mu(network.s), color=colour, linestyle=line, linewidth=1.0, label=corner)
+    axes.axhline(1.0, color="0.4", linewidth=0.8)
+    axes.set_xlim(0.1, 20)
+    axes.set_yscale("log")
+    axes.set_ylim(0.9, 20)
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("mu")
+    axes.set_title("Stability factor mu, 0.1 to 20 GHz", fontsize=9)
+    axes.legend(fontsize=7)
+    finish(figure, axes, out / "datasheet_mu.png", caption)
+
+
+# NF across the band, transistors beside the model
+def plot_nf_band(runs, out, caption):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        band = model_curve(runs, corner, "frequency")
+        ghz = [float(row["frequency_ghz"]) for row in band]
+        colour, line = STYLE[corner]
+        axes.plot(ghz, [float(row["nf_transistor_db"]) for row in band], color=colour, linestyle=line,
+                  linewidth=1.2, label=f"{corner} transistors")
+        axes.plot(ghz[::3], [float(row["nf_model_db"]) for row in band][::3], color=colour, linestyle="none",
+                  marker="o", markersize=3, label=f"{corner} model")
+    axes.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.9")
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("NF (dB)")
+    axes.set_title("Noise figure from 50 ohm, transistors (lines) and model (dots)", fontsize=9)
+    axes.legend(fontsize=6, ncol=2)
+    finish(figure, axes, out / "datasheet_nf_band.png", caption)
+
+
+# NF against source impedance from the model
+def plot_nf_source(runs, out, caption):
+    points = model_curve(runs, "tt", "source")
+    if len(points) < 9:
+        raise DatasheetError("the model's curves hold too few source points")
+    resistance = np.array([float(row["source_re_ohm"]) for row in points])
+    reactance = np.array([float(row["source_im_ohm"]) for row in points])
+    nf_db = np.array([float(row["nf_model_db"]) for row in points])
+    figure, axes = plt.subplots(figsize=SIZE)
+    contours = axes.tricontour(resistance, reactance, nf_db, levels=[1.25, 1.3, 1.4, 1.5, 1.75, 2.0, 2.5, 3.0],
+                               colors="k", linewidths=0.8)
+    axes.clabel(contours, fontsize=6, fmt="%.2f dB")
+    axes.plot(50, 0, "bo", markersize=4)
+    axes.annotate("50 ohm", (50, 0), fontsize=7, xytext=(4, 4), textcoords="offset points", color="b")
+    axes.set_xlabel("source resistance (ohm)")
+    axes.set_ylabel("source reactance (ohm)")
+    axes.set_title("Macro NF against source impedance at 2.44 GHz, tt, model", fontsize=9)
+    finish(figure, axes, out / "datasheet_nf_source.png", caption)
+
+
+def model_curve(runs, corner, curve):
+    path = corner_folder(runs, "model", corner) / "model_curves.csv"
+    rows = [row for row in read_csv(path) if row.get("curve") == curve]
+    if not rows:
+        raise DatasheetError(f"{path} holds no {curve} curve")
+    return rows
+
+
+# wake-up waveform
+def plot_wake(runs, out, caption):
+    folder = corner_folder(runs, "wake", WAKE_RUN)
+    time, (vbase, idd, ready) = read_columns(folder / "wake_wave.txt", 3)
+    nanoseconds = time * 1e9
+    figure, axes = plt.subplots(3, 1, figsize=(6.0, 4.6), sharex=True)
+    axes[0].plot(nanoseconds, vbase * 1e3, "k", linewidth=1.0)
+    axes[0].set_ylabel("base (mV)")
+    axes[1].plot(nanoseconds, idd * 1e3, "k", linewidth=0.6)
+    axes[1].set_ylabel("supply (mA)")
+    axes[2].plot(nanoseconds, ready, "k", linewidth=1.0)
+    axes[2].set_ylabel("ready (V)")
+    axes[2].set_xlabel("time (ns)")
+    axes[2].set_xlim(0, 700)
+    axes[0].set_title("Wake-up at tt, fc_cycles 3, en 1 ns before a clk edge", fontsize=9)
+    finish(figure, axes, out / "datasheet_wake.png", caption)
+
+
+def read_csv(path):
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    with path.open(newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise DatasheetError(f"{path} is empty")
+    return rows
+
+
+# row table
+def limits_of(config):
+    """Rows of a configuration and of the files it includes, by name."""
+    text = tomllib.loads((ROOT / config).read_text())
+    included = text.get("include", [])
+    rows = {}
+    for path in [included] if isinstance(included, str) else included:
+        rows |= limits_of(path)
+    for row in text.get("spec", []):
+        rows[row["name"]] = row
+    return rows
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    return ", ".join(parts)
+
+
+def worst_of(row, values):
+    """The value nearest its limit: the least for a min row, the greatest for a max row."""
+    if "min" in row and "max" in row:
+        return min(values, key=lambda value: min(value - row["min"], row["max"] - value))
+    return min(values) if "min" in row else max(values)
+
+
+def table_lines(config, values_csv, source):
+    rows = limits_of(config)
+    found = {}
+    for record in read_csv(Path(values_csv)):
+        try:
+            found.setdefault(record["row"], []).append((record["where"], float(record["value"]), record["unit"]))
+        except (KeyError, ValueError):
+            raise DatasheetError(f"{values_csv}: a record does not parse: {record}") from None
+    lines = []
+    for name, row in rows.items():
+        if row.get("stretch"):
+            continue
+        if name not in found:
+            lines.append((name, limit_text(row), "not measured", "", "", row.get("unit", ""), source(name)))
+            continue
+        records = found[name]
+        numbers = [value for _, value, _ in records]
+        typical = [value for where, value, _ in records if where.split()[0] == "tt"]
+        worst = worst_of(row, numbers)
+        lines.append((name, limit_text(row), f"{min(numbers):.4g}",
+                      f"{float(np.median(typical)):.4g}" if typical else "", f"{worst:.4g}", records[0][2], source(name)))
+    return lines
+
+
+def rst_table(lines):
+    header = ("Row", "Limit", "Least", "Typical", "Worst", "Unit", "From")
+    widths = [max(len(str(line[n])) for line in [header, *lines]) for n in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+
+    def format_line(line):
+        return "  ".join(str(cell).ljust(width) for cell, width in zip(line, widths)).rstrip()
+
+    return [rule, format_line(header), rule, *map(format_line, lines), rule]
+
+
+def macro_source(name):
+    if name == "model_nf":
+        return "model against extracted core"
+    if name.startswith("seq_"):
+        return "RTL in logic simulation"
+    if name.startswith("flow_"):
+        return "routed sequencer, OpenROAD"
+    return "extracted core, other blocks schematic"
+
+
+def write_table(arguments):
+    lines = rst_table(table_lines("signoff/golrin.toml", arguments.macro_values, macro_source))
+    lines += ["", "The drawn core's own rows, from its configuration:", ""]
+    lines += rst_table(table_lines("signoff/golrin_core.toml", arguments.core_values, lambda name: "extracted core"))
+    text = [f".. Generated by doc/datasheet.py table from {arguments.macro_values} and {arguments.core_values}.", "", *lines, ""]
+    Path(arguments.output).write_text("\n".join(text))
+    print(f"wrote {arguments.output}")
+
+
+# fitted model at each corner
+MODEL_COLUMNS = [("Corner", None), ("Fmin (dB)", "fmin_db"), ("Zopt (ohm)", None), ("Rn (ohm)", "rn_ohm"),
+                 ("NF model (dB)", "nf_model_db"), ("NF transistors (dB)", "nf_transistor_db"),
+                 ("Te (K)", "te_model_k"), ("Mismatch loss (dB)", "nf_mismatch_db"), ("S21 model (dB)", "s21_db")]
+
+
+def model_figures(runs, corner):
+    path = corner_folder(runs, "model", corner) / "command.log"
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    found = {}
+    for line in path.read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if not equals:
+            raise DatasheetError(f"{path}: a line does not parse: {line!r}")
+        try:
+            found[name.strip()] = float(value)
+        except ValueError:
+            raise DatasheetError(f"{path}: {name} is not a number: {value!r}") from None
+    return found
+
+
+def write_model_table(runs, path, command):
+    lines = []
+    for corner in CORNERS:
+        found = model_figures(runs, corner)
+        try:
+            zopt = f"{found['zopt_re_ohm']:.1f} {'+' if found['zopt_im_ohm'] >= 0 else '-'} j{abs(found['zopt_im_ohm']):.1f}"
+            cells = [corner if name is None and heading == "Corner" else zopt if name is None else f"{found[name]:.3g}"
+                     for heading, name in MODEL_COLUMNS]
+        except KeyError as error:
+            raise DatasheetError(f"the model run at {corner} printed no {error}") from None
+        lines.append(tuple(cells))
+    header = tuple(heading for heading, _ in MODEL_COLUMNS)
+    widths = [max(len(line[n]) for line in [header, *lines]) for n in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    body = ["  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip() for line in [header, *lines]]
+    text = [f".. Generated by doc/datasheet.py curves from {command}.", "", rule, body[0], rule, *body[1:], rule, ""]
+    path.write_text("\n".join(text))
+    print(f"wrote {path}")
+
+
+def write_curves(arguments):
+    runs, out = Path(arguments.runs), Path(arguments.out)
+    ac = f"signoff sim signoff/golrin.toml stab model --corner {','.join(CORNERS)} --samples 0"
+    wake = "signoff sim signoff/golrin.toml wake --corner tt --at fc_code=3"
+    kind = "extracted core, other blocks schematic"
+    plot_sparameters(runs / "ac", out, f"{ac} ({kind})")
+    plot_mu(runs / "ac", out, f"{ac} ({kind})")
+    plot_nf_band(runs / "ac", out, f"{ac}: .noise on the {kind}, and the model fitted at each corner")
+    plot_nf_source(runs / "ac", out, f"{ac}: model fitted from the extracted core at tt")
+    plot_wake(runs / "wake", out, f"{wake} ({kind}, sequencer in d_cosim)")
+    write_model_table(runs / "ac", out / "datasheet_model.rst", ac)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    curves = commands.add_parser("curves", help="PNGs from the datasheet's signoff sim folders")
+    curves.add_argument("runs", help="folder holding ac/ and wake/ signoff sim outputs")
+    curves.add_argument("out", help="folder for the PNGs")
+    table = commands.add_parser("table", help="row table from signoff run's values.csv files")
+    table.add_argument("macro_values")
+    table.add_argument("core_values")
+    table.add_argument("output")
+    arguments = parser.parse_args(argv)
+    try:
+        (write_curves if arguments.command == "curves" else write_table)(arguments)
+    except DatasheetError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

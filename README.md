@@ -108,19 +108,35 @@ Only the core is drawn so far (`layout/golrin_core.py`, gdstk). The input networ
 
 Every port is labelled on metal in the top cell. The sign-off extracts the core with Magic, with wire resistance (`parasitics = "rc"`), and every row of the macro runs on that netlist. Magic gives the wires to an npn13G2 no resistance, so Q1's emitter wiring (about 0.4 Ω, a hand estimate from the drawn widths) is not simulated. It would lower Q1's current by about 3.5%, taking the sensitivity from the core bench rerun by hand in a copy with `remit` raised by 0.5 Ω (4.3% lower at tt, extracted core).
 
+## Noise model
+
+`model/golrin_model.py` describes the core, with L2 in its emitter and the load at its output, as a noisy two-port: veq and ieq in front of a noiseless one, with their complex correlation. From them it gives F against a complex source impedance, Fmin, Zopt, Rn, the noise temperature Te = T0(F − 1) with T0 = 290 K, and the gain. The command bench `model` (`model/model_bench.py`) fits it at each corner from `.noise` runs of the core at six source terminations and from the core's S-parameters. It measures the input network (C1, L1 with its loss, and the wire loads) with `.sp` at the same corner and adds that network's thermal noise at the circuit's temperature. It then cascades the two to predict the macro's NF from 50 Ω and runs the macro's own `.noise` in the same command. The two agree to under 1e-6 dB at every corner (row `model_nf`, extracted core), which is what a linear cascade should give. The row would catch a top level that is wired differently from its blocks, and the planted fault `fast_charge_swap` (the core's fast-charge controls swapped at the top) moves it to 1.2 to 1.7 dB (`signoff sim signoff/golrin.toml model` at the four corners in a copy with the patch applied, extracted core). The model's unit tests (`tests/test_model.py`) include the bipolar device of section 1.9.2 of *Noise in Integrated Circuits*, Chapter 1 (IC 1 mA, β 100, rb 50 Ω, giving Ropt near 570 Ω and Fmin near 1.22). `doc/datasheet.rst` has the fitted figures at each corner.
+
+## Sequencer
+
+`rtl/golrin_seq.sv` has three checks of its own, all in CI:
+
+| Check | Tool | Row |
+|---|---|---|
+| self-checking bench against a reference model written apart from the RTL (`verif/`): every code, `en` in both clock phases, short `en` pulses, `en` falling in the hold and in the ready count, a clock that stops and restarts | Verilator | `seq_bench` |
+| reset test on the RTL itself, counting every output that is X or Z at a sampled cycle | Icarus | `seq_reset` |
+| stock OpenROAD-flow-scripts on ihp-sg13g2 (`make flow`, `flow/config.mk`, `flow/constraint.sdc`), slow and fast corners, 5% derate, routed | OpenROAD | `flow_setup`, `flow_hold`, `flow_violations` |
+
+`verif/seq.sh` builds both simulations from the RTL in its run folder. The planted fault `seq_ready_count` (ready one edge early) gives 313 failures there (`bash verif/seq.sh` in a copy with the patch applied). `flow/flow_figures.py` reads the worst slack at each corner, the router's DRC report and the antenna count, and fails on a report that is missing or does not parse. `make seq_spice` writes the routed netlist as a SPICE subcircuit of the kit's sg13g2 cells (`flow/seq_spice.py`), and the pd bench runs it at transistor level, so the power-down current counts the flops' leakage.
+
 ## Running it
 
-The project needs ngspice, Icarus Verilog, KLayout (for IHP's PCells), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 or later with venv, and the sign-off command `signoff`, which runs Magic and Netgen for the core's extraction. Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, which CI prints.
+The project needs ngspice, Icarus Verilog, Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout (for IHP's PCells), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 or later with venv, and the sign-off command `signoff`, which runs Magic and Netgen for the core's extraction. Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, which CI prints.
 
 Every bench at the typical corner, printing the table of rows (about 4 minutes on 8 cores):
 
     make table
 
-The tests, as CI runs them: `signoff run` whole on each configuration in `signoff/` (`golrin.toml` for the macro, `golrin_core.toml` for the drawn core's DRC, LVS, extraction and its own rows), then `make rules`, then the pytest tests of the measurement scripts, the rule script, the crossings table, the sizing tables and the noise fit:
+The tests, as CI runs them: `signoff run` whole on each configuration in `signoff/` (`golrin.toml` for the macro, `golrin_core.toml` for the drawn core's DRC, LVS, extraction and its own rows), then `make rules`, then the pytest tests of the measurement scripts, the noise model, the flow's report readers, the sequencer's SPICE writer and bench script, the datasheet script, the rule script, the crossings table, the sizing tables and the noise fit:
 
     make test
 
-`.ci/run` installs what is missing (make, python3-venv) and then runs `make test`. Both make targets build the Python venv from `requirements.txt`, the sequencer's Icarus image for d_cosim and the core's GDS first.
+`.ci/run` installs what is missing (make, python3-venv) and then runs `make test`. Both make targets build the Python venv from `requirements.txt`, the sequencer's Icarus image for d_cosim, the core's GDS and the routed sequencer (about a minute of OpenROAD) first.
 
 While working on one bench, run it at one corner with `signoff sim signoff/golrin.toml BENCH --corner tt`.
 
@@ -131,6 +147,10 @@ Other targets:
 | `make gds` | builds `build/gds/golrin_core.gds` from `layout/golrin_core.py` (about 35 s) |
 | `make rules` | measures LU.b and the wide-line spaces on the built GDS, and fails past their limits |
 | `make plot` | redraws `doc/golrin_core_layout.png` from the built GDS |
+| `make flow` | runs the sequencer through OpenROAD-flow-scripts into `build/flow` (about a minute on 2 cores) |
+| `make seq_spice` | writes the routed sequencer as a SPICE subcircuit of kit cells, `build/flow/golrin_seq.spice` |
+| `make datasheet` | runs the stab and model benches at the four corners and the wake bench at tt, and redraws the datasheet's curves and model table (about 3 minutes) |
+| `make datasheet-table` | writes the datasheet's row table from the last `make test` |
 | `make crossings` | runs rf, stab, wake and pd at the seven crossings and writes `crossings/results.md` (about 25 minutes on 3 cores, not part of CI) |
 
 ## Benches
@@ -140,15 +160,19 @@ Other targets:
 | rf | `.sp` and `.noise`, sequencer released | s21_db at 2.44 GHz, worst s11_db from 2.40 to 2.48 GHz, nf_db (IEEE, 290 K, noiseless 50 Ω), ic_ma |
 | stab | `.sp` from 0.1 to 20 GHz, scikit-rf | mu_min, mu at 0.1, 2.44 and 20 GHz, frequency of the least |
 | wake | transient, sequencer in d_cosim | ready_ns, release_ns, errors from 400 ns and from `ready`, base error when fast charge ends (vbase_release_err_mv), the switches' kick (vbase_kick_mv), power_mw, ibias_v, iref_vds_v, ibias_ns, vbase_step_mv |
-| pd | transient ending in power-down, clk running | idd_ua into vdd and ibias |
+| pd | transient ending in power-down, clk running, routed sequencer as kit cells | idd_ua into vdd and ibias |
 | function | transient, `en` to `ready` to a −40 dBm tone | gain_db from `ready`, ready_ns |
 | p1db | transient power sweep, sequencer released | gain_ss_db, ip1db_dbm |
 | core | transient of the core alone, 5% step of ibias | ic_ma (Q1), mirror_overshoot_pct |
+| model | command: core fit, input network and macro `.noise` | nf_err_db, nf_model_db, nf_transistor_db, fmin_db, zopt_re_ohm, zopt_im_ohm, rn_ohm, te_model_k, nf_mismatch_db, s21_db |
+| seq | command: Verilator bench and Icarus reset test | failures, unknown_outputs |
+| flow | command: reports of `make flow` | setup_slack_ns, hold_slack_ns, violations |
 
 The AC benches hold the sequencer's outputs at their released levels through sg13g2 tie cells, so Q1 runs at its working current. The wake bench takes `fc_code`, `en_offset` and `ref_current` as parameters. The project's own rows run it at codes 0, 3 and 15, with `en` 1 ns before a clk edge (fastest release) and 30 ps after one (slowest `ready`), at codes 3 and 5 for the base error at release, and once with ibias 10% low.
 
 ## Documents
 
+- `doc/datasheet.rst`: the macro's datasheet, with its curves and row table.
 - `doc/design_review.rst`: findings of the plan's review and the run that covers each.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
 - `crossings/results.md`: the rows at the crossings, generated by `make crossings`.
