@@ -246,6 +246,8 @@ def macro_source(name):
         return "RTL in logic simulation"
     if name.startswith("flow_"):
         return "routed sequencer, OpenROAD"
+    if name == "pd_current":
+        return "extracted core, routed sequencer as cells, other blocks schematic"
     return "extracted core, other blocks schematic"
 
 

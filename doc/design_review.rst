@@ -35,9 +35,11 @@ terms, with the run that now covers it. "CI" means the run is part of
      - high
      - An sg13g2_lgcp_1 clock gate in ``golrin_drive`` stops the clock while
        ``en`` is low.
-     - pd bench at fast_hot with clk running (CI). The flops in d_cosim draw
-       no current, so their leakage is not counted until the routed
-       sequencer runs as cells.
+     - pd bench at fast_hot with clk running (CI), with the routed
+       sequencer as kit cells at transistor level. Its leakage adds about
+       0.43 uA at fast_hot (0.52 uA with the d_cosim view, 0.95 uA with
+       the cells, ``signoff sim signoff/golrin.toml pd --corner
+       fast_hot``, extracted core).
    * - R3
      - Fast charge across Rf alone leaves Qb's base IB times Rc lower than
        Q1's, so Q1 is overdriven during the hold and the base steps at

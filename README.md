@@ -28,7 +28,7 @@ The signal path is a common-emitter npn13G2 stage (Q1) with inductive emitter de
 
 ## Results
 
-The tables below are `spec/table.md` from `signoff run signoff/golrin.toml` and `signoff run signoff/golrin_core.toml` in a run of `.ci/run` in a fresh clone with an empty HOME, which took 1181 s of wall time on 8 cores. The macro's rows run over the four corners (tt, slow_cold at ss, 1.14 V and −40 °C, slow_hot at ss, 1.14 V and 85 °C, fast_hot at ff, 1.26 V and 85 °C) and 16 mismatch samples at typical. The core is simulated from its extracted layout, with wire resistance and capacitance, and the input network, load, drivers and sequencer from their schematics. The sign-off calls such a run "on the schematic" because some blocks are still schematics, so the Netlist column says which parts were extracted. Both runs end in SIGNOFF OPEN. The rows marked "not measured" have no bench yet and stand in `signoff/pending`. The last six rows of the macro's table are the project's own wake-up rows, beyond the specification's.
+The tables below are `spec/table.md` from `signoff run signoff/golrin.toml` and `signoff run signoff/golrin_core.toml` in a run of `.ci/run` in a fresh clone with an empty HOME, which took 1135 s of wall time on 8 cores. The macro's rows run over the four corners (tt, slow_cold at ss, 1.14 V and −40 °C, slow_hot at ss, 1.14 V and 85 °C, fast_hot at ff, 1.26 V and 85 °C) and 16 mismatch samples at typical. The core is simulated from its extracted layout, with wire resistance and capacitance, and the input network, load and drivers from their schematics. The AC and wake benches run the sequencer as a released view or in d_cosim, and the pd bench runs the routed sequencer as kit cells. The sign-off calls such a run "on the schematic" because some blocks are still schematics, so the Netlist column says which parts were extracted. The macro's run ends in SIGNOFF PASS, with its three planted faults caught (`l2_decimal_slip` by s11, `fast_charge_swap` by model_nf, `seq_ready_count` by seq_bench). The core's run ends in SIGNOFF OPEN, because its two rule rows stand in `signoff/pending` for the reason given below the core's table. The last six rows of the macro's table are the project's own wake-up rows, beyond the specification's.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -40,24 +40,24 @@ The tables below are `spec/table.md` from `signoff run signoff/golrin.toml` and 
 | Noise figure at 2.44 GHz over mismatch samples | at most 3.5 | 1.2151 | dB | tt sample 11 | 1.1866 | 1.2151 | met on the schematic | extracted core, other blocks schematic |
 | Worst S11 from 2.40 to 2.48 GHz over mismatch samples | at most -8 | -15.222 | dB | tt sample 11 | -17.232 | -15.222 | met on the schematic | extracted core, other blocks schematic |
 | Active power from vdd and ibias after wake-up | at most 10 | 6.3657 | mW | tt | 6.3657 | 6.3657 | met on the schematic | extracted core, other blocks schematic |
-| Power-down current into vdd and ibias, from a transient | at most 3 | 0.51714 | uA | fast_hot | 0.51714 | 0.51714 | met on the schematic | extracted core, other blocks schematic |
-| Worst supply current error from 400 ns after enable on, against its final value | at most 2 | 0.011184 | % | slow_cold | 0.0017287 | 0.011184 | met on the schematic | extracted core, other blocks schematic |
-| Worst base bias error from 400 ns after enable on, against its final value | at most 2 | 0.0060591 | mV | slow_cold | 0.0019709 | 0.0060591 | met on the schematic | extracted core, other blocks schematic |
+| Power-down current into vdd and ibias, from a transient | at most 3 | 0.94664 | uA | fast_hot | 0.94664 | 0.94664 | met on the schematic | extracted core, routed sequencer as cells, other blocks schematic |
+| Worst supply current error from 400 ns after enable on, against its final value | at most 2 | 0.011165 | % | slow_cold | 0.0016206 | 0.011165 | met on the schematic | extracted core, other blocks schematic |
+| Worst base bias error from 400 ns after enable on, against its final value | at most 2 | 0.0061556 | mV | slow_cold | 0.0019709 | 0.0061556 | met on the schematic | extracted core, other blocks schematic |
 | Transient gain of a 2.44 GHz tone after ready, whole macro | at least 12 | 16.747 | dB | tt | 16.747 | 16.747 | met on the schematic | extracted core, other blocks schematic |
-| Model NF against transistor NF at 2.44 GHz, 50 ohm source | at most 0.3 |  | dB |  |  |  | not measured | — |
-| Failures of the self-checking sequencer bench | at most 0 |  |  |  |  |  | not measured | — |
-| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured | — |
-| Worst setup slack of the routed sequencer, slow and fast | at least 0 |  | ns |  |  |  | not measured | — |
-| Worst hold slack of the routed sequencer, slow and fast | at least 0 |  | ns |  |  |  | not measured | — |
-| Routing and antenna violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured | — |
+| Model NF against transistor NF at 2.44 GHz, 50 ohm source | at most 0.3 | 1.7485e-07 | dB | tt | 1.1127e-07 | 1.7485e-07 | met on the schematic | model against the extracted core |
+| Failures of the self-checking sequencer bench | at most 0 | 0 |  | tt | 0 | 0 | met | RTL, logic simulation |
+| Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL, logic simulation |
+| Worst setup slack of the routed sequencer, slow and fast | at least 0 | 3.2843 | ns | tt | 3.2843 | 3.2843 | met | routed gate netlist |
+| Worst hold slack of the routed sequencer, slow and fast | at least 0 | 0.1531 | ns | tt | 0.1531 | 0.1531 | met | routed gate netlist |
+| Routing and antenna violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met | routed gate netlist |
 | Noise figure at 2.44 GHz, stretch | at most 3 | 1.688 | dB | slow_hot | 1.0263 | 1.688 | met on the schematic (stretch) | extracted core, other blocks schematic |
 | Input 1 dB compression point at 2.44 GHz | at least -18 | -13.747 | dBm | tt | -13.747 | -13.747 | met on the schematic (stretch) | extracted core, other blocks schematic |
 | Enable to ready | at most 400 | 375.52 | ns | slow_hot en_offset=30p fc_code=15 | 282.64 | 375.52 | met on the schematic | extracted core, other blocks schematic |
-| Worst supply current error from ready, or 400 ns if earlier, against its final value | at most 2 | 0.1908 | % | slow_cold en_offset=-1n fc_code=15 | 0.033475 | 0.1908 | met on the schematic | extracted core, other blocks schematic |
-| Worst base bias error from ready, or 400 ns if earlier, against its final value | at most 2 | 0.091686 | mV | slow_cold en_offset=-1n fc_code=15 | 0.027393 | 0.091686 | met on the schematic | extracted core, other blocks schematic |
+| Worst supply current error from ready, or 400 ns if earlier, against its final value | at most 2 | 0.1908 | % | slow_cold en_offset=-1n fc_code=15 | 0.033439 | 0.1908 | met on the schematic | extracted core, other blocks schematic |
+| Worst base bias error from ready, or 400 ns if earlier, against its final value | at most 2 | 0.091687 | mV | slow_cold en_offset=-1n fc_code=15 | 0.027393 | 0.091687 | met on the schematic | extracted core, other blocks schematic |
 | Enable to the end of fast charge, en 1 ns before a clk edge, five cycles | at least 155, at most 160 | 157.91 | ns | slow_hot en_offset=-1n fc_code=3 | 157.69 | 157.91 | met on the schematic | extracted core, other blocks schematic |
 | Base bias error against its final value when fast charge ends | at most 2 | 0.9025 | mV | fast_hot en_offset=-1n fc_code=3 | 0.3186 | 0.9025 | met on the schematic | extracted core, other blocks schematic |
-| Worst supply current error from ready, fastest release, ibias 10% low | at most 2 | 0.20461 | % | slow_cold en_offset=-1n fc_code=3 ref_current=225u | 0.035488 | 0.20461 | met on the schematic | extracted core, other blocks schematic |
+| Worst supply current error from ready, fastest release, ibias 10% low | at most 2 | 0.20461 | % | slow_cold en_offset=-1n fc_code=3 ref_current=225u | 0.035428 | 0.20461 | met on the schematic | extracted core, other blocks schematic |
 
 The drawn core's own configuration checks its DRC (no errors), LVS (match) and extraction, and holds two rows on the core alone at the four corners of its locked limits. Its area is 13,233 µm².
 
@@ -110,7 +110,7 @@ Every port is labelled on metal in the top cell. The sign-off extracts the core 
 
 ## Noise model
 
-`model/golrin_model.py` describes the core, with L2 in its emitter and the load at its output, as a noisy two-port: veq and ieq in front of a noiseless one, with their complex correlation. From them it gives F against a complex source impedance, Fmin, Zopt, Rn, the noise temperature Te = T0(F − 1) with T0 = 290 K, and the gain. The command bench `model` (`model/model_bench.py`) fits it at each corner from `.noise` runs of the core at six source terminations and from the core's S-parameters. It measures the input network (C1, L1 with its loss, and the wire loads) with `.sp` at the same corner and adds that network's thermal noise at the circuit's temperature. It then cascades the two to predict the macro's NF from 50 Ω and runs the macro's own `.noise` in the same command. The two agree to under 1e-6 dB at every corner (row `model_nf`, extracted core), which is what a linear cascade should give. The row would catch a top level that is wired differently from its blocks, and the planted fault `fast_charge_swap` (the core's fast-charge controls swapped at the top) moves it to 1.2 to 1.7 dB (`signoff sim signoff/golrin.toml model` at the four corners in a copy with the patch applied, extracted core). The model's unit tests (`tests/test_model.py`) include the bipolar device of section 1.9.2 of *Noise in Integrated Circuits*, Chapter 1 (IC 1 mA, β 100, rb 50 Ω, giving Ropt near 570 Ω and Fmin near 1.22). `doc/datasheet.rst` has the fitted figures at each corner.
+`model/golrin_model.py` describes the core, with L2 in its emitter and the load at its output, as a noisy two-port: veq and ieq in front of a noiseless one, with their complex correlation. From them it gives F against a complex source impedance, Fmin, Zopt, Rn, the noise temperature Te = T0(F − 1) with T0 = 290 K, and the gain. The command bench `model` (`model/model_bench.py`) fits it at each corner from `.noise` runs of the core at six source terminations and from the core's S-parameters. It measures the input network (C1, L1 with its loss, and the wire loads) with `.sp` at the same corner and adds that network's thermal noise at the circuit's temperature. It then cascades the two to predict the macro's NF from 50 Ω and runs the macro's own `.noise` in the same command. The two agree to under 1e-6 dB at every corner (row `model_nf`, extracted core), which is what a linear cascade should give. The row would catch a top level that is wired differently from its blocks, and the planted fault `fast_charge_swap` (the core's fast-charge controls swapped at the top) moves it to 1.19 to 1.73 dB over the four corners (faults check of the CI run below, extracted core). The model's unit tests (`tests/test_model.py`) include the bipolar device of section 1.9.2 of *Noise in Integrated Circuits*, Chapter 1 (IC 1 mA, β 100, rb 50 Ω, giving Ropt near 570 Ω and Fmin near 1.22). `doc/datasheet.rst` has the fitted figures at each corner.
 
 ## Sequencer
 
@@ -122,7 +122,7 @@ Every port is labelled on metal in the top cell. The sign-off extracts the core 
 | reset test on the RTL itself, counting every output that is X or Z at a sampled cycle | Icarus | `seq_reset` |
 | stock OpenROAD-flow-scripts on ihp-sg13g2 (`make flow`, `flow/config.mk`, `flow/constraint.sdc`), slow and fast corners, 5% derate, routed | OpenROAD | `flow_setup`, `flow_hold`, `flow_violations` |
 
-`verif/seq.sh` builds both simulations from the RTL in its run folder. The planted fault `seq_ready_count` (ready one edge early) gives 313 failures there (`bash verif/seq.sh` in a copy with the patch applied). `flow/flow_figures.py` reads the worst slack at each corner, the router's DRC report and the antenna count, and fails on a report that is missing or does not parse. `make seq_spice` writes the routed netlist as a SPICE subcircuit of the kit's sg13g2 cells (`flow/seq_spice.py`), and the pd bench runs it at transistor level, so the power-down current counts the flops' leakage.
+`verif/seq.sh` builds both simulations from the RTL in its run folder. The planted fault `seq_ready_count` (ready one edge early) gives 313 failures there (faults check of the CI run below). `flow/flow_figures.py` reads the worst slack at each corner, the router's DRC report and the antenna count, and fails on a report that is missing or does not parse. `make seq_spice` writes the routed netlist as a SPICE subcircuit of the kit's sg13g2 cells (`flow/seq_spice.py`), and the pd bench runs it at transistor level, so the power-down current counts the flops' leakage.
 
 ## Running it
 
