@@ -155,6 +155,8 @@ let ibias_ns = (vecmin(time + (ibias_waiting gt 0)) - t_en)*1e9
 echo "ibias_ns = $&ibias_ns"
 
 * waveform for the datasheet, written to the run folder
+set wr_singlescale
+set wr_vecnames
 wrdata wake_wave.txt vbase idd v(ready)
 .endc
 

@@ -3,10 +3,8 @@
 
 import argparse
 import csv
-import math
 import sys
 import textwrap
-import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -17,9 +15,10 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
-sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "crossings"))
 
-from measure import read_two_port, stability_mu  # noqa: E402
+from crossings import CrossingsError, include_chain, limit_text, margin, read_rows, read_toml  # noqa: E402
+from measure import MeasureError, read_table, read_two_port, stability_mu  # noqa: E402
 
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_hot"]
 STYLE = {"tt": ("k", "-"), "slow_cold": ("tab:blue", "--"), "slow_hot": ("tab:red", "--"), "fast_hot": ("tab:orange", ":")}
@@ -38,19 +37,6 @@ def corner_folder(runs, bench, corner):
     if not folder.is_dir():
         raise DatasheetError(f"no run folder {folder}: run the datasheet benches first")
     return folder
-
-
-def read_columns(path, count):
-    """Columns of an ngspice wrdata file, which repeats the scale before every vector."""
-    if not path.is_file():
-        raise DatasheetError(f"{path} is missing")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise DatasheetError(f"{path} does not parse: {error}") from None
-    if table.shape[1] != 2 * count or table.shape[0] < 2:
-        raise DatasheetError(f"{path} has {table.shape[1]} columns, not {2 * count}")
-    return table[:, 0], [table[:, 2 * n + 1] for n in range(count)]
 
 
 def finish(figure, axes, path, caption):
@@ -149,8 +135,7 @@ def model_curve(runs, corner, curve):
 
 # wake-up waveform
 def plot_wake(runs, out, caption):
-    folder = corner_folder(runs, "wake", WAKE_RUN)
-    time, (vbase, idd, ready) = read_columns(folder / "wake_wave.txt", 3)
+    time, vbase, idd, ready = wake_columns(corner_folder(runs, "wake", WAKE_RUN))
     nanoseconds = time * 1e9
     figure, axes = plt.subplots(3, 1, figsize=(6.0, 4.6), sharex=True)
     axes[0].plot(nanoseconds, vbase * 1e3, "k", linewidth=1.0)
@@ -163,6 +148,15 @@ def plot_wake(runs, out, caption):
     axes[2].set_xlim(0, 700)
     axes[0].set_title("Wake-up at tt, fc_cycles 3, en 1 ns before a clk edge", fontsize=9)
     finish(figure, axes, out / "datasheet_wake.png", caption)
+
+
+def wake_columns(folder):
+    names = ["time", "vbase", "idd", "v(ready)"]
+    try:
+        table = read_table(folder / "wake_wave.txt", names)
+    except MeasureError as error:
+        raise DatasheetError(str(error)) from None
+    return [table[name] for name in names]
 
 
 def read_csv(path):
@@ -178,30 +172,18 @@ def read_csv(path):
 # row table
 def limits_of(config):
     """Rows of a configuration and of the files it includes, by name."""
-    text = tomllib.loads((ROOT / config).read_text())
-    included = text.get("include", [])
-    rows = {}
-    for path in [included] if isinstance(included, str) else included:
-        rows |= limits_of(path)
-    for row in text.get("spec", []):
-        rows[row["name"]] = row
-    return rows
-
-
-def limit_text(row):
-    parts = []
-    if "min" in row:
-        parts.append(f"at least {row['min']:g}")
-    if "max" in row:
-        parts.append(f"at most {row['max']:g}")
-    return ", ".join(parts)
+    try:
+        return read_rows(include_chain(read_toml(ROOT / config), ROOT))
+    except CrossingsError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def worst_of(row, values):
     """The value nearest its limit: the least for a min row, the greatest for a max row."""
-    if "min" in row and "max" in row:
-        return min(values, key=lambda value: min(value - row["min"], row["max"] - value))
-    return min(values) if "min" in row else max(values)
+    try:
+        return min(values, key=lambda value: margin(row, value))
+    except CrossingsError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def table_lines(config, values_csv, source):
@@ -228,8 +210,10 @@ def table_lines(config, values_csv, source):
     return lines
 
 
-def rst_table(lines):
-    header = ("Row", "Limit", "Least", "Typical", "Worst", "Unit", "From")
+ROW_HEADER = ("Row", "Limit", "Least", "Typical", "Worst", "Unit", "From")
+
+
+def rst_table(header, lines):
     widths = [max(len(str(line[n])) for line in [header, *lines]) for n in range(len(header))]
     rule = "  ".join("=" * width for width in widths)
 
@@ -252,18 +236,18 @@ def macro_source(name):
 
 
 def write_table(arguments):
-    lines = rst_table(table_lines("signoff/golrin.toml", arguments.macro_values, macro_source))
+    lines = rst_table(ROW_HEADER, table_lines("signoff/golrin.toml", arguments.macro_values, macro_source))
     lines += ["", "The drawn core's own rows, from its configuration:", ""]
-    lines += rst_table(table_lines("signoff/golrin_core.toml", arguments.core_values, lambda name: "extracted core"))
+    lines += rst_table(ROW_HEADER, table_lines("signoff/golrin_core.toml", arguments.core_values, lambda name: "extracted core"))
     text = [f".. Generated by doc/datasheet.py table from {arguments.macro_values} and {arguments.core_values}.", "", *lines, ""]
     Path(arguments.output).write_text("\n".join(text))
     print(f"wrote {arguments.output}")
 
 
 # fitted model at each corner
-MODEL_COLUMNS = [("Corner", None), ("Fmin (dB)", "fmin_db"), ("Zopt (ohm)", None), ("Rn (ohm)", "rn_ohm"),
-                 ("NF model (dB)", "nf_model_db"), ("NF transistors (dB)", "nf_transistor_db"),
+MODEL_FIGURES = [("Rn (ohm)", "rn_ohm"), ("NF model (dB)", "nf_model_db"), ("NF transistors (dB)", "nf_transistor_db"),
                  ("Te (K)", "te_model_k"), ("Mismatch loss (dB)", "nf_mismatch_db"), ("S21 model (dB)", "s21_db")]
+MODEL_HEADER = ("Corner", "Fmin (dB)", "Zopt (ohm)", *(heading for heading, _ in MODEL_FIGURES))
 
 
 def model_figures(runs, corner):
@@ -288,16 +272,10 @@ def write_model_table(runs, path, command):
         found = model_figures(runs, corner)
         try:
             zopt = f"{found['zopt_re_ohm']:.1f} {'+' if found['zopt_im_ohm'] >= 0 else '-'} j{abs(found['zopt_im_ohm']):.1f}"
-            cells = [corner if name is None and heading == "Corner" else zopt if name is None else f"{found[name]:.3g}"
-                     for heading, name in MODEL_COLUMNS]
+            lines.append((corner, f"{found['fmin_db']:.3g}", zopt, *(f"{found[name]:.3g}" for _, name in MODEL_FIGURES)))
         except KeyError as error:
             raise DatasheetError(f"the model run at {corner} printed no {error}") from None
-        lines.append(tuple(cells))
-    header = tuple(heading for heading, _ in MODEL_COLUMNS)
-    widths = [max(len(line[n]) for line in [header, *lines]) for n in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    body = ["  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip() for line in [header, *lines]]
-    text = [f".. Generated by doc/datasheet.py curves from {command}.", "", rule, body[0], rule, *body[1:], rule, ""]
+    text = [f".. Generated by doc/datasheet.py curves from {command}.", "", *rst_table(MODEL_HEADER, lines), ""]
     path.write_text("\n".join(text))
     print(f"wrote {path}")
 

@@ -30,31 +30,36 @@ def test_worst_of_a_window_row_is_the_nearer_edge():
     assert datasheet.worst_of(row, [156.0, 155.2]) == 155.2
 
 
-# wrdata tables
-def test_columns_of_a_wrdata_table(tmp_path):
-    time = np.linspace(0, 1e-6, 5)
-    path = tmp_path / "wave.txt"
-    np.savetxt(path, np.column_stack([time, 2 * time, time, -time]))
-    scale, (first, second) = datasheet.read_columns(path, 2)
+# wake waveform
+def write_wake(path, columns, header="time vbase idd v(ready)"):
+    with open(path, "w") as table:
+        table.write(f" {header}\n")
+        np.savetxt(table, np.column_stack(columns))
+
+
+def test_wake_columns_in_their_order(tmp_path):
+    time = np.linspace(0, 1e-6, 20)
+    write_wake(tmp_path / "wake_wave.txt", [time, 2 * time, time + 1, -time])
+    scale, vbase, idd, ready = datasheet.wake_columns(tmp_path)
     assert np.allclose(scale, time)
-    assert np.allclose(first, 2 * time)
-    assert np.allclose(second, -time)
+    assert np.allclose(vbase, 2 * time)
+    assert np.allclose(idd, time + 1)
+    assert np.allclose(ready, -time)
 
 
-def test_wrdata_table_with_too_few_columns_fails(tmp_path):
-    path = tmp_path / "wave.txt"
-    np.savetxt(path, np.ones((4, 4)))
+def test_wake_table_with_too_few_columns_fails(tmp_path):
+    time = np.linspace(0, 1e-6, 20)
+    write_wake(tmp_path / "wake_wave.txt", [time, time, time], header="time vbase idd")
     with pytest.raises(DatasheetError):
-        datasheet.read_columns(path, 3)
+        datasheet.wake_columns(tmp_path)
 
 
-def test_garbled_or_missing_wrdata_table_fails(tmp_path):
-    path = tmp_path / "wave.txt"
-    path.write_text("0 1\n1 x\n")
+def test_garbled_or_missing_wake_table_fails(tmp_path):
+    (tmp_path / "wake_wave.txt").write_text(" time vbase idd v(ready)\n0 1 2 3\n1 x 2 3\n")
     with pytest.raises(DatasheetError):
-        datasheet.read_columns(path, 1)
+        datasheet.wake_columns(tmp_path)
     with pytest.raises(DatasheetError):
-        datasheet.read_columns(tmp_path / "absent.txt", 1)
+        datasheet.wake_columns(tmp_path / "absent")
 
 
 # row table
