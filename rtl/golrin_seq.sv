@@ -3,15 +3,16 @@
 // Wake-up sequencer of the LNA bias. Enable low clears every flop at once, and
 // fast charge rises with enable without waiting for a clock edge. Two flops
 // bring enable into the gated clock, the counter then holds fast charge for
-// fc_cycles edges, and ready follows four edges after the release. The hold is
-// clamped to 3 to 5 edges: the base needs about 130 ns at slow_cold to charge once
-// ibias has arrived, and a hold of 6 or more would put ready past 400 ns.
+// fc_cycles edges (clamped to 3 to 5), and ready follows four edges after the
+// release. Once it is both released and ready the sequencer drops gclk_en, which
+// stops its own clock at the gate so that no clock harmonic reaches the LNA's band.
 module golrin_seq (
     input  logic       gclk,
     input  logic       seq_en,
     input  logic [3:0] fc_cycles,
     output logic       fast_charge,
-    output logic       seq_ready
+    output logic       seq_ready,
+    output logic       gclk_en
 );
 
     logic [1:0] sync;
@@ -19,6 +20,8 @@ module golrin_seq (
     logic       released;
     logic [3:0] hold;
 
+    // The base needs about 130 ns at slow_cold to charge once ibias has arrived,
+    // and a hold of 6 or more would put ready past 400 ns.
     assign hold = (fc_cycles < 4'd3) ? 4'd3 :
                   (fc_cycles > 4'd5) ? 4'd5 : fc_cycles;
 
@@ -49,5 +52,9 @@ module golrin_seq (
     end
 
     assign fast_charge = seq_en & ~released;
+
+    // Ready alone must not stop the clock, because a power-up can leave ready
+    // high with fast charge still on.
+    assign gclk_en = seq_en & ~(seq_ready & released);
 
 endmodule

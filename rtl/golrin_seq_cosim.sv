@@ -6,7 +6,8 @@ module golrin_seq_cosim (
     input  logic       seq_en,
     input  logic [3:0] fc_cycles,
     output logic       fast_charge,
-    output logic       seq_ready
+    output logic       seq_ready,
+    output logic       gclk_en
 );
 
     wire core_en = seq_en;
@@ -16,7 +17,8 @@ module golrin_seq_cosim (
         .seq_en      (core_en),
         .fc_cycles   (fc_cycles),
         .fast_charge (fast_charge),
-        .seq_ready   (seq_ready)
+        .seq_ready   (seq_ready),
+        .gclk_en     (gclk_en)
     );
 
     // Every flop starts unknown in Icarus, and the bridge sends no event for

@@ -31,11 +31,13 @@ def kit():
 # Laid out as OpenROAD's write_verilog writes a routed block.
 ROUTED = r"""module golrin_seq (fast_charge,
     gclk,
+    gclk_en,
     seq_en,
     seq_ready,
     fc_cycles);
  output fast_charge;
  input gclk;
+ output gclk_en;
  input seq_en;
  output seq_ready;
  input [3:0] fc_cycles;
@@ -59,6 +61,9 @@ ROUTED = r"""module golrin_seq (fast_charge,
     .B2(fc_cycles[2]),
     .A2(fc_cycles[1]),
     .A1(fc_cycles[0]));
+ sg13g2_nand2_1 _56_ (.Y(gclk_en),
+    .B(net5),
+    .A(\sync[0] ));
  sg13g2_nor2_1 _55_ (.Y(seq_ready),
     .A(\sync[0] ),
     .B(net5));
@@ -67,11 +72,12 @@ endmodule
 
 EXPECTED = [
     ".subckt golrin_seq vdd vss gclk seq_en fc_cycles3 fc_cycles2 fc_cycles1 fc_cycles0 "
-    "fast_charge seq_ready",
+    "fast_charge seq_ready gclk_en",
     "xinput6 net5 seq_en vdd vss sg13g2_buf_1",
     "x_sync_0___DFF_PN0_ _sync_0_ _sync_0___DFF_PN0__Q_N_open gclk net net5 vdd vss sg13g2_dfrbp_1",
     "x_sync_0___DFF_PN0__1 net vdd vss sg13g2_tiehi",
     "x_54_ fast_charge fc_cycles0 fc_cycles1 fc_cycles3 fc_cycles2 vdd vss sg13g2_a22oi_1",
+    "x_56_ gclk_en _sync_0_ net5 vdd vss sg13g2_nand2_1",
     "x_55_ seq_ready _sync_0_ net5 vdd vss sg13g2_nor2_1",
     ".ends golrin_seq",
 ]
@@ -112,6 +118,8 @@ def test_nothing_dropped_says_so(tmp_path, kit):
     (lambda text: text.replace("    .B(net5));\nendmodule", "    .B());\nendmodule"), "input B"),
     (lambda text: text.replace(" input gclk;", " input gclk;\n input spare;")
         .replace("    gclk,", "    gclk,\n    spare,"), "ports of golrin_seq"),
+    (lambda text: text.replace(" output gclk_en;\n", "").replace("    gclk_en,\n", ""),
+     "ports of golrin_seq"),
     (lambda text: text.replace(" wire net5;", " wire net5;\n assign net5 = seq_en;"), "not handled"),
     (lambda text: text.replace(".L_HI(net)", ".L_HI(1'b1)"), "not to one net"),
     (lambda text: text.replace(".D(net),", ".D(net),\n    .D(net5),"), "twice"),

@@ -6,13 +6,15 @@ module golrin_seq_model (
     input  logic       seq_en,
     input  logic [3:0] fc_cycles,
     output logic       fast_charge,
-    output logic       seq_ready
+    output logic       seq_ready,
+    output logic       gclk_en
 );
 
     // Edge 1 is the first rising edge that finds enable high. The two
     // synchroniser flops fill on edges 1 and 2, the counter sees enable from
     // edge 3 on and holds for the clamped code, so fast charge ends on edge
-    // hold + 3 and ready rises four edges later, on edge hold + 7.
+    // hold + 3 and ready rises four edges later, on edge hold + 7. That edge
+    // is the last one the gate lets through until enable falls.
     int edges = 0;
     int hold;
 
@@ -33,6 +35,7 @@ module golrin_seq_model (
 
         fast_charge = seq_en && edges < hold + 3;
         seq_ready   = seq_en && edges >= hold + 7;
+        gclk_en     = seq_en && edges < hold + 7;
     end
 
 endmodule

@@ -48,7 +48,10 @@ timeout 60 "$out/bench/seq_bench" > "$out/bench.log" 2>&1 \
     || fail "the bench simulation failed" "$out/bench.log"
 bench_samples=$(read_count samples "$out/bench.log")
 failures=$(read_count failures "$out/bench.log")
+gated_edges=$(read_count gated_edges_after_ready "$out/bench.log")
+power_up_cases=$(read_count power_up_cases "$out/bench.log")
 [ "$bench_samples" -gt 0 ] || fail "the bench compared no samples" "$out/bench.log"
+[ "$power_up_cases" -gt 0 ] || fail "the bench ran no power-up case" "$out/bench.log"
 
 # reset test
 iverilog -g2012 -Wall -s seq_reset -o "$out/reset.vvp" verif/seq_reset.sv "${sources[@]}" \
@@ -60,7 +63,8 @@ unknown_outputs=$(read_count unknown_outputs "$out/reset.log")
 [ "$reset_samples" -gt 0 ] || fail "the reset test took no samples" "$out/reset.log"
 
 # figures
-echo "seq bench: $bench_samples samples compared with the model, log $out/bench.log"
+echo "seq bench: $bench_samples samples compared with the model, $power_up_cases power-up cases," \
+    "$gated_edges gated clock edges after ready, log $out/bench.log"
 grep '^mismatch' "$out/bench.log" | head -n 20 || true
 echo "seq reset: $reset_samples output samples, log $out/reset.log"
 grep '^unknown output' "$out/reset.log" | head -n 20 || true

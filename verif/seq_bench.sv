@@ -1,47 +1,82 @@
 `timescale 1ns / 1ps
 
 // Self-checking bench of golrin_seq against golrin_seq_model
+
+// sg13g2_lgcp_1: a latch open while clk is low, then an AND
+module seq_clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gclk
+);
+
+    logic latched = 1'b0;
+
+    always_latch
+        if (!clk)
+            latched = enable;
+
+    assign gclk = clk & latched;
+
+endmodule
+
 module seq_bench;
 
     localparam realtime PERIOD = 31.25;
     localparam realtime HALF = PERIOD / 2;
     localparam realtime NEAR = 0.010;
 
-    logic       gclk = 1'b0;
+    logic       clk = 1'b0;
     logic       seq_en = 1'b0;
     logic [3:0] fc_cycles = 4'd3;
     logic       clock_running = 1'b1;
+    logic       comparing = 1'b1;
 
-    logic fast_charge, seq_ready;
-    logic model_fast_charge, model_seq_ready;
+    logic gclk, fast_charge, seq_ready, gclk_en;
+    logic model_gclk, model_fast_charge, model_seq_ready, model_gclk_en;
+
+    // The design and the model each run from their own gate on the same clk.
+    seq_clock_gate gate (
+        .clk    (clk),
+        .enable (gclk_en),
+        .gclk   (gclk)
+    );
 
     golrin_seq dut (
         .gclk        (gclk),
         .seq_en      (seq_en),
         .fc_cycles   (fc_cycles),
         .fast_charge (fast_charge),
-        .seq_ready   (seq_ready)
+        .seq_ready   (seq_ready),
+        .gclk_en     (gclk_en)
+    );
+
+    seq_clock_gate model_gate (
+        .clk    (clk),
+        .enable (model_gclk_en),
+        .gclk   (model_gclk)
     );
 
     golrin_seq_model model (
-        .gclk        (gclk),
+        .gclk        (model_gclk),
         .seq_en      (seq_en),
         .fc_cycles   (fc_cycles),
         .fast_charge (model_fast_charge),
-        .seq_ready   (model_seq_ready)
+        .seq_ready   (model_seq_ready),
+        .gclk_en     (model_gclk_en)
     );
 
-    string scenario = "power-up";
+    string scenario = "reset";
     int samples = 0;
     int failures = 0;
     int released_samples[16];
     int ready_samples[16];
+    int gated_edges_after_ready = 0;
 
     // clock on a fixed half-period grid
     always begin
         #HALF;
         if (clock_running)
-            gclk = ~gclk;
+            clk = ~clk;
     end
 
     // comparison
@@ -57,6 +92,7 @@ module seq_bench;
         samples++;
         check("fast_charge", fast_charge, model_fast_charge);
         check("seq_ready", seq_ready, model_seq_ready);
+        check("gclk_en", gclk_en, model_gclk_en);
         if (seq_en && !model_fast_charge && !model_seq_ready)
             released_samples[fc_cycles]++;
         if (model_seq_ready)
@@ -68,7 +104,7 @@ module seq_bench;
     // more just after each change of enable.
     initial begin
         #(HALF / 2);
-        forever begin
+        while (comparing) begin
             compare();
             #HALF;
         end
@@ -82,8 +118,20 @@ module seq_bench;
     endtask
 
     task automatic edges(int n);
-        repeat (n) @(posedge gclk);
+        repeat (n) @(posedge clk);
     endtask
+
+    // Released and ready leave nothing for a clock edge to do, so an edge
+    // that passes the gate then is a failure. The flops have not taken this
+    // edge yet when the check reads them.
+    always @(posedge gclk) begin
+        if ((seq_ready && !fast_charge) || model_seq_ready) begin
+            gated_edges_after_ready++;
+            failures++;
+            $display("mismatch at %0.3f ns in %s: clock edge through the gate after ready",
+                     $realtime, scenario);
+        end
+    end
 
     // 0 just before an edge, 1 just after, 2 mid high phase, 3 mid low phase
     function automatic string phase_name(int phase);
@@ -105,7 +153,7 @@ module seq_bench;
     endtask
 
     task automatic rise_at(int phase);
-        @(posedge gclk);
+        @(posedge clk);
         phase_delay(phase);
         set_enable(1'b1);
     endtask
@@ -117,9 +165,9 @@ module seq_bench;
 
     task automatic stop_clock(logic level);
         if (level)
-            @(posedge gclk);
+            @(posedge clk);
         else
-            @(negedge gclk);
+            @(negedge clk);
         #5.0;
         clock_running = 1'b0;
     endtask
@@ -164,7 +212,7 @@ module seq_bench;
 
     task automatic timed_wake(realtime offset, realtime release_ns, realtime ready_ns);
         fc_cycles = 4'd3;
-        @(posedge gclk);
+        @(posedge clk);
         #(offset < 0.0 ? PERIOD + offset : offset);
         dut_release = -1.0;
         dut_ready = -1.0;
@@ -178,6 +226,107 @@ module seq_bench;
         check_time("model release", model_release, release_ns);
         check_time("model ready", model_ready, ready_ns);
         idle(3);
+    endtask
+
+    // Power-up cases. Enable of this copy is high from time zero and never
+    // clears its flops, and each case writes them with the clock held low, as a
+    // power-up leaves them, then runs the clock. The model counts edges from
+    // enable and has no state to start from, so these cases are checked by
+    // properties instead: fast charge ends within POWER_UP_RELEASE edges, ready
+    // and a stopped clock follow within POWER_UP_READY, and the clock never
+    // stops while fast charge is on.
+    localparam int POWER_UP_RELEASE = 8;   // hold of 5, after two edges of synchroniser
+    localparam int POWER_UP_READY = 16;    // a count left at 4 in the ready count wraps first
+    localparam int POWER_UP_EDGES = 20;
+
+    logic       power_clk = 1'b0;
+    logic       power_en = 1'b1;
+    logic [3:0] power_code = 4'd0;
+    logic       power_gclk, power_fast_charge, power_seq_ready, power_gclk_en;
+
+    seq_clock_gate power_gate (
+        .clk    (power_clk),
+        .enable (power_gclk_en),
+        .gclk   (power_gclk)
+    );
+
+    golrin_seq power_dut (
+        .gclk        (power_gclk),
+        .seq_en      (power_en),
+        .fc_cycles   (power_code),
+        .fast_charge (power_fast_charge),
+        .seq_ready   (power_seq_ready),
+        .gclk_en     (power_gclk_en)
+    );
+
+    int power_up_cases = 0;
+    int power_up_samples = 0;
+    int worst_release_edges = 0;
+    int worst_ready_edges = 0;
+
+    always @(posedge power_gclk) begin
+        if (power_seq_ready && !power_fast_charge) begin
+            gated_edges_after_ready++;
+            failures++;
+            $display("mismatch at %0.3f ns in %s: clock edge through the gate after ready",
+                     $realtime, scenario);
+        end
+    end
+
+    task automatic power_fail(string what);
+        failures++;
+        $display("mismatch at %0.3f ns in %s: %s", $realtime, scenario, what);
+    endtask
+
+    // state bits, MSB first: sync[1:0], count[3:0], released, seq_ready
+    task automatic power_up(int state, int code);
+        int release_edge = -1;
+        int ready_edge = -1;
+        logic charging;
+
+        scenario = $sformatf("power-up, sync %b, count %0d, released %b, ready %b, code %0d",
+                             2'(state >> 6), 4'(state >> 2), state[1], state[0], code);
+        power_code = 4'(code);
+        power_dut.sync = 2'(state >> 6);
+        power_dut.count = 4'(state >> 2);
+        power_dut.released = state[1];
+        power_dut.seq_ready = state[0];
+
+        for (int edge_count = 0; edge_count <= POWER_UP_EDGES; edge_count++) begin
+            // low phase, after the last edge and with the gate's latch open
+            #(HALF / 2);
+            power_up_samples++;
+            if (!power_fast_charge && release_edge < 0)
+                release_edge = edge_count;
+            if (power_fast_charge && release_edge >= 0)
+                power_fail("fast charge on again after its release");
+            if (power_seq_ready && !power_fast_charge && !power_gclk_en && ready_edge < 0)
+                ready_edge = edge_count;
+            if (power_fast_charge && !power_gclk_en)
+                power_fail("gclk_en low while fast charge is on");
+            if (edge_count == POWER_UP_EDGES)
+                break;
+
+            charging = power_fast_charge;
+            #(HALF / 2);
+            power_clk = 1'b1;
+            #(HALF / 2);
+            if (charging && !power_gclk)
+                power_fail("clock edge stopped at the gate while fast charge is on");
+            #(HALF / 2);
+            power_clk = 1'b0;
+        end
+
+        if (release_edge < 0 || release_edge > POWER_UP_RELEASE)
+            power_fail($sformatf("fast charge still on after %0d edges", POWER_UP_RELEASE));
+        if (ready_edge < 0 || ready_edge > POWER_UP_READY)
+            power_fail($sformatf("not ready with the clock stopped after %0d edges", POWER_UP_READY));
+        if (power_fast_charge || !power_seq_ready || power_gclk_en)
+            power_fail($sformatf("ends with fast charge %b, ready %b, gclk_en %b",
+                                 power_fast_charge, power_seq_ready, power_gclk_en));
+        worst_release_edges = release_edge > worst_release_edges ? release_edge : worst_release_edges;
+        worst_ready_edges = ready_edge > worst_ready_edges ? ready_edge : worst_ready_edges;
+        power_up_cases++;
     endtask
 
     initial begin
@@ -297,7 +446,20 @@ module seq_bench;
             end
         end
 
+        comparing = 1'b0;
+        clock_running = 1'b0;
+
+        // every state of the flops, with every code
+        for (int state = 0; state < 256; state++)
+            for (int code = 0; code < 16; code++)
+                power_up(state, code);
+
         $display("samples = %0d", samples);
+        $display("gated_edges_after_ready = %0d", gated_edges_after_ready);
+        $display("power_up_cases = %0d", power_up_cases);
+        $display("power_up_samples = %0d", power_up_samples);
+        $display("power_up_worst_release_edges = %0d", worst_release_edges);
+        $display("power_up_worst_ready_edges = %0d", worst_ready_edges);
         $display("failures = %0d", failures);
         $finish;
     end
