@@ -4,11 +4,12 @@
 
 vsupply vdd 0 {vdd}
 
-* bias on, fast charge off
+* bias on, fast charge and base clamp off
 vbias_on bias_on 0 {vdd}
 vbias_onb bias_onb 0 0
 vfc_on fc_on 0 0
 vfc_onb fc_onb 0 {vdd}
+vclamp_on clamp_on 0 0
 
 * reference current
 xref vdd 0 bias_on ref_out bench_iref current=250u
@@ -22,7 +23,7 @@ remit emit 0 0.52
 vdrain vdd drain 0
 
 * The base is held only by Rf, as behind C1 in the macro.
-xdut vdd 0 ibias base emit drain bias_on bias_onb fc_on fc_onb golrin_core
+xdut vdd 0 ibias base emit drain bias_on bias_onb fc_on fc_onb clamp_on golrin_core
 
 .control
 save v(base) v(ibias) i(vdrain)

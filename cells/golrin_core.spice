@@ -1,5 +1,5 @@
 * golrin_core: input device, cascode, bias mirror and power-down switches
-.subckt golrin_core vdd vss ibias base emit drain bias_on bias_onb fc_on fc_onb
+.subckt golrin_core vdd vss ibias base emit drain bias_on bias_onb fc_on fc_onb clamp_on
 
 * Noise matching of Q1
 * Emitter count, collector current and Cex were chosen together from correlated .noise runs of
@@ -107,6 +107,7 @@ xfc_rc_p bline fc_onb qbb vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0 ad=0 ps=0 pd
 xfc_rc_n bline fc_on qbb vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 $ minimum width
 
 * base clamp in power-down
-xclamp base bias_onb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 $ minimum, holds the base at vss against leakage
+* It has its own control, because in bypass the bias is off and the base carries the signal.
+xclamp base clamp_on vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 $ minimum, holds the base at vss against leakage
 
 .ends golrin_core

@@ -249,7 +249,7 @@ def stub(cell, x, start, end, width=0.3):
 
 
 # switch nets on Metal4 between the rows, top to bottom, and their widths
-TRUNKS = ["fc_onb", "bias_onb", "vcas", "ibias", "bline", "qbb", "bias_on", "fc_on", "base"]
+TRUNKS = ["fc_onb", "bias_onb", "vcas", "ibias", "bline", "qbb", "bias_on", "fc_on", "base", "clamp_on"]
 TRUNK_WIDTH = {"ibias": 1.0, "bline": 1.0}
 TRUNK_SPACE = 0.375
 
@@ -266,7 +266,7 @@ def switches(cell, library, x0, y0, east):
     p08 = pcell(library, "golrin_pmos_08u", "pmos", w="0.8u", l="0.13u", ng="1")
 
     # device, x, gate, source, drain, and the width of the source and drain stubs
-    nmos_row = [(n1, 1.5, "bias_onb", "vss", "vcas", 0.3), (n1, 4.5, "bias_onb", "vss", "base", 0.3),
+    nmos_row = [(n1, 1.5, "bias_onb", "vss", "vcas", 0.3), (n1, 4.5, "clamp_on", "vss", "base", 0.3),
                 (n2, 7.5, "bias_on", "bline", "ibias", 0.8), (n1, 10.5, "fc_on", "bline", "base", 0.8),
                 (n015, 13.5, "fc_on", "bline", "qbb", 0.8)]
     pmos_row = [(p4, 18.5, "bias_onb", "vdd", "vcas", 0.8), (p40, 22.0, "bias_onb", "bline", "ibias", 1.0),
@@ -580,7 +580,7 @@ def wiring(cell, library):
              "base": (6, (base_x - 0.9, base_bar[0] - 2.0, base_x + 0.9, base_bar[0])),
              "emit": (5, (cex[0] + 0.5, cex[1] + 0.5, cex[0] + 2.0, cex[1] + 2.0)),
              "drain": (3, (middle - 3.0, top_edge - 1.5, middle + 3.0, top_edge))}
-    for net in ("ibias", "bias_on", "bias_onb", "fc_on", "fc_onb"):
+    for net in ("ibias", "bias_on", "bias_onb", "fc_on", "fc_onb", "clamp_on"):
         ports[net] = (4, (1.0, trunks[net][0], 2.0, trunks[net][1]))
     for net, (level, where) in ports.items():
         label(cell, level, net, *where)
