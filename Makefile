@@ -5,9 +5,9 @@ BUILD    := build
 VENV     := .venv
 COSIM    := $(BUILD)/cosim
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := rf stab wake pd function p1db model seq flow
+BENCHES  := rf bypass stab wake mode pd function p1db ip3 model seq flow rules
 
-.PHONY: all cosim gds rules plot venv table test clean datasheet datasheet-table
+.PHONY: all cosim gds rules plot venv table test clean datasheet datasheet-table bypass-sweep
 
 # The post scripts run as python3, so the venv comes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -39,7 +39,7 @@ $(BUILD)/gds/golrin_core.gds: layout/golrin_core.py layout/pcell.py | venv
 plot: gds
 	python3 layout/plot_layout.py $(BUILD)/gds/golrin_core.gds doc/golrin_core_layout.png
 
-# LU.b and the wide-line spaces, which the sign-off's command benches can't take
+# LU.b and the wide-line spaces on the core, as the rules bench of signoff/golrin.toml runs them
 rules: gds
 	python3 layout/rules.py $(BUILD)/gds/golrin_core.gds --cell golrin_core --max-tie-um 20 --min-margin-um 0
 
@@ -56,8 +56,6 @@ test: venv cosim gds seq_spice
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \
 	done; \
-	echo "== make rules"; \
-	$(MAKE) --no-print-directory rules || status=1; \
 	echo "== pytest"; \
 	python3 -m pytest -q tests || status=1; \
 	echo "test wall time: $$(( $$(date +%s) - start )) s"; \
@@ -112,16 +110,25 @@ $(FLOW_WORK)/golrin_seq.spice: $(FLOW_WORK)/flow.done flow/write_netlist.tcl flo
 	    $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v \
 	    --ports cells/golrin_seq_cosim.spice -o $@
 
-# Datasheet curves from the stab and model benches at the four corners and the wake
-# bench at tt, then its row table from the last make test. signoff sim exits 1 when a
-# row misses, and the curves are still drawn.
+# Datasheet curves from the stab and model benches at the four corners, the stab bench
+# again in bypass, and the wake bench at tt, then its row table from the last make test.
+# signoff sim exits 1 when a row misses, and the curves are still drawn.
 DATASHEET_CORNERS := tt,slow_cold,slow_hot,fast_hot
+DATASHEET_RUNS    := $(BUILD)/datasheet
+DATASHEET_JOBS    := 3
 
 datasheet: venv cosim gds
-	-signoff sim signoff/golrin.toml stab model --corner $(DATASHEET_CORNERS) --samples 0 --out $(BUILD)/datasheet/ac -j 3
-	-signoff sim signoff/golrin.toml wake --corner tt --at fc_code=3 --out $(BUILD)/datasheet/wake -j 3
-	python3 doc/datasheet.py curves $(BUILD)/datasheet doc
+	-signoff sim signoff/golrin.toml stab model --corner $(DATASHEET_CORNERS) --samples 0 --out $(DATASHEET_RUNS)/ac -j $(DATASHEET_JOBS)
+	-signoff sim signoff/golrin.toml stab --corner $(DATASHEET_CORNERS) --at gain=0 --out $(DATASHEET_RUNS)/bypass -j $(DATASHEET_JOBS)
+	-signoff sim signoff/golrin.toml wake --corner tt --at fc_code=3 --out $(DATASHEET_RUNS)/wake -j $(DATASHEET_JOBS)
+	python3 doc/datasheet.py curves $(DATASHEET_RUNS) doc
 
 datasheet-table:
 	python3 doc/datasheet.py table $(BUILD)/signoff/golrin/spec/values.csv \
 	    $(BUILD)/signoff/golrin_core/spec/values.csv doc/datasheet_rows.rst
+
+# Bypass topologies at tt and slow_hot on the schematic: the built path from Q1's base
+# against a switched attenuator ahead of C1. signoff sim exits 1 when a row misses.
+bypass-sweep: venv gds
+	-signoff sim sweep/bypass_sweep.toml bypass_path attenuator --corner tt,slow_hot --schematic \
+	    --samples 0 --out $(BUILD)/sweep -j 4

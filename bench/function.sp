@@ -25,6 +25,9 @@ xcode2 code2 vdd_bench 0 sg13g2_tielo
 xcode1 code1 vdd_bench 0 sg13g2_tiehi
 xcode0 code0 vdd_bench 0 sg13g2_tiehi
 
+* high gain
+xgain gain vdd_bench 0 sg13g2_tiehi
+
 * reference current, as late as the port table allows
 vref_en ref_en_drive 0 pwl(0 0 {en_time + 20n} 0 {en_time + 20.1n} {vdd})
 xref_en_buf ref_en ref_en_drive vdd_bench 0 sg13g2_buf_1
@@ -37,13 +40,16 @@ rsource source rfin 50
 rload rfout 0 50
 
 * macro, and the SoC's ready input
-xdut vdd 0 rfin rfout ibias en clk code3 code2 code1 code0 ready golrin
+xdut vdd 0 rfin rfout ibias en gain clk code3 code2 code1 code0 ready golrin
 xready_load ready_soc ready vdd_bench 0 sg13g2_buf_1
 
 .control
+* Gear at 10 ps reads the tone 0.06 to 0.09 dB low, and trapezoidal steps of 20 ps come within
+* 0.01 dB of gear at 2.5 ps. With the d_cosim view the error control holds most steps near 8 ps.
+option method=trap
 save v(en) v(ready) v(source) v(rfout)
-* 10 ps steps put 41 points on each period of the tone.
-tran 10p 500n
+* Ready rises near 320 ns at tt, which leaves about 30 ns of tone, over 70 periods, to 350 ns.
+tran 20p 350n 0 20p
 set wr_singlescale
 set wr_vecnames
 wrdata function.txt v(en) v(ready) v(source) v(rfout)

@@ -10,6 +10,7 @@ from measure import (MeasureError, fail, first_crossing, print_figure, read_tabl
 FILE = "function.txt"
 FREQUENCY = 2.44e9
 SETTLE = 400e-9
+WINDOW = 20e-9
 
 
 def main(argv):
@@ -30,6 +31,9 @@ def main(argv):
     window = time >= start
     if table["v(ready)"][window].min() < half:
         raise MeasureError("ready falls inside the measuring window")
+    if time[-1] - start < WINDOW:
+        raise MeasureError(f"ready rose {(time[-1] - start) * 1e9:.1f} ns before the end of the run, "
+                           f"which leaves less than {WINDOW * 1e9:.0f} ns of tone")
 
     source = tone_phasor(time, table["v(source)"], FREQUENCY, start, time[-1])
     output = tone_phasor(time, table["v(rfout)"], FREQUENCY, start, time[-1])

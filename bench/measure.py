@@ -158,3 +158,48 @@ def compression_point(input_dbm, gain_db, drop_db=1.0, reference_points=2):
     x0, x1 = input_dbm[index - 1], input_dbm[index]
     y0, y1 = gain_db[index - 1], gain_db[index]
     return float(x0 + (target - y0) * (x1 - x0) / (y1 - y0))
+
+
+# Spectra
+
+def resample(time, signal, grid):
+    """Cubic interpolation through the four nearest samples of an uneven trace.
+
+    Linear interpolation bends a 2.4 GHz tone by a few tenths of a percent at 10 ps steps. Where
+    the simulator's step follows the signal's envelope, that error lands on the intermodulation
+    products, so spectra are taken from this one.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    grid = np.asarray(grid, dtype=float)
+    if time.size < 4 or np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise at every sample, over four samples or more")
+    if grid.min() < time[0] or grid.max() > time[-1] * (1 + 1e-12):
+        raise MeasureError("the grid lies outside the trace")
+    first = np.clip(np.searchsorted(time, grid) - 2, 0, time.size - 4)
+    nodes = [time[first + index] for index in range(4)]
+    result = np.zeros_like(grid)
+    for index in range(4):
+        weight = np.ones_like(grid)
+        for other in range(4):
+            if other != index:
+                weight *= (grid - nodes[other]) / (nodes[index] - nodes[other])
+        result += weight * signal[first + index]
+    return result
+
+
+def spectrum_lines(time, signal, frequencies, start, duration, rate=160e9):
+    """Complex amplitudes of the given lines, by FFT of the trace over [start, start + duration].
+
+    Every line must complete a whole number of cycles in the window, so that each one falls on a
+    bin and none leaks into another.
+    """
+    count = int(round(duration * rate))
+    bins = [frequency * duration for frequency in frequencies]
+    if any(abs(cycles - round(cycles)) > 1e-6 for cycles in bins):
+        raise MeasureError("a line does not complete a whole number of cycles in the window")
+    if any(round(cycles) < 1 or 2 * round(cycles) >= count for cycles in bins):
+        raise MeasureError("a line lies at zero or above half the resampling rate")
+    grid = start + np.arange(count) / rate
+    spectrum = np.fft.rfft(resample(time, signal, grid)) * 2 / count
+    return np.array([spectrum[int(round(cycles))] for cycles in bins])

@@ -26,6 +26,9 @@ xcode2 code2 vdd_bench 0 sg13g2_tielo
 xcode1 code1 vdd_bench 0 sg13g2_tiehi
 xcode0 code0 vdd_bench 0 sg13g2_tielo
 
+* high gain
+xgain gain vdd_bench 0 sg13g2_tiehi
+
 * reference current
 xref vdd_bench 0 en ref_out bench_iref
 vibias ref_out ibias 0
@@ -35,7 +38,7 @@ rsource rfin 0 50
 rload rfout 0 50
 
 * macro, and the SoC's ready input
-xdut vdd 0 rfin rfout ibias en clk code3 code2 code1 code0 ready golrin
+xdut vdd 0 rfin rfout ibias en gain clk code3 code2 code1 code0 ready golrin
 xready_load ready_soc ready vdd_bench 0 sg13g2_buf_1
 
 .control

@@ -7,7 +7,8 @@
 vvdd vdd 0 {vdd}
 xref vdd 0 en ibias bench_iref
 
-* static pins
+* static pins, high gain
+xgain gain vdd 0 sg13g2_tiehi
 ven en_drive 0 {vdd}
 ren en_drive en 1k
 vclk clk_drive 0 0
@@ -17,7 +18,7 @@ xfc2 fc2 vdd 0 sg13g2_tielo
 xfc1 fc1 vdd 0 sg13g2_tiehi
 xfc0 fc0 vdd 0 sg13g2_tielo
 
-xdut vdd 0 rfin rfout ibias en clk fc3 fc2 fc1 fc0 ready golrin
+xdut vdd 0 rfin rfout ibias en gain clk fc3 fc2 fc1 fc0 ready golrin
 xready_load ready_buffered ready vdd 0 sg13g2_inv_1
 
 * RF ports

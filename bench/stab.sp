@@ -7,7 +7,14 @@
 vvdd vdd 0 {vdd}
 xref vdd 0 en ibias bench_iref
 
-* static pins
+* static pins, and the gain mode from a tie cell (1 high gain, 0 bypass)
+.param gain=1
+.param gain_mode={gain}
+.if (gain_mode == 1)
+xgain gain vdd 0 sg13g2_tiehi
+.else
+xgain gain vdd 0 sg13g2_tielo
+.endif
 ven en_drive 0 {vdd}
 ren en_drive en 1k
 vclk clk_drive 0 0
@@ -17,7 +24,7 @@ xfc2 fc2 vdd 0 sg13g2_tielo
 xfc1 fc1 vdd 0 sg13g2_tiehi
 xfc0 fc0 vdd 0 sg13g2_tielo
 
-xdut vdd 0 rfin rfout ibias en clk fc3 fc2 fc1 fc0 ready golrin
+xdut vdd 0 rfin rfout ibias en gain clk fc3 fc2 fc1 fc0 ready golrin
 xready_load ready_buffered ready vdd 0 sg13g2_inv_1
 
 * RF ports

@@ -1,4 +1,4 @@
-* golrin wake-up from power-down, sequencer in d_cosim
+* golrin wake-up from power-down or from bypass, sequencer in d_cosim
 .include ../cells/golrin.spice
 .include ../cells/golrin_seq_cosim.spice
 .include iref.spice
@@ -16,6 +16,13 @@
 .param en_time={clk_start + 3*period + en_shift}
 .param fc_code=3
 .param code={fc_code}
+* wake_by = 0 wakes from power-down on en, with gain high. wake_by = 1 has en high from
+* 2 ns on, so the macro sits in bypass, and wakes on gain at the same time and phase.
+.param wake_by=0
+.param from_gain={wake_by}
+.param wake_time={en_time}
+.param en_rise={from_gain*2n + (1 - from_gain)*wake_time}
+.param gain_rise={from_gain*wake_time + (1 - from_gain)*1n}
 * The bias generator's own enable lags en by ref_delay, so ibias arrives within
 * 1% about 24 ns after en, the longest wait that the port table allows.
 .param ref_delay=20n
@@ -28,9 +35,12 @@ vbench vdd_bench 0 {vdd}
 * clock and enable
 vclk clk_drive 0 pulse(0 {vdd} {clk_start} 100p 100p {period/2 - 100p} {period})
 xclk_buf clk clk_drive vdd_bench 0 sg13g2_buf_2
-ven en_drive 0 pulse(0 {vdd} {en_time} 100p 100p 10u 20u)
+ven en_drive 0 pulse(0 {vdd} {en_rise} 100p 100p 10u 20u)
 xen_buf en en_drive vdd_bench 0 sg13g2_buf_2
-vref_en ref_en_drive 0 pulse(0 {vdd} {en_time + ref_lag} 100p 100p 10u 20u)
+vgain gain_drive 0 pulse(0 {vdd} {gain_rise} 100p 100p 10u 20u)
+xgain_buf gain gain_drive vdd_bench 0 sg13g2_buf_2
+* The SoC gates its reference with en and gain, so ibias follows the later of the two.
+vref_en ref_en_drive 0 pulse(0 {vdd} {wake_time + ref_lag} 100p 100p 10u 20u)
 xref_en_buf ref_en ref_en_drive vdd_bench 0 sg13g2_buf_1
 
 * fast-charge code, static through buffers
@@ -53,11 +63,11 @@ rsource rfin 0 50
 rload rfout 0 50
 
 * macro, and the SoC's ready input
-xdut vdd 0 rfin rfout ibias en clk code3 code2 code1 code0 ready golrin
+xdut vdd 0 rfin rfout ibias en gain clk code3 code2 code1 code0 ready golrin
 xready_load ready_soc ready vdd_bench 0 sg13g2_buf_1
 
 .control
-save v(en) v(ref_en) v(ready) v(xdut.base) v(xdut.fc_on) v(ibias) v(ref_out) v(vdd_bench)
+save v(en) v(gain) v(xdut.gclk) v(ref_en) v(ready) v(xdut.base) v(xdut.fc_on) v(ibias) v(ref_out) v(vdd_bench)
 + i(vsupply) i(vibias) l.xdut.xload.xl3.l1#branch
 tran 1n 1.5u
 
@@ -68,8 +78,16 @@ let stop_time = time[length(time) - 1]
 let idd = i(vibias) - i(vsupply)
 let vbase = v(xdut.base)
 
-meas tran t_en when v(en)=half rise=1
-meas tran t_ready when v(ready)=half rise=1
+* t_en is the edge that starts the wake-up, en or gain. In bypass ready is high until
+* gain rises, so ready is searched from 2 ns after that edge.
+meas tran t_en_pin when v(en)=half rise=1
+meas tran t_gain_pin when v(gain)=half rise=1
+let t_en = t_en_pin
+if t_gain_pin > t_en_pin
+  let t_en = t_gain_pin
+end
+let t_search = t_en + 2n
+meas tran t_ready when v(ready)=half rise=1 from=$&t_search
 meas tran t_release when v(xdut.fc_on)=half fall=1
 let ready_ns = (t_ready - t_en)*1e9
 let release_ns = (t_release - t_en)*1e9
@@ -153,6 +171,14 @@ meas tran ibias_final avg i(vibias) from=$&t_last to=$&stop_time
 let ibias_waiting = (i(vibias) lt 0.99*ibias_final) + (time lt t_ref_en)
 let ibias_ns = (vecmin(time + (ibias_waiting gt 0)) - t_en)*1e9
 echo "ibias_ns = $&ibias_ns"
+
+* gated clock edges from ready to the end of the run
+let n_last = length(time) - 1
+let gclk_high = v(xdut.gclk) gt half
+let gclk_rise = (gclk_high[1,n_last] - gclk_high[0,n_last - 1]) gt 0.5
+let after_ready = time[1,n_last] gt t_ready
+let gclk_edges_after_ready = mean(gclk_rise*after_ready)*n_last
+echo "gclk_edges_after_ready = $&gclk_edges_after_ready"
 
 * waveform for the datasheet, written to the run folder
 set wr_singlescale

@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import re
 import sys
 import textwrap
 from pathlib import Path
@@ -39,6 +40,50 @@ def corner_folder(runs, bench, corner):
     return folder
 
 
+def gain_folder(runs, bench, corner, gain):
+    """The run at a corner in one gain mode: tt for high gain, tt_gain_0 or tt_gain_0.0 for bypass.
+
+    A run with no gain setting is high gain, since the benches default to gain=1.
+    """
+    parent = runs / "spec" / bench
+    found = []
+    for folder in sorted(parent.glob(f"{corner}*")):
+        rest = folder.name[len(corner):]
+        if rest == "":
+            value = 1.0
+        else:
+            match = re.fullmatch(r"_gain_([-+.\w]+)", rest)
+            if not match:
+                continue
+            try:
+                value = float(match[1])
+            except ValueError:
+                continue
+        if folder.is_dir() and value == gain:
+            found.append(folder)
+    if len(found) != 1:
+        what = "no run folder" if not found else f"{len(found)} run folders"
+        raise DatasheetError(f"{what} of {bench} at {corner} with gain={gain:g} in {parent}")
+    return found[0]
+
+
+def two_port(folder):
+    try:
+        return read_two_port(folder / "stab.s2p")
+    except MeasureError as error:
+        raise DatasheetError(str(error)) from None
+
+
+def band_decibels(network, low, high):
+    """Frequencies from low to high, with S21 and S11 there in dB."""
+    keep = (network.f >= low) & (network.f <= high)
+    if np.count_nonzero(keep) < 2:
+        raise DatasheetError(f"fewer than two points from {low / 1e9:g} to {high / 1e9:g} GHz")
+    s21 = 20 * np.log10(np.abs(network.s[keep, 1, 0]))
+    s11 = 20 * np.log10(np.abs(network.s[keep, 0, 0]))
+    return network.f[keep], s21, s11
+
+
 def finish(figure, axes, path, caption):
     for one in np.atleast_1d(axes):
         one.grid(True, alpha=0.3)
@@ -53,7 +98,7 @@ def finish(figure, axes, path, caption):
 def plot_sparameters(runs, out, caption):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        network = read_two_port(corner_folder(runs, "stab", corner) / "stab.s2p")
+        network = two_port(corner_folder(runs, "stab", corner))
         keep = (network.f >= 1.5e9) & (network.f <= 3.5e9)
         for (row, column), name, line in [((1, 0), "S21", "-"), ((0, 0), "S11", "--"), ((1, 1), "S22", ":")]:
             decibels = 20 * np.log10(np.abs(network.s[keep, row, column]))
@@ -68,20 +113,41 @@ def plot_sparameters(runs, out, caption):
     finish(figure, axes, out / "datasheet_sparameters.png", caption)
 
 
-# stability factor
-def plot_mu(runs, out, caption):
+# S21 and S11 in both gain modes
+def plot_bypass(high_runs, bypass_runs, out, caption):
+    figure, axes = plt.subplots(1, 2, figsize=(6.0, 3.6), sharex=True)
+    for corner in CORNERS:
+        for runs, gain, line in [(high_runs, 1, "-"), (bypass_runs, 0, "--")]:
+            frequency, s21, s11 = band_decibels(two_port(gain_folder(runs, "stab", corner, gain)), 1.5e9, 3.5e9)
+            style = dict(color=COLOUR[corner], linestyle=line, linewidth=1.0)
+            axes[0].plot(frequency / 1e9, s21, **style)
+            axes[1].plot(frequency / 1e9, s11, label=corner if gain else None, **style)
+    for one, name in zip(axes, ["S21", "S11"]):
+        one.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.9")
+        one.set_xlabel("frequency (GHz)")
+        one.set_ylabel(f"{name} (dB)")
+    axes[0].set_ylim(-10, 20)
+    axes[1].set_ylim(-35, 0)
+    axes[1].legend(fontsize=6.5, loc="lower right")
+    figure.suptitle("High gain (solid) and bypass (dashed) at the four corners", fontsize=9)
+    finish(figure, axes, out / "datasheet_bypass.png", caption)
+
+
+# stability factor in both gain modes
+def plot_mu(high_runs, bypass_runs, out, caption):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        network = read_two_port(corner_folder(runs, "stab", corner) / "stab.s2p")
-        colour, line = STYLE[corner]
-        axes.semilogx(network.f / 1e9, stability_mu(network.s), color=colour, linestyle=line, linewidth=1.0, label=corner)
+        for runs, gain, line, label in [(high_runs, 1, "-", corner), (bypass_runs, 0, "--", None)]:
+            network = two_port(gain_folder(runs, "stab", corner, gain))
+            axes.semilogx(network.f / 1e9, stability_mu(network.s), color=COLOUR[corner], linestyle=line,
+                          linewidth=1.0, label=label)
     axes.axhline(1.0, color="0.4", linewidth=0.8)
     axes.set_xlim(0.1, 20)
     axes.set_yscale("log")
     axes.set_ylim(0.9, 20)
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("mu")
-    axes.set_title("Stability factor mu, 0.1 to 20 GHz", fontsize=9)
+    axes.set_title("Stability factor mu, 0.1 to 20 GHz, high gain (solid) and bypass (dashed)", fontsize=9)
     axes.legend(fontsize=7)
     finish(figure, axes, out / "datasheet_mu.png", caption)
 
@@ -186,27 +252,41 @@ def worst_of(row, values):
         raise DatasheetError(str(error)) from None
 
 
+def corner_of(where):
+    """The corner of a values.csv place, such as tt in "tt en_offset=-1n fc_code=0" or "tt, mean of 16 samples"."""
+    words = re.split(r"[\s,]+", where.strip())
+    if not words[0]:
+        raise DatasheetError(f"a record names no corner: {where!r}")
+    return words[0]
+
+
 def table_lines(config, values_csv, source):
     rows = limits_of(config)
     found = {}
     for record in read_csv(Path(values_csv)):
         try:
-            found.setdefault(record["row"], []).append((record["where"], float(record["value"]), record["unit"]))
-        except (KeyError, ValueError):
+            entry = (corner_of(record["where"]), float(record["value"]), record["unit"])
+            name = record["row"]
+        except (KeyError, ValueError, TypeError, AttributeError):
             raise DatasheetError(f"{values_csv}: a record does not parse: {record}") from None
+        if name not in rows:
+            raise DatasheetError(f"{values_csv} holds row {name}, which {config} lacks")
+        if not np.isfinite(entry[1]):
+            raise DatasheetError(f"{values_csv}: row {name} at {record['where']} is {entry[1]}")
+        found.setdefault(name, []).append(entry)
     lines = []
     for name, row in rows.items():
         if row.get("stretch"):
             continue
         if name not in found:
-            lines.append((name, limit_text(row), "not measured", "", "", row.get("unit", ""), source(name)))
+            lines.append((name, limit_text(row), "not measured", "", "", row.get("unit", ""), source(row)))
             continue
         records = found[name]
         numbers = [value for _, value, _ in records]
-        typical = [value for where, value, _ in records if where.split()[0] == "tt"]
+        typical = [value for corner, value, _ in records if corner == "tt"]
         worst = worst_of(row, numbers)
         lines.append((name, limit_text(row), f"{min(numbers):.4g}",
-                      f"{float(np.median(typical)):.4g}" if typical else "", f"{worst:.4g}", records[0][2], source(name)))
+                      f"{float(np.median(typical)):.4g}" if typical else "", f"{worst:.4g}", records[0][2], source(row)))
     return lines
 
 
@@ -223,22 +303,24 @@ def rst_table(header, lines):
     return [rule, format_line(header), rule, *map(format_line, lines), rule]
 
 
-def macro_source(name):
-    if name == "model_nf":
-        return "model against extracted core"
-    if name.startswith("seq_"):
-        return "RTL in logic simulation"
-    if name.startswith("flow_"):
-        return "routed sequencer, OpenROAD"
-    if name == "pd_current":
-        return "extracted core, routed sequencer as cells, other blocks schematic"
-    return "extracted core, other blocks schematic"
+MACRO_SOURCES = {
+    "model": "model against extracted core",
+    "seq": "RTL in logic simulation",
+    "flow": "routed sequencer, OpenROAD",
+    "pd": "extracted core, routed sequencer as cells, other blocks schematic",
+    "rules": "core GDS, rule script",
+}
+
+
+def macro_source(row):
+    bench = row.get("figure", "").split(".")[0]
+    return MACRO_SOURCES.get(bench, "extracted core, other blocks schematic")
 
 
 def write_table(arguments):
     lines = rst_table(ROW_HEADER, table_lines("signoff/golrin.toml", arguments.macro_values, macro_source))
     lines += ["", "The drawn core's own rows, from its configuration:", ""]
-    lines += rst_table(ROW_HEADER, table_lines("signoff/golrin_core.toml", arguments.core_values, lambda name: "extracted core"))
+    lines += rst_table(ROW_HEADER, table_lines("signoff/golrin_core.toml", arguments.core_values, lambda row: "extracted core"))
     text = [f".. Generated by doc/datasheet.py table from {arguments.macro_values} and {arguments.core_values}.", "", *lines, ""]
     Path(arguments.output).write_text("\n".join(text))
     print(f"wrote {arguments.output}")
@@ -283,10 +365,12 @@ def write_model_table(runs, path, command):
 def write_curves(arguments):
     runs, out = Path(arguments.runs), Path(arguments.out)
     ac = f"signoff sim signoff/golrin.toml stab model --corner {','.join(CORNERS)} --samples 0"
+    bypass = f"signoff sim signoff/golrin.toml stab --corner {','.join(CORNERS)} --at gain=0"
     wake = "signoff sim signoff/golrin.toml wake --corner tt --at fc_code=3"
     kind = "extracted core, other blocks schematic"
     plot_sparameters(runs / "ac", out, f"{ac} ({kind})")
-    plot_mu(runs / "ac", out, f"{ac} ({kind})")
+    plot_bypass(runs / "ac", runs / "bypass", out, f"{ac}, and for bypass {bypass} ({kind})")
+    plot_mu(runs / "ac", runs / "bypass", out, f"{ac}, and for bypass {bypass} ({kind})")
     plot_nf_band(runs / "ac", out, f"{ac}: .noise on the {kind}, and the model fitted at each corner")
     plot_nf_source(runs / "ac", out, f"{ac}: model fitted from the extracted core at tt")
     plot_wake(runs / "wake", out, f"{wake} ({kind}, sequencer in d_cosim)")
@@ -297,7 +381,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
     curves = commands.add_parser("curves", help="PNGs from the datasheet's signoff sim folders")
-    curves.add_argument("runs", help="folder holding ac/ and wake/ signoff sim outputs")
+    curves.add_argument("runs", help="folder holding the ac/, bypass/ and wake/ signoff sim outputs")
     curves.add_argument("out", help="folder for the PNGs")
     table = commands.add_parser("table", help="row table from signoff run's values.csv files")
     table.add_argument("macro_values")

@@ -3,14 +3,20 @@ Golrin datasheet
 
 Golrin is a 2.4 GHz low-noise amplifier hard macro for the receive path of a
 low-power radio SoC on IHP SG13G2. It amplifies the antenna signal from a
-50 Ω source into a 50 Ω port by about 17 dB, with a noise figure of at most
+50 Ω source into a 50 Ω port by about 16.5 dB, with a noise figure of at most
 3.5 dB at 2.44 GHz over its supply and temperature range. It powers down
-while ``en`` is low, wakes in under 400 ns and then asserts ``ready``.
+while ``en`` is low, wakes in under 400 ns and then asserts ``ready``. With
+``gain`` low it biases the amplifier off and passes the signal through a
+switch path at about −3 dB, for inputs up to about +9 dBm.
 
 The input stage is a noise-matched npn13G2 common-emitter device with
 inductive emitter degeneration and an NMOS cascode. A diode-connected
 npn13G2 mirror biases it from the SoC's reference current, and a small
-sequencer shorts the bias filter for a few clock cycles at wake-up.
+sequencer shorts the bias filter for a few clock cycles at wake-up and then
+stops its own clock. The bypass joins Q1's base to ``rfout`` through two
+series switches with a shunt between them, and a fourth switch opens the
+tuned load from ``rfout``, so the input network matches the source into the
+path.
 
 Operating conditions
 --------------------
@@ -21,7 +27,7 @@ Condition              Range                       Note
 Supply ``vdd``         1.14 to 1.26 V
 Temperature            −40 to 85 °C                junction, all four corners reach both ends
 Reference ``ibias``    250 µA ±10%                 within 1% no later than 20 ns after ``en``
-Clock ``clk``          32 MHz                      may run in power-down
+Clock ``clk``          32 MHz                      runs from a rise of ``en`` or ``gain`` until ``ready``
 Source and load        50 Ω                        RF ports, DC-blocked input
 =====================  ==========================  ==========================================
 
@@ -37,9 +43,10 @@ rfin            input      RF, 50 Ω                          DC-blocked inside
 rfout           output     RF, 50 Ω                          tap of the tuned load, at 0 V through Rsh
 ibias           input      250 µA into the pin, 0.78–0.92 V  reference current, gated by the SoC
 en              input      CMOS, asynchronous                high is active, low is power-down
+gain            input      CMOS, static                      high is the amplifier, low the bypass
 clk             input      CMOS, 32 MHz                      sequencer clock, gated inside the macro
 fc_cycles[3:0]  input      CMOS, static                      fast-charge hold, clamped to 3 to 5
-ready           output     CMOS                              bias and supply current have settled
+ready           output     CMOS                              the path that ``gain`` selects has settled
 ==============  =========  ================================  =========================================
 
 Every ``fc_cycles`` code meets the 400 ns wake-up. Codes 0 to 2 act as 3 and
@@ -50,6 +57,37 @@ slow_hot, the worst of row ``ready_time`` in the table below. The pin range of
 four corners in the same run. With ibias 10% low the pin falls to 0.774 V at
 fast_hot. Both come from the extracted core with the other
 blocks as schematics.
+
+The SoC may stop ``clk`` once ``ready`` is high, in either mode, and must run
+it again from every rise of ``en`` or ``gain`` until ``ready``. In bypass the
+macro leaves ``ibias`` open, so the SoC may gate its reference with ``en``
+and ``gain``. A rise of ``gain`` wakes the amplifier as ``en`` does, and the
+same wake-up rows hold for it. A fall of ``gain`` brings ``ready`` back
+within 11.8 to 18.4 ns over the corners, after the bypass S21 has come
+within 0.5 dB of its final value (rows ``bypass_ready_time`` and
+``bypass_settled``).
+
+Modes
+-----
+
+The typical figures at 2.44 GHz, tt, on the extracted core with the other
+blocks as schematics:
+
+=======================  ==============  ==============  ==========================================
+Figure                   High gain       Bypass          Run
+=======================  ==============  ==============  ==========================================
+S21                      16.5 dB         −3.0 dB         ``rf`` and ``bypass`` benches
+NF from 50 Ω             1.22 dB         2.64 dB         ``rf`` and ``bypass`` benches
+Worst S11, 2.40–2.48 GHz −15.5 dB        −11.3 dB        ``rf`` and ``bypass`` benches
+Input P1dB               IP1DB_HIGH      IP1DB_BYPASS    ``p1db`` bench, ``--at gain=0`` in bypass
+Input IP3                IIP3_HIGH       IIP3_BYPASS     ``ip3`` bench, two tones 2.43 and 2.45 GHz
+=======================  ==============  ==============  ==========================================
+
+IIP3 comes from a two-tone transient with the tones 20 MHz apart, read by FFT
+over whole periods of their difference after the bias has settled. The
+third-order products at 2.41 and 2.47 GHz are extrapolated from IP3_LEVELS,
+where they move IP3_SLOPE dB per dB of input (rows ``ip3_slope`` and
+``ip3_slope_bypass``).
 
 Figures
 -------
@@ -69,11 +107,11 @@ out.
 
 .. include:: datasheet_rows.rst
 
-The core's two rule rows are not measured by the sign-off, which takes no
-command bench that reads the GDS rather than a netlist. ``make rules``
-measures them on the built GDS in CI instead: the farthest N+ area outside a
-well lies 7.87 µm from a substrate tie (at most 20 µm), and the least margin
-beside a wide line is 0.050 µm (at least 0).
+The core's two rule rows, LU.b and the wide-line spaces, are measured on the
+built GDS by the project's rule script, as a command bench of the macro's
+configuration (``signoff/golrin.toml``): the farthest N+ area outside a well
+lies 7.87 µm from a substrate tie (at most 20 µm), and the least margin beside
+a wide line is 0.050 µm (at least 0).
 
 Noise model
 -----------
@@ -86,7 +124,10 @@ measured with ``.sp`` at the same corner and adds its thermal noise at the
 circuit's temperature. The cascade predicts the macro's NF from 50 Ω, which
 the same command compares with the macro's own ``.noise``. Fmin, Zopt and Rn
 below are the core's, at the base. The source that the input network shows the
-base is about 55 + j45 Ω at every corner.
+base is about 55 + j45 Ω at every corner. In bypass the model takes the whole
+macro as a passive two-port, its S-parameters at the corner with Bosma's
+noise, and its NF from 50 Ω stays within 0.04 dB of the macro's ``.noise`` in
+bypass at every corner (row ``model_nf_bypass``).
 
 .. include:: datasheet_model.rst
 
@@ -94,14 +135,19 @@ Curves
 ------
 
 The curves come from ``make datasheet``, which runs the stab and model
-benches at the four corners and the wake bench at tt, all on the extracted
-core with the other blocks as schematics, and then draws them with
-``doc/datasheet.py curves``. Each figure's foot names its run.
+benches at the four corners in both modes and the wake bench at tt, all on
+the extracted core with the other blocks as schematics, and then draws them
+with ``doc/datasheet.py curves``. Each figure's foot names its run.
 
 .. figure:: datasheet_sparameters.png
 
-   S21, S11 and S22 from 1.5 to 3.5 GHz, from the stab bench's Touchstone file
-   at each corner.
+   S21, S11 and S22 from 1.5 to 3.5 GHz in high gain, from the stab bench's
+   Touchstone file at each corner.
+
+.. figure:: datasheet_bypass.png
+
+   S21 and S11 from 1.5 to 3.5 GHz in both modes, high gain solid and bypass
+   dashed, from the stab bench at each corner.
 
 .. figure:: datasheet_nf_band.png
 
@@ -119,8 +165,9 @@ core with the other blocks as schematics, and then draws them with
 
 .. figure:: datasheet_mu.png
 
-   Stability factor mu from 0.1 to 20 GHz at each corner, computed from the
-   stab bench's S-parameters with scikit-rf.
+   Stability factor mu from 0.1 to 20 GHz at each corner in both modes,
+   bypass dashed, computed from the stab bench's S-parameters with
+   scikit-rf.
 
 .. figure:: datasheet_wake.png
 
@@ -135,5 +182,5 @@ Layout
 .. figure:: golrin_core_layout.png
 
    The drawn core, 116.8 µm by 113.3 µm, from ``make plot``. The input
-   network, load and drivers are not drawn yet and are simulated from their
-   schematics.
+   network, load, bypass block and drivers are not drawn yet and are
+   simulated from their schematics.

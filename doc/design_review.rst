@@ -388,3 +388,191 @@ findings follow, with our answer.
      - None needed. Their terminals are all on vss, and the sign-off's LVS
        drops shorted dummies. The core matches.
      - ``lvs`` of the core (CI).
+
+A quiet clock and a bypass mode
+-------------------------------
+
+The input 1 dB compression point of -13.7 dBm sits below the -10 dBm that a
+Bluetooth LE receiver must still take, and the gated 32 MHz clock kept
+running while the LNA received (B5). The plan for both, a clock gate that
+stops after ``ready`` and a bypass mode selected by a static pin ``gain``,
+was read by one fresh reviewer who saw the specification and the plan and
+worked its cases with short runs on a copy of the schematic core. Its
+findings follow in our terms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - A gain step that steers Q1's current after Q1 leaves P1dB near
+       -12 dBm, because Q1 compresses at its own input (its vbe swings
+       about 0.26 V peak at -5 dBm).
+     - high
+     - The low gain comes ahead of Q1: a bypass from Q1's base to rfout,
+       with the LNA biased off, chosen from the sweep below.
+     - ``ip1db_bypass`` (CI, tt) and ``s11_bypass`` (CI, every corner).
+   * - E2
+     - Once the whole macro is drawn and extracted flat, the routed
+       sequencer's DC point holds fast charge on, and the AC rows would
+       measure that state.
+     - high
+     - None needed yet. Only the core is drawn, and the AC benches still use
+       the released view of the sequencer, whose tie cells now also hold
+       the clock gate's enable low. The assemblies of the drawn macro must
+       keep the released view for their AC rows.
+     - rf and stab benches print ``ic_ma`` (CI, every corner). The drawn
+       macro is a later step.
+   * - E3
+     - A 3:1 steering split gives the 12 dB step with no margin.
+     - medium
+     - Superseded by E1. The bypass steps S21 by 17.4 dB or more.
+     - ``s21_step`` (CI, every corner).
+   * - E4
+     - A clock gate enabled by ``en`` and not ``ready`` never clocks flops
+       that power up with ``ready`` high and fast charge on, which costs
+       about 1.9 dB of NF until ``en`` next falls.
+     - medium
+     - The gate's enable is the sequencer's enable and not (``ready`` and
+       released), an output of golrin_seq (``gclk_en``). The sequencer's
+       bench writes every combination of the state bits at power-up with
+       enable high and the clock running: 256 states at each of the 16
+       codes.
+     - ``seq_bench`` (CI), ``gclk_quiet`` and ``gclk_quiet_mode`` (CI,
+       every corner).
+   * - E5
+     - C1 (89.5 um square) and Cdec (80 um square) exceed MIM.g, at most
+       5,625 um2 a device, which the kit's deck checks.
+     - low
+     - Open until the input network and the load are drawn, which is the
+       next step. Each will then be split into parallel devices.
+     - Not covered by a run yet.
+   * - B5
+     - The 32 MHz clock kept running while the macro was active, with its
+       75th to 77th harmonics at 2.400, 2.432 and 2.464 GHz.
+     - low
+     - Closed by E4's gate: no gated clock edge reaches the flops once
+       ``ready`` is high, in high gain or in bypass. The clk pin and the
+       gate's own input still toggle while the SoC runs clk, and the port
+       table lets the SoC stop clk once ``ready`` is high.
+     - ``gclk_quiet`` (wake bench, gated edges from ``ready`` to the end
+       of the run) and ``gclk_quiet_mode`` (mode bench, through both gain
+       changes with clk stopped and started again), CI, every corner, both
+       0. The sequencer's bench counts gated edges after ``ready`` too.
+
+Two bypass topologies were swept before the bypass block was fixed, with
+``make bypass-sweep`` (``signoff sim sweep/bypass_sweep.toml bypass_path
+attenuator --corner tt,slow_hot --schematic``, schematic core). The
+attenuator is a switched 15 dB pi pad of rppd and sg13_lv_nmos ahead of C1
+with the amplifier in high gain. The built path is the final one, with its
+output switch and gate resistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 10 10
+
+   * - Topology, corner
+     - S11 (dB)
+     - S21 (dB)
+     - NF (dB)
+     - Input P1dB (dBm)
+     - Step (dB)
+   * - Bypass from Q1's base, tt
+     - -12.3
+     - -2.9
+     - 2.5
+     - +10.3
+     - 19.6
+   * - Bypass from Q1's base, slow_hot
+     - -11.6
+     - -3.3
+     - 3.2
+     - +9.3
+     - 17.7
+   * - Attenuator ahead of C1, tt
+     - -17.3
+     - +1.2
+     - 16.6
+     - +2.8
+     - 15.5
+   * - Attenuator ahead of C1, slow_hot
+     - -15.2
+     - -1.0
+     - 17.4
+     - +1.3
+     - 15.4
+
+Both reach -5 dBm of P1dB and -8 dB of S11. The attenuator's noise figure is
+its loss plus the amplifier's, so any pad that gives the 12 dB step puts it
+above the 8 dB allowed, and in high gain its through switch (about 1.3 ohm)
+would sit ahead of the amplifier, which costs NF there by hand estimate
+(this state was not simulated). The bypass from the base was built. The
+plain path from rfin to rfout was not swept: the off input network loads
+rfin with about 6 - j30 ohm (the plan's hand estimate). The sweep's first
+cut of the bypass lost half of its signal in the off LNA's tuned load (see
+the failures), and the output switch S4 that fixed it changed the plan, so
+the amended plan went to one more fresh reviewer. Its findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - A ready delay made of a chain of delay cells keeps its old high level
+       for one delay after the bypass ends, so a short high-gain pulse in
+       bypass lets ``ready`` rise at once and fall again with no input
+       change.
+     - medium
+     - The bypass ready is an RC delay (30 kohm rppd, 0.6 pF) that an NMOS
+       empties as soon as the bypass ends, ANDed with the bypass select,
+       so it falls at once and always restarts from zero.
+     - ``bypass_ready_time``, ``bypass_ready_hold`` and
+       ``bypass_settled`` (mode bench, CI, every corner). No bench pulses
+       ``gain`` for less than the delay.
+   * - G2
+     - In bypass ``ready`` is high, so the SoC may stop clk, and a rise of
+       ``gain`` then never reaches ``ready`` and leaves fast charge on.
+     - medium
+     - The port table says that clk must run from every rise of ``en`` or
+       ``gain`` until ``ready`` is high. The mode bench stops clk after
+       each ``ready`` and starts it again with ``gain``.
+     - ``gain_back_ready`` and ``gain_back_ready_hold`` (CI, every
+       corner); the sequencer's bench stops and restarts the clock.
+   * - G3
+     - A delay chain of 40 to 100 delay cells leaks 0.5 to 1.3 uA at
+       fast_hot, against the 1 uA aim for the whole macro in power-down.
+     - medium
+     - No chain: the RC delay has three small cells and an NMOS, and the
+       power-down current rose from 0.95 to 1.01 uA at fast_hot with the
+       whole bypass and its drive in place.
+     - ``pd_current`` (CI, fast_hot).
+   * - G4
+     - S4 is about 4 ohm (5.2 ohm at slow_hot), not the 2 ohm that the
+       amendment gave when it halved Rout, which leaves S21 at slow_hot
+       near the plan's 14 dB aim.
+     - low
+     - The comment now gives 4 to 5 ohm. Rout stays at 2 ohm: at 0.5 ohm
+       S21 at slow_hot rose only 0.05 dB while high-gain mu at 20 GHz fell
+       from 1.26 to 1.19 at tt. S21 at slow_hot is 13.9 dB, 0.1 dB below the
+       plan's aim and 1.9 dB above the row.
+     - ``s21`` and ``mu`` (CI, every corner).
+   * - G5
+     - Switch gates that float behind the drivers carry the signal onto the
+       shared control net, which couples S2 to S1 around S3 in high gain
+       and puts the bypass P1dB on an unplanned bootstrap.
+     - low
+     - Each switch gate has its own 10 kohm rppd from its control net,
+       which was added for the drivers' noise (see the failures). The
+       bypass P1dB is +10.3 dBm at tt from the sweep above, against -5 dBm,
+       and high-gain mu is at least 1.24 at every corner.
+     - ``ip1db_bypass`` and ``mu`` (CI).

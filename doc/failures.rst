@@ -273,3 +273,70 @@ Fix
    fast_hot on the extracted core. The worst S11 is now -12.7 dB at
    slow_hot, S21 there fell from 14.8 to 14.5 dB, and NF improved from
    1.79 to 1.69 dB because L1 loses less.
+
+The off LNA's load took half of the bypass signal
+-------------------------------------------------
+
+What failed
+   The first bypass, a series-shunt-series path of S1 (100 um), S3 and S2
+   (200 um) from Q1's base to rfout, gave a bypass S21 of -6.0 dB at tt and
+   -6.2 dB at slow_hot, and a bypass S11 of -7.6 and -6.9 dB, so both of
+   its rows missed (``signoff sim signoff/golrin.toml bypass --corner
+   tt,slow_hot --schematic``).
+
+Cause
+   With M1 off, the tuned load still hangs on rfout, and its tapped
+   capacitors still match it to 50 ohm. The bypass then drives about 25 ohm,
+   half of its power is lost in L3, and C1 and L1 no longer match the source
+   into the path.
+
+Fix
+   A fourth switch, S4 in the bypass block, opens the load from rfout in
+   bypass, and Rout went from 4 to 2 ohm because S4 adds about 4 ohm in
+   series. S1 fell to 50 um and S2 to 150 um. Bypass S21 is now -3.0 dB at
+   tt and S11 -11.3 dB, and the high-gain NF rose by at most 0.04 dB over
+   the corners (extracted core, the README gives each).
+
+The bypass's .noise sat 0.4 dB above its passive two-port
+---------------------------------------------------------
+
+What failed
+   The model bench gave the bypass an NF of 3.16 dB from its S-parameters
+   with Bosma's noise, and the macro's .noise in bypass gave 3.56 dB, so
+   ``model_nf_bypass`` missed its 0.3 dB at tt (``signoff sim
+   signoff/golrin.toml model --corner tt``, extracted core).
+
+Cause
+   The switches' gates sat directly on the drivers' outputs, so every
+   driver's channel noise reached the path through the gates' capacitance.
+   The kit's PMOS model gives 1.88 times 4kT Re(Z) with no drain current
+   (an sg13_lv_pmos of 10 um at a gate of -1.2 V and 0 V across its channel,
+   .noise against its own AC impedance at tt), where the NMOS gives 1.03.
+   Such noise is not thermal, and a passive two-port cannot hold it. With
+   the switches' gates shorted to ground by 1 nF in a copy of the deck, the
+   two agreed within 0.02 dB.
+
+Fix
+   Each switch gate is now fed through 10 kohm of rppd, the usual way to let
+   an RF switch's gate follow its channel. The bypass NF fell to 2.64 dB,
+   its S21 rose by 0.5 dB, the model and the transistors agree within
+   0.03 dB, and the high-gain S21 gained 0.3 dB.
+
+Bypass ready with little margin at fast_hot
+-------------------------------------------
+
+What failed
+   With a 20 kohm and 0.6 pF delay, ``ready`` rose 8.2 ns after ``gain`` fell
+   at fast_hot, while the bypass S21 reached 0.5 dB of its final value
+   after 7.4 ns, and the error at ``ready`` was 0.22 dB of the 0.5 dB
+   allowed (``signoff sim signoff/golrin.toml mode --corner
+   slow_cold,slow_hot,fast_hot``, extracted core).
+
+Cause
+   The gate resistors slow the switches, so the path now settles in 7 to
+   10 ns rather than 4 ns, while the delay had been sized before them.
+
+Fix
+   The delay resistor went to 30 kohm. ``ready`` now follows ``gain`` by
+   11.8 ns at fast_hot, 14.7 ns at tt and 18.4 ns at slow_cold, against
+   50 ns, and the worst error at ``ready`` is 0.08 dB (same command).

@@ -211,6 +211,8 @@ xfc3 fc3 vdd 0 sg13g2_tielo
 xfc2 fc2 vdd 0 sg13g2_tielo
 xfc1 fc1 vdd 0 sg13g2_tiehi
 xfc0 fc0 vdd 0 sg13g2_tielo
+xgain_high gain_high vdd 0 sg13g2_tiehi
+xgain_low gain_low vdd 0 sg13g2_tielo
 """
 
 SWEEP_ARGUMENTS = f"lin {SWEEP[2]} {SWEEP[0]:g} {SWEEP[1]:g}"
@@ -276,12 +278,14 @@ def core_deck(header, netlist_path, netlist):
     body = "\n".join([
         emitter_side(netlist),
         BIAS,
-        "* core with L2 and the load, driven at the base",
-        "xcore vdd 0 ibias base emit drain bias_on bias_onb fc_on fc_onb golrin_core",
+        "* core with L2, the load and the bypass's switches, in high gain, driven at the base",
+        "xcore vdd 0 ibias base emit drain bias_on bias_onb fc_on fc_onb clamp_on golrin_core",
         "xemitter emit 0 golrin_model_emitter",
-        "xload vdd 0 drain rfout golrin_load",
-        "xdrive vdd 0 clk en fast_charge seq_ready gclk seq_en bias_on bias_onb fc_on fc_onb ready golrin_drive",
-        "xseq vdd 0 gclk seq_en fc3 fc2 fc1 fc0 fast_charge seq_ready golrin_seq",
+        "xload vdd 0 drain lna_out rfout golrin_load",
+        "xbypass base lna_out rfout 0 byp_on lna_on golrin_bypass",
+        "xdrive vdd 0 clk en gain_high fast_charge seq_ready gclk_en gclk seq_en bias_on bias_onb fc_on fc_onb",
+        "+ clamp_on byp_on lna_on ready golrin_drive",
+        "xseq vdd 0 gclk seq_en fc3 fc2 fc1 fc0 fast_charge seq_ready gclk_en golrin_seq",
         "xready_load ready_buffered ready vdd 0 sg13g2_inv_1",
         "",
         "* ports",
@@ -305,11 +309,11 @@ def input_deck(header, netlist_path):
     return deck("input network from rfin to base", header, netlist_path, body)
 
 
-def macro_deck(header, netlist_path, netlist, sources):
+def macro_deck(header, netlist_path, netlist, sources, gain="gain_high", prefix="macro"):
     body = "\n".join([
         cell_file("golrin.spice", drop_includes=True),
         BIAS,
-        "xdut vdd 0 rfin rfout ibias en clk fc3 fc2 fc1 fc0 ready golrin",
+        f"xdut vdd 0 rfin rfout ibias en {gain} clk fc3 fc2 fc1 fc0 ready golrin",
         "xready_load ready_buffered ready vdd 0 sg13g2_inv_1",
         "",
         "* ports as the rf bench has them",
@@ -323,13 +327,13 @@ def macro_deck(header, netlist_path, netlist, sources):
         "let ic_ma = 1000*i(l.xdut.xload.xl3.l1)",
         'echo "ic_ma = $&ic_ma"',
         f"sp {SWEEP_ARGUMENTS}",
-        "wrdata macro_s.txt s_1_1 s_1_2 s_2_1 s_2_2",
+        f"wrdata {prefix}_s.txt s_1_1 s_1_2 s_2_1 s_2_2",
         "alter vport1 z0=1e-6", "alter vport2 z0=1e-6", "alter rload r=50",
-        *noise_runs("macro_noise", [[f"alter rsource r={resistance:g}"] for resistance in sources]),
+        *noise_runs(f"{prefix}_noise", [[f"alter rsource r={resistance:g}"] for resistance in sources]),
         ".endc",
     ]
-    return deck("whole macro, as the rf bench", header, netlist_path,
-                support(netlist, body) + "\n\n" + "\n".join(control))
+    title = "whole macro, as the rf bench" if gain == "gain_high" else "whole macro in bypass"
+    return deck(title, header, netlist_path, support(netlist, body) + "\n\n" + "\n".join(control))
 
 
 # ngspice
@@ -456,6 +460,8 @@ def analyse(folder, temperature, frequencies, sources):
     macro_s = read_s(folder / "macro_s.txt", frequencies)
     core_vn = [read_noise(folder / f"core_noise_{run}.txt", frequencies) for run in range(1, len(TERMINATIONS) + 1)]
     macro_vn = [read_noise(folder / f"macro_noise_{run}.txt", frequencies) for run in range(1, len(sources) + 1)]
+    bypass_s = read_s(folder / "bypass_s.txt", frequencies)
+    bypass_vn = read_noise(folder / "bypass_noise_1.txt", frequencies)
 
     rows = []
     for index, frequency in enumerate(frequencies):
@@ -472,6 +478,8 @@ def analyse(folder, temperature, frequencies, sources):
             "prediction": model.predict(input_network, core, SOURCE),
             "nf_transistor_db": transistor,
             "s21_transistor_db": 20 * np.log10(abs(macro_s[index, 1, 0])),
+            "bypass": model.passive_network(bypass_s[index], temperature),
+            "nf_bypass_transistor_db": model.to_db(noise_factor(bypass_vn[index], SOURCE)),
         })
     return rows
 
@@ -482,8 +490,13 @@ def spot_figures(rows, ic):
     nf_transistor = row["nf_transistor_db"][SOURCE]
     if row["residual"] > MAX_FIT_RESIDUAL:
         raise ValueError(f"the noise fit misses F by {100 * row['residual']:.2g}% at 2.44 GHz")
+    nf_bypass_model = model.to_db(row["bypass"].noise_factor(SOURCE))
     return {
         "nf_err_db": abs(prediction.nf_db - nf_transistor),
+        "nf_bypass_err_db": abs(nf_bypass_model - row["nf_bypass_transistor_db"]),
+        "nf_bypass_model_db": nf_bypass_model,
+        "nf_bypass_transistor_db": row["nf_bypass_transistor_db"],
+        "s21_bypass_model_db": row["bypass"].s21_db(),
         "nf_model_db": prediction.nf_db,
         "nf_transistor_db": nf_transistor,
         "te_model_k": prediction.te_k,
@@ -542,6 +555,7 @@ def main(argv):
         "model_core": core_deck(header, netlist_path, netlist),
         "model_macro": macro_deck(header, netlist_path, netlist, sources),
         "model_input": input_deck(header, netlist_path),
+        "model_bypass": macro_deck(header, netlist_path, netlist, [SOURCE], gain="gain_low", prefix="bypass"),
     }
     # two ngspice runs at once, one thread each
     with ThreadPoolExecutor(max_workers=2) as pool:

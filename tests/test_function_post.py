@@ -39,9 +39,8 @@ def step(time, at):
     return VDD * np.clip((time - at) / EDGE, 0, 1)
 
 
-def function_table(folder, gain_db=17.0, en_at=20e-9, ready_at=320e-9, columns=None):
+def function_table(folder, gain_db=17.0, en_at=20e-9, ready_at=320e-9, columns=None, time=TIME):
     """The function bench's table; the output has a tenth of its gain, out of phase, until ready."""
-    time = TIME
     omega = 2 * math.pi * FREQUENCY
     amplitude = SOURCE / 2 * 10 ** (gain_db / 20)
     output = np.where(time >= ready_at, amplitude, -0.1 * amplitude) * np.sin(omega * time - 2.0)
@@ -75,6 +74,19 @@ def test_gain_from_ready_to_the_end(tmp_path, gain_db):
 def test_ready_later_than_400_ns_fails(tmp_path):
     function_table(tmp_path, ready_at=470e-9)
     assert_fails(run_post(tmp_path), "400 ns")
+
+
+@pytest.mark.parametrize("stop, fails", [(350e-9, False), (335e-9, True)])
+def test_window_of_20_ns_or_more(tmp_path, stop, fails):
+    # ready at 320.05 ns leaves 29.95 ns to a 350 ns run and 14.95 ns to a 335 ns one
+    function_table(tmp_path, time=uneven_grid(stop))
+    result = run_post(tmp_path)
+    if fails:
+        assert_fails(result, "less than 20 ns of tone")
+    else:
+        values = figures(result)
+        assert values["gain_db"] == pytest.approx(17.0, abs=0.05)
+        assert values["window_ns"] == pytest.approx((stop - 320.05e-9) * 1e9, abs=0.01)
 
 
 def test_en_without_a_rise_fails(tmp_path):

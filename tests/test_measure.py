@@ -260,3 +260,48 @@ def test_compression_point_refuses(case):
         gain = gain[:-1]
     with pytest.raises(MeasureError):
         measure.compression_point(levels, gain)
+
+
+# spectra
+
+def test_resample_follows_a_tone_on_an_uneven_grid():
+    time = uneven_grid(5e-9)
+    grid = np.linspace(1e-9, 4e-9, 777)
+    resampled = measure.resample(time, np.sin(OMEGA * time + 0.4), grid)
+    # linear interpolation misses by about 3e-3 at these steps
+    assert np.max(np.abs(resampled - np.sin(OMEGA * grid + 0.4))) < 1e-4
+    assert measure.resample(time, 3 * time - 1e-9, grid) == pytest.approx(3 * grid - 1e-9, abs=1e-18)
+
+
+def test_resample_refuses_bad_traces():
+    time = np.linspace(0, 1e-9, 20)
+    with pytest.raises(MeasureError):
+        measure.resample(time[::-1], time, np.array([0.5e-9]))
+    with pytest.raises(MeasureError):
+        measure.resample(time[:3], time[:3], np.array([0.1e-10]))
+    with pytest.raises(MeasureError):
+        measure.resample(time, time, np.array([0.5e-9, 1.1e-9]))
+    with pytest.raises(MeasureError):
+        measure.resample(time, time, np.array([-0.1e-9]))
+
+
+def test_spectrum_lines_of_two_tones_and_a_product():
+    time = uneven_grid(210e-9)
+    signal = (0.3 + 0.2 * np.cos(2 * math.pi * 2.43e9 * time + 0.5) + 0.1 * np.sin(2 * math.pi * 2.45e9 * time)
+              + 1e-4 * np.cos(2 * math.pi * 2.47e9 * time - 1.0) + 0.05 * np.cos(2 * math.pi * 4.88e9 * time))
+    lines = measure.spectrum_lines(time, signal, [2.43e9, 2.45e9, 2.41e9, 2.47e9], 100e-9, 100e-9)
+    # phases are taken from the start of the window, 100 ns in, a whole number of cycles of each line
+    assert lines[0] == pytest.approx(0.2 * np.exp(0.5j), abs=1e-5)
+    assert lines[1] == pytest.approx(-0.1j, abs=1e-5)
+    assert abs(lines[2]) < 1e-6
+    assert lines[3] == pytest.approx(1e-4 * np.exp(-1j), abs=1e-6)
+
+
+def test_spectrum_lines_refuses_lines_off_the_bins():
+    time = uneven_grid(120e-9)
+    signal = np.sin(2 * math.pi * 2.43e9 * time)
+    for frequencies, duration in (([2.43e9], 50e-9), ([2.435e9], 100e-9), ([0.0], 100e-9), ([90e9], 100e-9)):
+        with pytest.raises(MeasureError):
+            measure.spectrum_lines(time, signal, frequencies, 10e-9, duration)
+    with pytest.raises(MeasureError):
+        measure.spectrum_lines(time, signal, [2.43e9], 30e-9, 100e-9)

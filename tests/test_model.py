@@ -406,12 +406,40 @@ def test_spot_index():
         model_bench.spot_index(np.array([2.3e9, 2.5e9]))
 
 
-def spot_rows(nf_model, nf_transistor, residual=1e-6):
+def matched_attenuator(loss_db):
+    through = 10 ** (-loss_db / 20)
+    return np.array([[0, through], [through, 0]], dtype=complex)
+
+
+def spot_rows(nf_model, nf_transistor, residual=1e-6, bypass_loss_db=3.0, nf_bypass_transistor=3.0):
     prediction = model.Prediction(nf_db=nf_model, te_k=100.0, s21_db=16.0, core_fmin_db=0.7,
                                   core_zopt=complex(35, 46), core_rn=7.0, source_at_core=complex(55, 45),
                                   nf_mismatch_db=0.06, nf_input_db=0.45)
+    bypass = model.passive_network(matched_attenuator(bypass_loss_db), model.T0)
     return [{"frequency": 2.44e9, "prediction": prediction, "nf_transistor_db": {50.0: nf_transistor},
-             "residual": residual, "s21_transistor_db": 16.1}]
+             "residual": residual, "s21_transistor_db": 16.1, "bypass": bypass,
+             "nf_bypass_transistor_db": nf_bypass_transistor}]
+
+
+def test_bypass_attenuator_at_t0_has_its_loss_as_nf():
+    values = model_bench.spot_figures(spot_rows(1.2, 1.2, bypass_loss_db=3.0), {"ic_ma": 5.0})
+    assert values["nf_bypass_model_db"] == pytest.approx(3.0, abs=1e-9)
+    assert values["s21_bypass_model_db"] == pytest.approx(-3.0, abs=1e-9)
+
+
+def test_hot_attenuator_adds_its_temperature():
+    # F = 1 + (T / T0)(L - 1) for a matched attenuator of loss L at T
+    loss = 10 ** (6.0 / 10)
+    network = model.passive_network(matched_attenuator(6.0), 358.15)
+    assert network.noise_factor(50.0) == pytest.approx(1 + 358.15 / model.T0 * (loss - 1), rel=1e-9)
+
+
+@pytest.mark.parametrize("loss_db, transistor", [(3.0, 3.5), (3.5, 3.0)])
+def test_bypass_error_in_both_orders(loss_db, transistor):
+    values = model_bench.spot_figures(spot_rows(1.2, 1.2, bypass_loss_db=loss_db,
+                                                nf_bypass_transistor=transistor), {"ic_ma": 5.0})
+    assert values["nf_bypass_err_db"] == pytest.approx(0.5, abs=1e-9)
+    assert values["nf_bypass_transistor_db"] == transistor
 
 
 @pytest.mark.parametrize("nf_model, nf_transistor", [(1.2, 1.5), (1.5, 1.2)])

@@ -1,29 +1,32 @@
 # Golrin
 
-Golrin is a 2.4 GHz low-noise amplifier hard macro for the receive path of a low-power radio SoC on IHP SG13G2. It takes the antenna signal from a 50 Ω source and amplifies it by about 17 dB into a 50 Ω port. The noise figure at 2.44 GHz stays under 3.5 dB over 1.14 to 1.26 V and −40 to 85 °C. The radio duty-cycles its receiver, so the macro powers down while `en` is low, wakes in under 400 ns and then asserts `ready`.
+Golrin is a 2.4 GHz low-noise amplifier hard macro for the receive path of a low-power radio SoC on IHP SG13G2. It takes the antenna signal from a 50 Ω source and amplifies it by about 17 dB into a 50 Ω port. The noise figure at 2.44 GHz stays under 3.5 dB over 1.14 to 1.26 V and −40 to 85 °C. The radio duty-cycles its receiver, so the macro powers down while `en` is low, wakes in under 400 ns and then asserts `ready`. For strong signals the SoC can pull the static pin `gain` low. The amplifier is then biased off and a switch path carries the signal to the output at about −3 dB, which keeps the macro linear up to about +7 dBm in.
 
-The signal path is a common-emitter npn13G2 stage (Q1) with inductive emitter degeneration and an sg13_lv NMOS cascode (M1). Its tuned load drives the 50 Ω port from a cap_cmim tap. Q1 is biased by a diode-connected npn13G2 mirror (Qb) that the SoC's reference current feeds through an rppd filter. At wake-up a small sequencer shorts the filter resistors for a few clock cycles, so the bias settles well inside the wake-up time.
+The signal path is a common-emitter npn13G2 stage (Q1) with inductive emitter degeneration and an sg13_lv NMOS cascode (M1). Its tuned load drives the 50 Ω port from a cap_cmim tap through an output switch (S4). Q1 is biased by a diode-connected npn13G2 mirror (Qb) that the SoC's reference current feeds through an rppd filter. At wake-up a small sequencer shorts the filter resistors for a few clock cycles, so the bias settles well inside the wake-up time, and then stops its own clock. In bypass, S1 and S2 join Q1's base to rfout, S4 opens the tuned load from rfout, and C1 and L1 match the source into the path.
 
 ```
                          vdd
                           │
                           L3 (Q 10)        Cdec
                           │ drain
-                          ├──── C3 ──┬──── Rout ──┬── rfout (50 Ω)
-               vcas ─── M1            C4          Rsh
-                          │           │           │
-  rfin ── C1 ── L1 ──┬── base ── Q1, Cex          vss
-                     │            │
-                     Rf           L2 (Q 10)
-                     │            │
-                 bias line        vss
+                          ├──── C3 ──┬──── Rout ── S4 ──┬── rfout (50 Ω)
+               vcas ─── M1            C4                 Rsh
+                          │           │                  │
+  rfin ── C1 ── L1 ──┬── base ── Q1, Cex                 vss
+                     │  │         │
+                     │  └─ S1 ─┬─ S2 ─────────── rfout (bypass path)
+                     │         S3
+                     Rf        │          L2 (Q 10)
+                     │         vss           │
+                 bias line                  vss
                      ├── Rc ── Qb (diode, mirror 1:20) ── vss
                      ├── Cf
                      └── power-down switch ── ibias
                  fast-charge switches across Rf and Rc
 
-  clk ── clock gate (en) ── golrin_seq ── fast_charge, ready
-  en ── power-down switches (vcas, ibias path, base clamp), sequencer reset
+  clk ── clock gate ── golrin_seq ── fast_charge, ready, clock gate enable
+  en, gain ── sequencer reset (en and gain), bias and S3, S4 (en and gain),
+              S1, S2 (en and not gain), base clamp (not en), bypass ready (RC delay)
 ```
 
 ## Results
@@ -79,12 +82,13 @@ The crossings of the specification's ranges beyond the four corners (slow and co
 | vdd | supply | 1.14 to 1.26 V | supply of the core, drivers and logic |
 | vss | ground | 0 V | |
 | rfin | input | RF, 50 Ω | DC-blocked inside |
-| rfout | output | RF, 50 Ω | tap of the tuned load, held at 0 V by Rsh |
-| ibias | input | 250 µA ±10% into the pin, pin at 0.78 to 0.92 V | reference current from the SoC's bias generator, gated by the SoC with `en`; it must be within 1% of its final value no later than 20 ns after `en` rises |
+| rfout | output | RF, 50 Ω | held at 0 V by Rsh |
+| ibias | input | 250 µA ±10% into the pin, pin at 0.78 to 0.92 V | reference current from the SoC's bias generator, gated by the SoC with `en` (and `gain`, if it likes); it must be within 1% of its final value no later than 20 ns after `en` or `gain` rises. The macro leaves the pin open in bypass |
 | en | input | CMOS, asynchronous | high is active, low is power-down |
-| clk | input | CMOS, 32 MHz | sequencer clock; it may keep running in power-down, where the macro gates it |
+| gain | input | CMOS, static | high selects the amplifier, low the bypass; a rise wakes the amplifier as `en` does |
+| clk | input | CMOS, 32 MHz | sequencer clock. It must run from every rise of `en` or `gain` until `ready` is high, and may then be stopped, in either mode. It may keep running in power-down and bypass, where the macro gates it |
 | fc_cycles[3:0] | input | CMOS, static | fast-charge hold in clk cycles after the synchroniser, clamped to 3 to 5 (codes 0 to 2 act as 3, codes 6 to 15 as 5); default 3 |
-| ready | output | CMOS | asserted once the bias and the supply current have settled |
+| ready | output | CMOS | asserted once the path that `gain` selects has settled: in high gain the bias and supply current, in bypass the switch path. It falls at once when `en` falls or `gain` changes |
 
 The ibias pin voltage and the VDS left to the SoC's current source are printed by the wake bench at every corner (`ibias_v`, `iref_vds_v`). The pin range in the table, 0.78 to 0.92 V, is from those figures in `signoff run signoff/golrin.toml` above, with the core extracted.
 
@@ -100,11 +104,28 @@ The ibias pin voltage and the VDS left to the SoC's current source are printed b
 
 These times are from `signoff sim signoff/golrin.toml wake --corner slow_cold --at fc_code=0,3,15 --at en_offset=-1n,30p` on the schematic, before the core was drawn. The run above, with the core extracted, gives the same worst `ready` (375.5 ns). The times at the other corners differ by less than 1 ns, because they are set by the clock.
 
+## Bypass and gain changes
+
+With `gain` low and `en` high, golrin_drive holds the sequencer in reset and biases the LNA off as in power-down, but leaves the base clamp open. S1 (50 µm) and S2 (150 µm) then join Q1's base to rfout, S3 (10 µm) no longer grounds the node between them, and S4 (150 µm) opens the tuned load from rfout. C1 and L1 match the source into the path, whose DC level is 0 V through Rsh, so Q1 stays off. Every switch is an sg13_lv_nmos in `cells/golrin_bypass.spice`, and each gate is fed through its own 10 kΩ rppd. The gate then follows its channel, which raises the bypass P1dB and keeps the drivers' noise out of the path (see `doc/failures.rst`). In high gain, S1 is off and adds its capacitance at the base, which L1 absorbs, and S4 adds 4 to 5 Ω after Rout.
+
+The bypass was chosen over a switched attenuator ahead of C1 from a sweep at tt and slow_hot (`make bypass-sweep`, table in `doc/design_review.rst`). An attenuator that gives the 12 dB step puts the NF above 16 dB, against 8 dB.
+
+`ready` means that the selected path has settled. In bypass it is an RC delay (30 kΩ rppd, 0.6 pF) from the switches' control, which needs no clock, and falls at once when `gain` rises. When `gain` rises, the sequencer runs the normal wake-up from its reset state, so the wake rows apply to `gain` as they do to `en`. The mode bench stops clk after each `ready`, as the SoC may, and starts it again with `gain`. Once the sequencer is released and ready it stops its own gated clock, in either mode, so no clock edge reaches the flops while the LNA receives.
+
+| Gain change, extracted core | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| `gain` falling to `ready` | 14.7 ns | 18.4 ns | 18.4 ns | 11.8 ns |
+| `gain` falling to bypass S21 within 0.5 dB of final | 8.2 ns | 9.8 ns | 9.4 ns | 7.4 ns |
+| bypass S21 error from `ready` on | 0.06 dB | 0.04 dB | 0.04 dB | 0.08 dB |
+| `gain` rising to `ready`, code 3, clk started with `gain` | 284.3 ns | 284.4 ns | 284.4 ns | 284.2 ns |
+
+These are from `signoff sim signoff/golrin.toml mode --corner tt,slow_cold,slow_hot,fast_hot`, with `gain` falling about 60 ns after `ready` and clk stopped. With `gain` falling in the fast-charge hold the bypass figures are the same within 0.01 ns and 0.01 dB, and `gain` rising to `ready` takes 310.5 to 310.7 ns, because `gain` then rises at another phase of clk.
+
 ## Layout
 
 ![golrin_core layout](doc/golrin_core_layout.png)
 
-Only the core is drawn so far (`layout/golrin_core.py`, gdstk). The input network, the load and the drivers are still simulated from their schematics. The core is 116.8 µm by 113.3 µm. Q1's 40 single-emitter npn13G2 cells and Qb's two sit in one array of 6 rows by 9, all in one orientation, with Qb at the two centre places and a dummy at each row end. The cells are the kit's fixed npn13G2 from `sg13g2_pr.gds`, read when the GDS is built. Rf and Rc's 20 units are one rppd of 1 µm by 12.5 µm in a row at a 2 µm pitch, with Rf in the middle and a dummy at each end, so the ratio of 20 holds over process. Reb lies directly below Qb, with short, wide paths to Qb's emitters and to the vss port, because every ohm in series with it moves Q1's current by about 0.4% (core bench on the extracted core, rerun by hand in a copy with the wire resistances of qbe set to zero). The base leaves the array at the bottom and the drain at the top, and the extraction finds no capacitance between them. The MOS devices, rppd and MIM capacitors are IHP's SG13_dev PCells.
+Only the core is drawn so far (`layout/golrin_core.py`, gdstk). The input network, the load, the bypass block and the drivers are still simulated from their schematics. The core is 116.8 µm by 113.3 µm. Q1's 40 single-emitter npn13G2 cells and Qb's two sit in one array of 6 rows by 9, all in one orientation, with Qb at the two centre places and a dummy at each row end. The cells are the kit's fixed npn13G2 from `sg13g2_pr.gds`, read when the GDS is built. The switches' controls, the base clamp's `clamp_on` among them, run on Metal4 trunks between the NMOS and PMOS rows. Rf and Rc's 20 units are one rppd of 1 µm by 12.5 µm in a row at a 2 µm pitch, with Rf in the middle and a dummy at each end, so the ratio of 20 holds over process. Reb lies directly below Qb, with short, wide paths to Qb's emitters and to the vss port, because every ohm in series with it moves Q1's current by about 0.4% (core bench on the extracted core, rerun by hand in a copy with the wire resistances of qbe set to zero). The base leaves the array at the bottom and the drain at the top, and the extraction finds no capacitance between them. The MOS devices, rppd and MIM capacitors are IHP's SG13_dev PCells.
 
 Every port is labelled on metal in the top cell. The sign-off extracts the core with Magic, with wire resistance (`parasitics = "rc"`), and every row of the macro runs on that netlist. Magic gives the wires to an npn13G2 no resistance, so Q1's emitter wiring (about 0.4 Ω, a hand estimate from the drawn widths) is not simulated. It would lower Q1's current by about 3.5%, taking the sensitivity from the core bench rerun by hand in a copy with `remit` raised by 0.5 Ω (4.3% lower at tt, extracted core).
 
@@ -112,17 +133,21 @@ Every port is labelled on metal in the top cell. The sign-off extracts the core 
 
 `model/golrin_model.py` describes the core, with L2 in its emitter and the load at its output, as a noisy two-port: veq and ieq in front of a noiseless one, with their complex correlation. From them it gives F against a complex source impedance, Fmin, Zopt, Rn, the noise temperature Te = T0(F − 1) with T0 = 290 K, and the gain. The command bench `model` (`model/model_bench.py`) fits it at each corner from `.noise` runs of the core at six source terminations and from the core's S-parameters. It measures the input network (C1, L1 with its loss, and the wire loads) with `.sp` at the same corner and adds that network's thermal noise at the circuit's temperature. It then cascades the two to predict the macro's NF from 50 Ω and runs the macro's own `.noise` in the same command. The two agree to under 1e-6 dB at every corner (row `model_nf`, extracted core), which is what a linear cascade should give. The row would catch a top level that is wired differently from its blocks, and the planted fault `fast_charge_swap` (the core's fast-charge controls swapped at the top) moves it to 1.19 to 1.73 dB over the four corners (faults check of the CI run below, extracted core). The model's unit tests (`tests/test_model.py`) include the bipolar device of section 1.9.2 of *Noise in Integrated Circuits*, Chapter 1 (IC 1 mA, β 100, rb 50 Ω, giving Ropt near 570 Ω and Fmin near 1.22). `doc/datasheet.rst` has the fitted figures at each corner.
 
+In bypass the macro is passive, so the model takes it as a passive two-port: its S-parameters from `.sp` at the corner, with Bosma's noise, 2kT(Y + Yᴴ) in admittance form at the circuit's temperature. The same command runs the macro's `.noise` in bypass, and row `model_nf_bypass` holds the two within 0.3 dB at every corner. At tt they give 2.61 and 2.64 dB (`signoff sim signoff/golrin.toml model --corner tt`, extracted core). The row would catch noise that is not thermal, as the switch drivers' PMOS noise was before the gate resistors (see `doc/failures.rst`).
+
 ## Sequencer
 
 `rtl/golrin_seq.sv` has three checks of its own, all in CI:
 
 | Check | Tool | Row |
 |---|---|---|
-| self-checking bench against a reference model written apart from the RTL (`verif/`): every code, `en` in both clock phases, short `en` pulses, `en` falling in the hold and in the ready count, a clock that stops and restarts | Verilator | `seq_bench` |
+| self-checking bench against a reference model written apart from the RTL (`verif/`), with a model of the clock gate: every code, `en` in both clock phases, short `en` pulses, `en` falling in the hold and in the ready count, a clock that stops and restarts, no gated edge after `ready`, and every power-up state of the flops with enable high and the clock running | Verilator | `seq_bench` |
 | reset test on the RTL itself, counting every output that is X or Z at a sampled cycle | Icarus | `seq_reset` |
 | stock OpenROAD-flow-scripts on ihp-sg13g2 (`make flow`, `flow/config.mk`, `flow/constraint.sdc`), slow and fast corners, 5% derate, routed | OpenROAD | `flow_setup`, `flow_hold`, `flow_violations` |
 
-`verif/seq.sh` builds both simulations from the RTL in its run folder. The planted fault `seq_ready_count` (ready one edge early) gives 313 failures there (faults check of the CI run below). `flow/flow_figures.py` reads the worst slack at each corner, the router's DRC report and the antenna count, and fails on a report that is missing or does not parse. `make seq_spice` writes the routed netlist as a SPICE subcircuit of the kit's sg13g2 cells (`flow/seq_spice.py`), and the pd bench runs it at transistor level, so the power-down current counts the flops' leakage.
+The sequencer drives its own clock gate's enable, `gclk_en`, which is `seq_en` and not (`seq_ready` and released). Once released and ready it stops its clock and holds its state, and `seq_en` low (`en` low or `gain` low) clears every flop at once. The bench compares 8,696 samples with the reference model, fast charge, ready and `gclk_en` each, and counts gated clock edges after `ready` as failures. For power-up it writes each of the 256 states of the flops at each of the 16 codes into the running sequencer with the clock low, as a supply ramp with `en` high would leave them, and checks by property that fast charge ends within 8 edges, `ready` comes within 16 and the clock never stops while fast charge is on. These 4,096 cases are written one after another into one sequencer and not into separate copies at time zero, because 4,096 copies took 248 s to build in Verilator.
+
+`verif/seq.sh` builds both simulations from the RTL in its run folder. The planted fault `seq_ready_count` (ready one edge early) gives 624 failures there (`bash verif/seq.sh` on a patched copy). `flow/flow_figures.py` reads the worst slack at each corner, the router's DRC report and the antenna count, and fails on a report that is missing or does not parse. `make seq_spice` writes the routed netlist as a SPICE subcircuit of the kit's sg13g2 cells (`flow/seq_spice.py`), and the pd bench runs it at transistor level, so the power-down current counts the flops' leakage.
 
 ## Running it
 
@@ -132,7 +157,7 @@ Every bench at the typical corner, printing the table of rows (about 4 minutes o
 
     make table
 
-The tests, as CI runs them: `signoff run` whole on each configuration in `signoff/` (`golrin.toml` for the macro, `golrin_core.toml` for the drawn core's DRC, LVS, extraction and its own rows), then `make rules`, then the pytest tests of the measurement scripts, the noise model, the flow's report readers, the sequencer's SPICE writer and bench script, the datasheet script, the rule script, the crossings table, the sizing tables and the noise fit:
+The tests, as CI runs them: `signoff run` whole on each configuration in `signoff/` (`golrin.toml` for the macro, with the core's two rule rows, and `golrin_core.toml` for the drawn core's DRC, LVS, extraction and its own rows), then the pytest tests of the measurement scripts, the noise model, the flow's report readers, the sequencer's SPICE writer and bench script, the datasheet script, the rule script, the crossings table, the sizing tables and the noise fit:
 
     make test
 
@@ -145,11 +170,12 @@ Other targets:
 | Target | Does |
 |---|---|
 | `make gds` | builds `build/gds/golrin_core.gds` from `layout/golrin_core.py` (about 35 s) |
-| `make rules` | measures LU.b and the wide-line spaces on the built GDS, and fails past their limits |
+| `make rules` | measures LU.b and the wide-line spaces on the built GDS, and fails past their limits (the rules bench of `signoff/golrin.toml` runs the same script) |
 | `make plot` | redraws `doc/golrin_core_layout.png` from the built GDS |
 | `make flow` | runs the sequencer through OpenROAD-flow-scripts into `build/flow` (about a minute on 2 cores) |
 | `make seq_spice` | writes the routed sequencer as a SPICE subcircuit of kit cells, `build/flow/golrin_seq.spice` |
-| `make datasheet` | runs the stab and model benches at the four corners and the wake bench at tt, and redraws the datasheet's curves and model table (about 3 minutes) |
+| `make datasheet` | runs the stab and model benches at the four corners in both modes and the wake bench at tt, and redraws the datasheet's curves and model table (about 6 minutes on one core a run) |
+| `make bypass-sweep` | compares the bypass with a switched attenuator ahead of C1 at tt and slow_hot, on the schematic (`sweep/`) |
 | `make datasheet-table` | writes the datasheet's row table from the last `make test` |
 | `make crossings` | runs rf, stab, wake and pd at the seven crossings and writes `crossings/results.md` (about 25 minutes on 3 cores, not part of CI) |
 
@@ -160,20 +186,25 @@ Other targets:
 | rf | `.sp` and `.noise`, sequencer released | s21_db at 2.44 GHz, worst s11_db from 2.40 to 2.48 GHz, nf_db (IEEE, 290 K, noiseless 50 Ω), ic_ma |
 | stab | `.sp` from 0.1 to 20 GHz, scikit-rf | mu_min, mu at 0.1, 2.44 and 20 GHz, frequency of the least |
 | wake | transient, sequencer in d_cosim | ready_ns, release_ns, errors from 400 ns and from `ready`, base error when fast charge ends (vbase_release_err_mv), the switches' kick (vbase_kick_mv), power_mw, ibias_v, iref_vds_v, ibias_ns, vbase_step_mv |
+| bypass | `.sp` and `.noise` of a macro in bypass beside one in high gain, sequencer released | s21_db, worst s11_db and nf_db in bypass, s21_high_db, s21_step_db |
+| mode | transient, sequencer in d_cosim: `gain` falls and rises with `en` high, clk stopped after each `ready`, a −30 dBm tone around the fall | bypass_ready_ns, bypass_settle_ns, bypass_ready_err_db, gain_ready_ns, gclk_edges_ready |
 | pd | transient ending in power-down, clk running, routed sequencer as kit cells | idd_ua into vdd and ibias |
 | function | transient, `en` to `ready` to a −40 dBm tone | gain_db from `ready`, ready_ns |
-| p1db | transient power sweep, sequencer released | gain_ss_db, ip1db_dbm |
+| p1db | transient power staircase in one run, sequencer released, either mode | gain_ss_db, ip1db_dbm |
+| ip3 | two-tone transient at 2.43 and 2.45 GHz, two levels 10 dB apart, FFT, either mode | tone_dbm, gain_db, im3_dbc, iip3_dbm, im3_slope |
+| rules | command: `layout/rules.py` on the core's GDS | lub_max_um, wide_space_margin_um |
 | core | transient of the core alone, 5% step of ibias | ic_ma (Q1), mirror_overshoot_pct |
-| model | command: core fit, input network and macro `.noise` | nf_err_db, nf_model_db, nf_transistor_db, fmin_db, zopt_re_ohm, zopt_im_ohm, rn_ohm, te_model_k, nf_mismatch_db, s21_db |
+| model | command: core fit, input network and macro `.noise`, and the macro in bypass as a passive two-port | nf_err_db, nf_model_db, nf_transistor_db, fmin_db, zopt_re_ohm, zopt_im_ohm, rn_ohm, te_model_k, nf_mismatch_db, s21_db, nf_bypass_err_db, nf_bypass_model_db, nf_bypass_transistor_db |
 | seq | command: Verilator bench and Icarus reset test | failures, unknown_outputs |
 | flow | command: reports of `make flow` | setup_slack_ns, hold_slack_ns, violations |
 
-The AC benches hold the sequencer's outputs at their released levels through sg13g2 tie cells, so Q1 runs at its working current. The wake bench takes `fc_code`, `en_offset` and `ref_current` as parameters. The project's own rows run it at codes 0, 3 and 15, with `en` 1 ns before a clk edge (fastest release) and 30 ps after one (slowest `ready`), at codes 3 and 5 for the base error at release, and once with ibias 10% low.
+The AC benches hold the sequencer's outputs at their released levels through sg13g2 tie cells, so Q1 runs at its working current, and set `gain` with a tie cell too (high unless a row sets `gain=0`). The wake bench takes `fc_code`, `en_offset`, `ref_current` and `wake_by` as parameters. The project's own rows run it at codes 0, 3 and 15, with `en` 1 ns before a clk edge (fastest release) and 30 ps after one (slowest `ready`), at codes 3 and 5 for the base error at release, and once with ibias 10% low. With `wake_by=1`, `en` is high from 2 ns on and `gain` rises in its place, at code 15 with the slowest phase for the time and at code 0 with the fastest for the errors. The wake bench also counts gated clock edges from `ready` to the end of its run. The mode bench takes `gain_fall` and `clk_stop`: by default `gain` falls about 60 ns after `ready` with clk stopped, and the hold rows let it fall at 135 ns, inside the fast-charge hold.
 
 ## Documents
 
 - `doc/datasheet.rst`: the macro's datasheet, with its curves and row table.
 - `doc/design_review.rst`: findings of the plan's review and the run that covers each.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
-- `crossings/results.md`: the rows at the crossings, generated by `make crossings`.
+- `crossings/results.md`: the rows at the crossings, generated by `make crossings`, before the bypass was added.
+- `sweep/`: the decks of the bypass sweep (`make bypass-sweep`).
 - `sizing/`: scripts and generated tables for npn13G2 and sg13_lv_nmos at the four corners.
