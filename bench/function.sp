@@ -3,6 +3,10 @@
 .include ../cells/golrin_seq_cosim.spice
 .include iref.spice
 
+* KLU runs this transient about a third faster than Sparse. It breaks .noise, so the AC
+* benches keep the default.
+.options klu
+
 .param period=31.25n
 .param clk_start=5n
 .param en_time=20n

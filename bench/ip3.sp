@@ -4,6 +4,10 @@
 .include ../cells/golrin_seq_released.spice
 .include iref.spice
 
+* KLU runs this transient about a third faster than Sparse. It breaks .noise, so the AC
+* benches keep the default.
+.options klu
+
 * supply and reference
 vvdd vdd 0 {vdd}
 xref vdd 0 en ibias bench_iref

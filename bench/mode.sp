@@ -3,6 +3,10 @@
 .include ../cells/golrin_seq_cosim.spice
 .include iref.spice
 
+* KLU runs this transient about a third faster than Sparse. It breaks .noise, so the AC
+* benches keep the default.
+.options klu
+
 * en rises 1 ns before a clk edge and ready follows near 320 ns. gain falls at gain_fall and
 * rises 60 ns later. The SoC stops its clock at clk_stop, once ready is high, and starts it
 * again as gain rises.

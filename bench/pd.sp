@@ -3,6 +3,10 @@
 .include ../build/flow/golrin_seq.spice
 .include iref.spice
 
+* KLU runs this transient about a third faster than Sparse. It breaks .noise, so the AC
+* benches keep the default.
+.options klu
+
 * The routed sequencer's cells are transistors, so its leakage counts here with
 * that of the clock gate, drivers and analog core. Its flops start unknown and
 * take their reset when en falls.

@@ -3,6 +3,10 @@
 .include ../cells/golrin_seq_cosim.spice
 .include iref.spice
 
+* KLU runs this transient about a third faster than Sparse. It breaks .noise, so the AC
+* benches keep the default.
+.options klu
+
 * By default en reaches its pin 30 ps after a clk edge, so the synchroniser
 * waits a whole extra cycle (the slowest phase). en_offset = -1n puts it well
 * inside the clock gate's setup time before the edge (the fastest phase).

@@ -73,21 +73,24 @@ Modes
 The typical figures at 2.44 GHz, tt, on the extracted core with the other
 blocks as schematics:
 
-=======================  ==============  ==============  ==========================================
-Figure                   High gain       Bypass          Run
-=======================  ==============  ==============  ==========================================
-S21                      16.5 dB         −3.0 dB         ``rf`` and ``bypass`` benches
-NF from 50 Ω             1.22 dB         2.64 dB         ``rf`` and ``bypass`` benches
-Worst S11, 2.40–2.48 GHz −15.5 dB        −11.3 dB        ``rf`` and ``bypass`` benches
-Input P1dB               IP1DB_HIGH      IP1DB_BYPASS    ``p1db`` bench, ``--at gain=0`` in bypass
-Input IP3                IIP3_HIGH       IIP3_BYPASS     ``ip3`` bench, two tones 2.43 and 2.45 GHz
-=======================  ==============  ==============  ==========================================
+========================  =========  =========  =============================================
+Figure                    High gain  Bypass     Run
+========================  =========  =========  =============================================
+S21                       16.5 dB    −3.0 dB    ``rf`` and ``bypass`` benches
+NF from 50 Ω              1.22 dB    2.64 dB    ``rf`` and ``bypass`` benches
+Worst S11, 2.40–2.48 GHz  −15.5 dB   −11.3 dB   ``rf`` and ``bypass`` benches
+Input P1dB                −13.8 dBm  +10.5 dBm  ``p1db`` bench, ``--at gain=0`` in bypass
+Input IP3                 −0.6 dBm   +28.2 dBm  ``ip3`` bench, two tones at 2.43 and 2.45 GHz
+========================  =========  =========  =============================================
 
 IIP3 comes from a two-tone transient with the tones 20 MHz apart, read by FFT
 over whole periods of their difference after the bias has settled. The
-third-order products at 2.41 and 2.47 GHz are extrapolated from IP3_LEVELS,
-where they move IP3_SLOPE dB per dB of input (rows ``ip3_slope`` and
-``ip3_slope_bypass``).
+third-order products at 2.41 and 2.47 GHz are extrapolated from −40 and
+−30 dBm per tone in high gain and from −20 and −10 dBm in bypass, where they
+move 3.00 dB per dB of input in both modes (rows ``ip3_slope`` and
+``ip3_slope_bypass``). At −40 dBm per tone the products sit 78.7 dB below
+the tones in high gain, and at −20 dBm 96.4 dB below in bypass. These
+figures are from ``signoff sim signoff/golrin.toml p1db ip3 --corner tt``.
 
 Figures
 -------

@@ -492,13 +492,13 @@ output switch and gate resistors.
      - -11.6
      - -3.3
      - 3.2
-     - +9.3
+     - +9.2
      - 17.7
    * - Attenuator ahead of C1, tt
      - -17.3
      - +1.2
      - 16.6
-     - +2.8
+     - +2.7
      - 15.5
    * - Attenuator ahead of C1, slow_hot
      - -15.2

@@ -340,3 +340,64 @@ Fix
    The delay resistor went to 30 kohm. ``ready`` now follows ``gain`` by
    11.8 ns at fast_hot, 14.7 ns at tt and 18.4 ns at slow_cold, against
    50 ns, and the worst error at ``ready`` is 0.08 dB (same command).
+
+The two-tone products read several dB off with gear steps
+---------------------------------------------------------
+
+What failed
+   The first two-tone runs, with gear integration at 10 ps steps, put the
+   high-gain IIP3 1.3 dB below a run at 2.5 ps, with the products off by
+   2.6 and 5 dB and spurious lines near -70 dBc. The same steps read a single
+   tone 0.06 to 0.09 dB low in the p1db bench (``signoff sim
+   signoff/golrin.toml ip3 p1db --corner tt --schematic``).
+
+Cause
+   Gear damps a tone by a little at each step, and the error reaches the
+   weak third-order products far more than the fundamentals. Trapezoidal
+   steps of 20 ps raised a floor near -60 dBc, as high as the products, and
+   linear resampling of the uneven steps onto the FFT grid added 0.2% of
+   error at the tone, some of which landed on the products. A 50 ns window,
+   one period of the 20 MHz spacing, put the tones half a bin off.
+
+Fix
+   The ip3 bench integrates with trapezoidal steps of 10 ps, resamples with
+   cubic interpolation and reads 100 ns, so that both tones and both
+   products fall on bins. Its IIP3 agrees with gear at 2.5 ps within
+   0.02 dB. The p1db and function benches use trapezoidal steps of 20 ps,
+   within 0.01 dB of gear at 2.5 ps.
+
+The p1db bench could not find the bypass's compression
+------------------------------------------------------
+
+What failed
+   In bypass the old p1db bench stopped at -10 dBm, where the gain is still
+   flat within 0.01 dB, and its post script failed with "the gain never
+   falls 1 dB below its small-signal value". Its 12 levels of 120 ns also
+   took about 14 minutes of one core on the extracted core in CI.
+
+Cause
+   The levels were chosen for high gain, and each level started from a
+   fresh operating point, so every level waited for the bias to follow the
+   rectified tone.
+
+Fix
+   The tone's amplitude now steps through its levels in one transient, so
+   each level starts from the bias that the level below left, and the levels
+   follow the gain mode: -40 to -10 dBm in high gain, longest at the knee,
+   and -20 to +14 dBm in bypass. A reference level shorter than 15 ns read
+   0.2 dB low, because its window held the step, so none is shorter.
+
+The reset test left outputs unknown once the clock gate was modelled
+--------------------------------------------------------------------
+
+What failed
+   With the clock gate modelled in the Icarus reset test, the sequencer's
+   outputs stayed X after the test's reset (``bash verif/seq.sh``).
+
+Cause
+   The gate holds the clock off while the enable is low, so no clock edge
+   reaches the flops, and the old test had relied on an edge to clear them.
+
+Fix
+   The enable starts unknown and falls at 1 ns, which gives the falling edge
+   that the asynchronous clear takes, as the reset level does in the cells.

@@ -47,3 +47,22 @@ def uneven_grid(stop, step=10e-12, seed=1):
     time = np.concatenate([[0.0], np.cumsum(steps)])
     time = time[time < stop]
     return np.append(time, stop)
+
+
+def run_post(script, folder, vdd=None, timeout=120):
+    """A bench's post script on a run folder, with SIGNOFF_VDD set only when vdd is given."""
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    environment.pop("SIGNOFF_VDD", None)
+    if vdd is not None:
+        environment["SIGNOFF_VDD"] = str(vdd)
+    return subprocess.run([sys.executable, str(script)], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=timeout)
+
+
+def printed_figures(result, names=None):
+    """The 'name = value' lines of a post script that passed, optionally exactly these names."""
+    assert result.returncode == 0, result.stderr
+    values = dict(line.split(" = ") for line in result.stdout.splitlines())
+    if names is not None:
+        assert set(values) == set(names)
+    return {name: float(value) for name, value in values.items()}

@@ -1,13 +1,11 @@
 import math
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from conftest import uneven_grid, write_wrdata
+import conftest
+from conftest import printed_figures, uneven_grid, write_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "bench" / "function_post.py"
@@ -20,19 +18,11 @@ TIME = uneven_grid(STOP)
 
 
 def run_post(folder, vdd=VDD):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    environment.pop("SIGNOFF_VDD", None)
-    if vdd is not None:
-        environment["SIGNOFF_VDD"] = str(vdd)
-    return subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
+    return conftest.run_post(SCRIPT, folder, vdd)
 
 
 def figures(result):
-    assert result.returncode == 0, result.stderr
-    values = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert set(values) == {"gain_db", "ready_ns", "window_ns"}
-    return {name: float(value) for name, value in values.items()}
+    return printed_figures(result, {"gain_db", "ready_ns", "window_ns"})
 
 
 def step(time, at):

@@ -1,13 +1,11 @@
 import math
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from conftest import uneven_grid, write_wrdata
+import conftest
+from conftest import printed_figures, uneven_grid, write_wrdata
 from measure import available_power_dbm
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,16 +17,11 @@ TIME = uneven_grid(STOP)
 
 
 def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
+    return conftest.run_post(SCRIPT, folder)
 
 
 def figures(result):
-    assert result.returncode == 0, result.stderr
-    values = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert set(values) == {"tone_dbm", "gain_db", "im3_dbc", "iip3_dbm", "im3_slope"}
-    return {name: float(value) for name, value in values.items()}
+    return printed_figures(result, {"tone_dbm", "gain_db", "im3_dbc", "iip3_dbm", "im3_slope"})
 
 
 def amplitude(dbm):

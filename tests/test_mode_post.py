@@ -1,13 +1,11 @@
 import math
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from conftest import write_wrdata
+import conftest
+from conftest import printed_figures, write_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "bench" / "mode_post.py"
@@ -58,18 +56,11 @@ def trace(ready_bypass=110e-9, ready_back=RISE + 300e-9, overshoot=1.0, bypass_g
 def run_post(folder, columns=None, vdd=VDD):
     if columns is not None:
         write_wrdata(folder / "mode.txt", columns)
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    environment.pop("SIGNOFF_VDD", None)
-    if vdd is not None:
-        environment["SIGNOFF_VDD"] = str(vdd)
-    return subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=120)
+    return conftest.run_post(SCRIPT, folder, vdd)
 
 
 def figures(result):
-    assert result.returncode == 0, result.stderr
-    values = dict(line.split(" = ") for line in result.stdout.splitlines())
-    return {name: float(value) for name, value in values.items()}
+    return printed_figures(result)
 
 
 def test_known_settling(tmp_path):

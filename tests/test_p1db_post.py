@@ -1,13 +1,11 @@
 import math
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from conftest import uneven_grid, write_wrdata
+import conftest
+from conftest import printed_figures, uneven_grid, write_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "bench" / "p1db_post.py"
@@ -17,16 +15,11 @@ DWELL = 40e-9
 
 
 def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
+    return conftest.run_post(SCRIPT, folder)
 
 
 def figures(result):
-    assert result.returncode == 0, result.stderr
-    values = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert set(values) == {"gain_ss_db", "ip1db_dbm"}
-    return {name: float(value) for name, value in values.items()}
+    return printed_figures(result, {"gain_ss_db", "ip1db_dbm"})
 
 
 def gain_curve(power, knee=-25.0, slope=0.25):
