@@ -165,6 +165,19 @@ The tests, as CI runs them: `signoff run` whole on each configuration in `signof
 
 While working on one bench, run it at one corner with `signoff sim signoff/golrin.toml BENCH --corner tt`.
 
+The longest transient benches were cut down to about two minutes of one core each. p1db now steps its tone through the power levels in one transient, so each level starts from the bias that the level below left, with levels chosen for each gain mode. p1db, function and ip3 integrate with trapezoidal steps, which read a tone within 0.01 dB of gear at an eighth of the step, and every transient bench uses the KLU solver. Both rows below ran on the same netlist (core extracted, other blocks schematic) at tt, with six to eight runs sharing the 8 cores. The old decks are those of the commit before the bypass, with the `gain` pin tied high.
+
+| Bench at tt | Before: CPU time | Before: figures | After: CPU time | After: figures |
+|---|---|---|---|---|
+| p1db, high gain | 1200 s | gain_ss 16.393 dB, ip1db −13.780 dBm | 129 s | gain_ss 16.481 dB, ip1db −13.806 dBm |
+| p1db, bypass | could not compress (levels end at −10 dBm) | | 67 s | gain_ss −3.052 dB, ip1db +10.462 dBm |
+| function | 623 s | gain 16.481 dB | 154 s | gain 16.511 dB |
+| ip3, high gain | new | | 127 s | IIP3 −0.64 dBm, slope 3.00 |
+| ip3, bypass | new | | 71 s | IIP3 +28.22 dBm, slope 3.00 |
+| mode, each of two runs | new | | 67 to 75 s | |
+
+The before figures are from `signoff sim` of the old decks in a configuration that names them (kept outside the project), and the after figures from `signoff sim signoff/golrin.toml mode p1db ip3 function --corner tt --samples 0 -j 8`. In CI before these changes, p1db took about 14 minutes and function about 6.
+
 Other targets:
 
 | Target | Does |
