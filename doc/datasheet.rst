@@ -51,7 +51,7 @@ ready           output     CMOS                              the path that ``gai
 
 Every ``fc_cycles`` code meets the 400 ns wake-up. Codes 0 to 2 act as 3 and
 codes 6 to 15 as 5, and the default is 3. With code 15 (acting as 5) and
-``en`` 30 ps after a clock edge, ``ready`` comes 375.5 ns after ``en`` at
+``en`` 30 ps after a clock edge, ``ready`` comes 375.6 ns after ``en`` at
 slow_hot, the worst of row ``ready_time`` in the table below. The pin range of
 ``ibias``, 0.78 to 0.92 V at 250 µA, is the wake bench's ``ibias_v`` over the
 four corners in the same run. With ibias 10% low the pin falls to 0.774 V at

@@ -31,49 +31,70 @@ The signal path is a common-emitter npn13G2 stage (Q1) with inductive emitter de
 
 ## Results
 
-The tables below are `spec/table.md` from `signoff run signoff/golrin.toml` and `signoff run signoff/golrin_core.toml` in a run of `.ci/run` in a fresh clone with an empty HOME, which took 1135 s of wall time on 8 cores. The macro's rows run over the four corners (tt, slow_cold at ss, 1.14 V and −40 °C, slow_hot at ss, 1.14 V and 85 °C, fast_hot at ff, 1.26 V and 85 °C) and 16 mismatch samples at typical. The core is simulated from its extracted layout, with wire resistance and capacitance, and the input network, load and drivers from their schematics. The AC and wake benches run the sequencer as a released view or in d_cosim, and the pd bench runs the routed sequencer as kit cells. The sign-off calls such a run "on the schematic" because some blocks are still schematics, so the Netlist column says which parts were extracted. The macro's run ends in SIGNOFF PASS, with its three planted faults caught (`l2_decimal_slip` by s11, `fast_charge_swap` by model_nf, `seq_ready_count` by seq_bench). The core's run ends in SIGNOFF OPEN, because its two rule rows stand in `signoff/pending` for the reason given below the core's table. The last six rows of the macro's table are the project's own wake-up rows, beyond the specification's.
+The tables below are `spec/table.md` from `signoff run signoff/golrin.toml` and `signoff run signoff/golrin_core.toml` in a run of `.ci/run` in a fresh clone with an empty HOME, which took 769 s of wall time on 8 cores. The macro's rows run over the four corners (tt, slow_cold at ss, 1.14 V and −40 °C, slow_hot at ss, 1.14 V and 85 °C, fast_hot at ff, 1.26 V and 85 °C) and 16 mismatch samples at typical. The core is simulated from its extracted layout, with wire resistance and capacitance, and the input network, load, bypass block and drivers from their schematics. The AC benches run the sequencer as a released view, the wake, mode and function benches run it in d_cosim, and the pd bench runs the routed sequencer as kit cells. The sign-off calls such a run "on the schematic" because some blocks are still schematics, so the Netlist column says which parts were extracted. Both runs end in SIGNOFF PASS, and `signoff/pending` is empty. The macro's four planted faults are caught: `l2_decimal_slip` by s11, `fast_charge_swap` by model_nf, `seq_ready_count` by seq_bench and `shunt_polarity` (the bypass's shunt switch on the wrong control) by s21_bypass, at −6.32 to −6.55 dB over the corners.
+
+The first 18 rows are the specification's and the two after them its stretch rows. Then come the project's own rows: the wake-up from `ready`, the core's two rule rows (LU.b and the wide-line spaces, measured on the core's GDS by `layout/rules.py` as a command bench of this configuration), the high-gain NF target, the bypass, IIP3's slope, the quiet clock, and the gain changes both ways. Where a row sets bench parameters, the Where column gives them (`gain=0` is bypass, `wake_by=1` wakes on `gain`, and `gain_fall` and `clk_stop` place the fall in the fast-charge hold).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| S21 at 2.44 GHz | at least 12 | 14.471 | dB | slow_hot | 14.471 | 16.78 | met on the schematic | extracted core, other blocks schematic |
-| Noise figure at 2.44 GHz from .noise, 50 ohm source at 290 K | at most 3.5 | 1.688 | dB | slow_hot | 1.0263 | 1.688 | met on the schematic | extracted core, other blocks schematic |
-| Worst S11 from 2.40 to 2.48 GHz | at most -8 | -12.746 | dB | slow_hot | -18.226 | -12.746 | met on the schematic | extracted core, other blocks schematic |
-| Least stability factor mu from 0.1 to 20 GHz, by scikit-rf | at least 1 | 1.1586 |  | fast_hot | 1.1586 | 1.1875 | met on the schematic | extracted core, other blocks schematic |
-| S21 at 2.44 GHz over mismatch samples | at least 12 | 16.488 | dB | tt sample 11 | 16.488 | 17.115 | met on the schematic | extracted core, other blocks schematic |
-| Noise figure at 2.44 GHz over mismatch samples | at most 3.5 | 1.2151 | dB | tt sample 11 | 1.1866 | 1.2151 | met on the schematic | extracted core, other blocks schematic |
-| Worst S11 from 2.40 to 2.48 GHz over mismatch samples | at most -8 | -15.222 | dB | tt sample 11 | -17.232 | -15.222 | met on the schematic | extracted core, other blocks schematic |
-| Active power from vdd and ibias after wake-up | at most 10 | 6.3657 | mW | tt | 6.3657 | 6.3657 | met on the schematic | extracted core, other blocks schematic |
-| Power-down current into vdd and ibias, from a transient | at most 3 | 0.94664 | uA | fast_hot | 0.94664 | 0.94664 | met on the schematic | extracted core, routed sequencer as cells, other blocks schematic |
-| Worst supply current error from 400 ns after enable on, against its final value | at most 2 | 0.011165 | % | slow_cold | 0.0016206 | 0.011165 | met on the schematic | extracted core, other blocks schematic |
-| Worst base bias error from 400 ns after enable on, against its final value | at most 2 | 0.0061556 | mV | slow_cold | 0.0019709 | 0.0061556 | met on the schematic | extracted core, other blocks schematic |
-| Transient gain of a 2.44 GHz tone after ready, whole macro | at least 12 | 16.747 | dB | tt | 16.747 | 16.747 | met on the schematic | extracted core, other blocks schematic |
-| Model NF against transistor NF at 2.44 GHz, 50 ohm source | at most 0.3 | 1.7485e-07 | dB | tt | 1.1127e-07 | 1.7485e-07 | met on the schematic | model against the extracted core |
+| S21 at 2.44 GHz | at least 12 | 13.927 | dB | slow_hot | 13.927 | 16.528 | met on the schematic | extracted core, other blocks schematic |
+| Noise figure at 2.44 GHz from .noise, 50 ohm source at 290 K | at most 3.5 | 1.7242 | dB | slow_hot | 1.0463 | 1.7242 | met on the schematic | extracted core, other blocks schematic |
+| Worst S11 from 2.40 to 2.48 GHz | at most -8 | -12.315 | dB | slow_hot | -17.364 | -12.315 | met on the schematic | extracted core, other blocks schematic |
+| Least stability factor mu from 0.1 to 20 GHz, by scikit-rf | at least 1 | 1.246 |  | slow_cold | 1.246 | 1.2622 | met on the schematic | extracted core, other blocks schematic |
+| S21 at 2.44 GHz over mismatch samples | at least 12 | 16.378 | dB | tt sample 15 | 16.378 | 16.717 | met on the schematic | extracted core, other blocks schematic |
+| Noise figure at 2.44 GHz over mismatch samples | at most 3.5 | 1.2288 | dB | tt sample 1 | 1.2135 | 1.2288 | met on the schematic | extracted core, other blocks schematic |
+| Worst S11 from 2.40 to 2.48 GHz over mismatch samples | at most -8 | -15.123 | dB | tt sample 15 | -16.108 | -15.123 | met on the schematic | extracted core, other blocks schematic |
+| Active power from vdd and ibias after wake-up | at most 10 | 6.3635 | mW | tt | 6.3635 | 6.3635 | met on the schematic | extracted core, other blocks schematic |
+| Power-down current into vdd and ibias, from a transient | at most 3 | 1.0081 | uA | fast_hot | 1.0081 | 1.0081 | met on the schematic | extracted core, routed sequencer as cells, other blocks schematic |
+| Worst supply current error from 400 ns after enable on, against its final value | at most 2 | 0.011129 | % | slow_cold | 0.0013399 | 0.011129 | met on the schematic | extracted core, other blocks schematic |
+| Worst base bias error from 400 ns after enable on, against its final value | at most 2 | 0.0061667 | mV | slow_cold | 0.0011348 | 0.0061667 | met on the schematic | extracted core, other blocks schematic |
+| Transient gain of a 2.44 GHz tone after ready, whole macro | at least 12 | 16.511 | dB | tt | 16.511 | 16.511 | met on the schematic | extracted core, other blocks schematic |
+| Model NF against transistor NF at 2.44 GHz, 50 ohm source | at most 0.3 | 1.4673e-07 | dB | slow_hot | 1.0598e-07 | 1.4673e-07 | met on the schematic | model against the extracted core |
 | Failures of the self-checking sequencer bench | at most 0 | 0 |  | tt | 0 | 0 | met | RTL, logic simulation |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL, logic simulation |
-| Worst setup slack of the routed sequencer, slow and fast | at least 0 | 3.2843 | ns | tt | 3.2843 | 3.2843 | met | routed gate netlist |
-| Worst hold slack of the routed sequencer, slow and fast | at least 0 | 0.1531 | ns | tt | 0.1531 | 0.1531 | met | routed gate netlist |
+| Worst setup slack of the routed sequencer, slow and fast | at least 0 | 3.1337 | ns | tt | 3.1337 | 3.1337 | met | routed gate netlist |
+| Worst hold slack of the routed sequencer, slow and fast | at least 0 | 0.1538 | ns | tt | 0.1538 | 0.1538 | met | routed gate netlist |
 | Routing and antenna violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met | routed gate netlist |
-| Noise figure at 2.44 GHz, stretch | at most 3 | 1.688 | dB | slow_hot | 1.0263 | 1.688 | met on the schematic (stretch) | extracted core, other blocks schematic |
-| Input 1 dB compression point at 2.44 GHz | at least -18 | -13.747 | dBm | tt | -13.747 | -13.747 | met on the schematic (stretch) | extracted core, other blocks schematic |
-| Enable to ready | at most 400 | 375.52 | ns | slow_hot en_offset=30p fc_code=15 | 282.64 | 375.52 | met on the schematic | extracted core, other blocks schematic |
-| Worst supply current error from ready, or 400 ns if earlier, against its final value | at most 2 | 0.1908 | % | slow_cold en_offset=-1n fc_code=15 | 0.033439 | 0.1908 | met on the schematic | extracted core, other blocks schematic |
-| Worst base bias error from ready, or 400 ns if earlier, against its final value | at most 2 | 0.091687 | mV | slow_cold en_offset=-1n fc_code=15 | 0.027393 | 0.091687 | met on the schematic | extracted core, other blocks schematic |
+| Noise figure at 2.44 GHz, stretch | at most 3 | 1.7242 | dB | slow_hot | 1.0463 | 1.7242 | met on the schematic (stretch) | extracted core, other blocks schematic |
+| Input 1 dB compression point at 2.44 GHz | at least -18 | -13.806 | dBm | tt | -13.806 | -13.806 | met on the schematic (stretch) | extracted core, other blocks schematic |
+| Enable to ready | at most 400 | 375.62 | ns | slow_hot en_offset=30p fc_code=15 | 282.69 | 375.62 | met on the schematic | extracted core, other blocks schematic |
+| Worst supply current error from ready, or 400 ns if earlier, against its final value | at most 2 | 0.18257 | % | slow_cold en_offset=-1n fc_code=15 | 0.02209 | 0.18257 | met on the schematic | extracted core, other blocks schematic |
+| Worst base bias error from ready, or 400 ns if earlier, against its final value | at most 2 | 0.091834 | mV | slow_cold en_offset=30p fc_code=15 | 0.025881 | 0.091834 | met on the schematic | extracted core, other blocks schematic |
 | Enable to the end of fast charge, en 1 ns before a clk edge, five cycles | at least 155, at most 160 | 157.91 | ns | slow_hot en_offset=-1n fc_code=3 | 157.69 | 157.91 | met on the schematic | extracted core, other blocks schematic |
-| Base bias error against its final value when fast charge ends | at most 2 | 0.9025 | mV | fast_hot en_offset=-1n fc_code=3 | 0.3186 | 0.9025 | met on the schematic | extracted core, other blocks schematic |
-| Worst supply current error from ready, fastest release, ibias 10% low | at most 2 | 0.20461 | % | slow_cold en_offset=-1n fc_code=3 ref_current=225u | 0.035428 | 0.20461 | met on the schematic | extracted core, other blocks schematic |
+| Base bias error against its final value when fast charge ends | at most 2 | 1.0746 | mV | fast_hot en_offset=-1n fc_code=3 | 0.3214 | 1.0746 | met on the schematic | extracted core, other blocks schematic |
+| Worst supply current error from ready, fastest release, ibias 10% low | at most 2 | 0.19587 | % | slow_cold en_offset=-1n fc_code=3 ref_current=225u | 0.023756 | 0.19587 | met on the schematic | extracted core, other blocks schematic |
+| Greatest distance from N+ active outside a well to a substrate tie in the core (LU.b) | at most 20 | 7.87 | um | tt | 7.87 | 7.87 | met | core GDS, rule script |
+| Least margin of the space beside a wide line in the core, Metal1 to TopMetal2 | at least 0 | 0.05 | um | tt | 0.05 | 0.05 | met | core GDS, rule script |
+| Noise figure at 2.44 GHz, high gain, design target | at most 2 | 1.7242 | dB | slow_hot | 1.0463 | 1.7242 | met on the schematic | extracted core, other blocks schematic |
+| S21 step at 2.44 GHz, high gain less bypass | at least 12 | 17.356 | dB | slow_hot | 17.356 | 19.566 | met on the schematic | extracted core, other blocks schematic |
+| S21 at 2.44 GHz, bypass | at least -6 | -3.4289 | dB | slow_hot | -3.4289 | -3.0302 | met on the schematic | extracted core, other blocks schematic |
+| Worst S11 from 2.40 to 2.48 GHz, bypass | at most -8 | -10.266 | dB | slow_cold | -12.557 | -10.266 | met on the schematic | extracted core, other blocks schematic |
+| Noise figure at 2.44 GHz from .noise, bypass | at most 8 | 3.3578 | dB | slow_hot | 2.2339 | 3.3578 | met on the schematic | extracted core, other blocks schematic |
+| Least stability factor mu from 0.1 to 20 GHz, bypass | at least 1 | 1.14 |  | slow_hot gain=0 | 1.14 | 1.1728 | met on the schematic | extracted core, other blocks schematic |
+| Input 1 dB compression point at 2.44 GHz, bypass | at least -5 | 10.462 | dBm | tt gain=0 | 10.462 | 10.462 | met on the schematic | extracted core, other blocks schematic |
+| Slope of the third-order products against input, high gain | at least 2.5, at most 3.5 | 3.0034 |  | tt | 3.0034 | 3.0034 | met on the schematic | extracted core, other blocks schematic |
+| Slope of the third-order products against input, bypass | at least 2.5, at most 3.5 | 2.9992 |  | tt gain=0 | 2.9992 | 2.9992 | met on the schematic | extracted core, other blocks schematic |
+| Gated clock edges from ready to the end of the wake-up run | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted core, other blocks schematic |
+| Gain rising to ready, en high, longest hold | at most 400 | 375.62 | ns | slow_hot en_offset=30p fc_code=15 wake_by=1 | 375.41 | 375.62 | met on the schematic | extracted core, other blocks schematic |
+| Worst supply current error from ready after gain rises, against its final value | at most 2 | 0.18213 | % | slow_cold en_offset=-1n fc_code=0 wake_by=1 | 0.022235 | 0.18213 | met on the schematic | extracted core, other blocks schematic |
+| Worst base bias error from ready after gain rises, against its final value | at most 2 | 0.091692 | mV | slow_cold en_offset=-1n fc_code=0 wake_by=1 | 0.025881 | 0.091692 | met on the schematic | extracted core, other blocks schematic |
+| Gain falling to ready, after ready with the clock stopped | at most 50 | 18.44 | ns | slow_cold | 11.772 | 18.44 | met on the schematic | extracted core, other blocks schematic |
+| Gain falling to ready, during the fast-charge hold | at most 50 | 18.44 | ns | slow_cold clk_stop=165n gain_fall=135n | 11.772 | 18.44 | met on the schematic | extracted core, other blocks schematic |
+| Bypass S21 from ready on against its final value, after ready with the clock stopped | at most 0.5 | 0.083789 | dB | fast_hot | 0.03829 | 0.083789 | met on the schematic | extracted core, other blocks schematic |
+| Bypass S21 from ready on against its final value, gain falling during the hold | at most 0.5 | 0.082444 | dB | fast_hot clk_stop=165n gain_fall=135n | 0.036131 | 0.082444 | met on the schematic | extracted core, other blocks schematic |
+| Gain rising to ready with the clock started again, after bypass | at most 400 | 284.44 | ns | slow_hot | 284.22 | 284.44 | met on the schematic | extracted core, other blocks schematic |
+| Gain rising to ready after a bypass entered during the hold | at most 400 | 310.69 | ns | slow_hot clk_stop=165n gain_fall=135n | 310.47 | 310.69 | met on the schematic | extracted core, other blocks schematic |
+| Gated clock edges while ready is high in high gain, through both gain changes | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted core, other blocks schematic |
+| Passive two-port NF of the bypass against transistor NF at 2.44 GHz, 50 ohm source | at most 0.3 | 0.037775 | dB | slow_hot | 0.019691 | 0.037775 | met on the schematic | model against the extracted core |
 
 The drawn core's own configuration checks its DRC (no errors), LVS (match) and extraction, and holds two rows on the core alone at the four corners of its locked limits. Its area is 13,233 µm².
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
 | Q1 collector current, ibias 250 uA | at least 4.5, at most 5.6 | 4.7751 | mA | slow_hot | 4.7751 | 5.2866 | met | extracted core |
-| Greatest distance from N+ active outside a well to a substrate tie (LU.b) | at most 20 |  | um |  |  |  | not measured | — |
-| Least margin of the space beside a wide line, Metal1 to TopMetal2 | at least 0 |  | um |  |  |  | not measured | — |
-| Overshoot of the bias line after a 5% step of ibias | at most 10 | 1.2712 | % | fast_hot | 0 | 1.2712 | met | extracted core |
+| Overshoot of the bias line after a 5% step of ibias | at most 10 | 1.2793 | % | fast_hot | 0 | 1.2793 | met | extracted core |
 
-The sign-off takes no command bench that reads the GDS rather than a netlist, so its two rule rows are not measured there and stand in `signoff/pending` with a reason that starts with 'tool:'. `make rules`, which CI runs, measures them on the built GDS instead: the farthest N+ area outside a well lies 7.87 µm from a substrate tie (LU.b, at most 20 µm), and the least margin beside a wide line is 0.050 µm (on Metal1).
-
-The crossings of the specification's ranges beyond the four corners (slow and cold at 1.26 V, fast and hot at 1.14 V, fast and cold at 1.26 V, and ss or ff transistors against passives at the other extreme) were run once with `make crossings`, which takes about 25 minutes on 3 cores and is not part of CI. No row was missed there. `crossings/results.md` has every figure and the command that made it.
+The crossings of the specification's ranges beyond the four corners (slow and cold at 1.26 V, fast and hot at 1.14 V, fast and cold at 1.26 V, and ss or ff transistors against passives at the other extreme) were run once with `make crossings`, which takes about 25 minutes on 3 cores and is not part of CI. No row was missed there. That run predates the bypass and has not been repeated since. `crossings/results.md` has every figure and the command that made it.
 
 ## Ports
 
@@ -102,11 +123,22 @@ The ibias pin voltage and the VDS left to the SoC's current source are printed b
 | end of fast charge, `en` before / after a clk edge | 158 / 188 ns | 220 / 251 ns |
 | `ready`, `en` before / after a clk edge | 283 / 313 ns | 345 / 376 ns |
 
-These times are from `signoff sim signoff/golrin.toml wake --corner slow_cold --at fc_code=0,3,15 --at en_offset=-1n,30p` on the schematic, before the core was drawn. The run above, with the core extracted, gives the same worst `ready` (375.5 ns). The times at the other corners differ by less than 1 ns, because they are set by the clock.
+These times are from `signoff sim signoff/golrin.toml wake --corner slow_cold --at fc_code=0,3,15 --at en_offset=-1n,30p` on the schematic, before the core was drawn. The CI run above, with the core extracted and the bypass in place, gives 375.6 ns as the worst `ready`. The times at the other corners differ by less than 1 ns, because they are set by the clock.
 
 ## Bypass and gain changes
 
-With `gain` low and `en` high, golrin_drive holds the sequencer in reset and biases the LNA off as in power-down, but leaves the base clamp open. S1 (50 µm) and S2 (150 µm) then join Q1's base to rfout, S3 (10 µm) no longer grounds the node between them, and S4 (150 µm) opens the tuned load from rfout. C1 and L1 match the source into the path, whose DC level is 0 V through Rsh, so Q1 stays off. Every switch is an sg13_lv_nmos in `cells/golrin_bypass.spice`, and each gate is fed through its own 10 kΩ rppd. The gate then follows its channel, which raises the bypass P1dB and keeps the drivers' noise out of the path (see `doc/failures.rst`). In high gain, S1 is off and adds its capacitance at the base, which L1 absorbs, and S4 adds 4 to 5 Ω after Rout.
+With `gain` low and `en` high, golrin_drive holds the sequencer in reset and biases the LNA off as in power-down, but leaves the base clamp open. S1 (50 µm) and S2 (150 µm) then join Q1's base to rfout, S3 (10 µm) no longer grounds the node between them, and S4 (150 µm) opens the tuned load from rfout. C1 and L1 match the source into the path, whose DC level is 0 V through Rsh, so Q1 stays off. Every switch is an sg13_lv_nmos in `cells/golrin_bypass.spice`, and each gate is fed through its own 10 kΩ rppd. The gate then follows its channel, which raises the bypass P1dB and keeps the drivers' noise out of the path (see `doc/failures.rst`). In high gain, S1 is off and adds its capacitance at the base, which L1 absorbs, and S4 adds 4 to 5 Ω after Rout. In high gain the gate resistors of S3 and S4 sit at vdd, and the kit's rppd model then prints a warning that its body voltage against the substrate passes the model's `vmax`. The warning comes from the model card's range check, and the runs go on.
+
+The bypass costs the amplifier little. High-gain NF at 2.44 GHz before and after the bypass was added, from `signoff sim signoff/golrin.toml rf --corner tt,slow_cold,slow_hot,fast_hot --samples 0` on the commit before the change and on this one (core extracted, other blocks schematic):
+
+| Corner | NF before | NF after | Difference | S21 before | S21 after |
+|---|---|---|---|---|---|
+| tt | 1.2008 dB | 1.2222 dB | +0.021 dB | 16.780 dB | 16.528 dB |
+| slow_cold | 1.0263 dB | 1.0463 dB | +0.020 dB | 16.389 dB | 15.954 dB |
+| slow_hot | 1.6880 dB | 1.7242 dB | +0.036 dB | 14.471 dB | 13.927 dB |
+| fast_hot | 1.3252 dB | 1.3533 dB | +0.028 dB | 16.278 dB | 16.075 dB |
+
+Most of the S21 that is lost goes in S4's 4 to 5 Ω. S21 at slow_hot sits 0.07 dB under the plan's 14 dB aim, and 1.9 dB above the specification's 12 dB.
 
 The bypass was chosen over a switched attenuator ahead of C1 from a sweep at tt and slow_hot (`make bypass-sweep`, table in `doc/design_review.rst`). An attenuator that gives the 12 dB step puts the NF above 16 dB, against 8 dB.
 
@@ -131,7 +163,7 @@ Every port is labelled on metal in the top cell. The sign-off extracts the core 
 
 ## Noise model
 
-`model/golrin_model.py` describes the core, with L2 in its emitter and the load at its output, as a noisy two-port: veq and ieq in front of a noiseless one, with their complex correlation. From them it gives F against a complex source impedance, Fmin, Zopt, Rn, the noise temperature Te = T0(F − 1) with T0 = 290 K, and the gain. The command bench `model` (`model/model_bench.py`) fits it at each corner from `.noise` runs of the core at six source terminations and from the core's S-parameters. It measures the input network (C1, L1 with its loss, and the wire loads) with `.sp` at the same corner and adds that network's thermal noise at the circuit's temperature. It then cascades the two to predict the macro's NF from 50 Ω and runs the macro's own `.noise` in the same command. The two agree to under 1e-6 dB at every corner (row `model_nf`, extracted core), which is what a linear cascade should give. The row would catch a top level that is wired differently from its blocks, and the planted fault `fast_charge_swap` (the core's fast-charge controls swapped at the top) moves it to 1.19 to 1.73 dB over the four corners (faults check of the CI run below, extracted core). The model's unit tests (`tests/test_model.py`) include the bipolar device of section 1.9.2 of *Noise in Integrated Circuits*, Chapter 1 (IC 1 mA, β 100, rb 50 Ω, giving Ropt near 570 Ω and Fmin near 1.22). `doc/datasheet.rst` has the fitted figures at each corner.
+`model/golrin_model.py` describes the core, with L2 in its emitter and the load at its output, as a noisy two-port: veq and ieq in front of a noiseless one, with their complex correlation. From them it gives F against a complex source impedance, Fmin, Zopt, Rn, the noise temperature Te = T0(F − 1) with T0 = 290 K, and the gain. The command bench `model` (`model/model_bench.py`) fits it at each corner from `.noise` runs of the core at six source terminations and from the core's S-parameters. It measures the input network (C1, L1 with its loss, and the wire loads) with `.sp` at the same corner and adds that network's thermal noise at the circuit's temperature. It then cascades the two to predict the macro's NF from 50 Ω and runs the macro's own `.noise` in the same command. The two agree to under 1e-6 dB at every corner (row `model_nf`, extracted core), which is what a linear cascade should give. The row would catch a top level that is wired differently from its blocks, and the planted fault `fast_charge_swap` (the core's fast-charge controls swapped at the top) moves it to 1.18 to 1.72 dB over the four corners (faults check of the CI run above, extracted core). The model's unit tests (`tests/test_model.py`) include the bipolar device of section 1.9.2 of *Noise in Integrated Circuits*, Chapter 1 (IC 1 mA, β 100, rb 50 Ω, giving Ropt near 570 Ω and Fmin near 1.22). `doc/datasheet.rst` has the fitted figures at each corner.
 
 In bypass the macro is passive, so the model takes it as a passive two-port: its S-parameters from `.sp` at the corner, with Bosma's noise, 2kT(Y + Yᴴ) in admittance form at the circuit's temperature. The same command runs the macro's `.noise` in bypass, and row `model_nf_bypass` holds the two within 0.3 dB at every corner. At tt they give 2.61 and 2.64 dB (`signoff sim signoff/golrin.toml model --corner tt`, extracted core). The row would catch noise that is not thermal, as the switch drivers' PMOS noise was before the gate resistors (see `doc/failures.rst`).
 
@@ -147,7 +179,7 @@ In bypass the macro is passive, so the model takes it as a passive two-port: its
 
 The sequencer drives its own clock gate's enable, `gclk_en`, which is `seq_en` and not (`seq_ready` and released). Once released and ready it stops its clock and holds its state, and `seq_en` low (`en` low or `gain` low) clears every flop at once. The bench compares 8,696 samples with the reference model, fast charge, ready and `gclk_en` each, and counts gated clock edges after `ready` as failures. For power-up it writes each of the 256 states of the flops at each of the 16 codes into the running sequencer with the clock low, as a supply ramp with `en` high would leave them, and checks by property that fast charge ends within 8 edges, `ready` comes within 16 and the clock never stops while fast charge is on. These 4,096 cases are written one after another into one sequencer and not into separate copies at time zero, because 4,096 copies took 248 s to build in Verilator.
 
-`verif/seq.sh` builds both simulations from the RTL in its run folder. The planted fault `seq_ready_count` (ready one edge early) gives 624 failures there (`bash verif/seq.sh` on a patched copy). `flow/flow_figures.py` reads the worst slack at each corner, the router's DRC report and the antenna count, and fails on a report that is missing or does not parse. `make seq_spice` writes the routed netlist as a SPICE subcircuit of the kit's sg13g2 cells (`flow/seq_spice.py`), and the pd bench runs it at transistor level, so the power-down current counts the flops' leakage.
+`verif/seq.sh` builds both simulations from the RTL in its run folder. The planted fault `seq_ready_count` (ready one edge early) gives 624 failures there (faults check of the CI run above). `flow/flow_figures.py` reads the worst slack at each corner, the router's DRC report and the antenna count, and fails on a report that is missing or does not parse. `make seq_spice` writes the routed netlist as a SPICE subcircuit of the kit's sg13g2 cells (`flow/seq_spice.py`), and the pd bench runs it at transistor level, so the power-down current counts the flops' leakage.
 
 ## Running it
 
@@ -176,7 +208,7 @@ The longest transient benches were cut down to about two minutes of one core eac
 | ip3, bypass | new | | 71 s | IIP3 +28.22 dBm, slope 3.00 |
 | mode, each of two runs | new | | 67 to 75 s | |
 
-The before figures are from `signoff sim` of the old decks in a configuration that names them (kept outside the project), and the after figures from `signoff sim signoff/golrin.toml mode p1db ip3 function --corner tt --samples 0 -j 8`. In CI before these changes, p1db took about 14 minutes and function about 6.
+The before figures are from `signoff sim` of the old decks in a configuration that names them (kept outside the project), and the after figures from `signoff sim signoff/golrin.toml mode p1db ip3 function --corner tt --samples 0 -j 8`. In CI before these changes, p1db took about 14 minutes and function about 6. The function bench's time step stays near 8 ps while the tone runs with the sequencer in d_cosim, against 20 ps with the released view or without the tone. Its cause was not found, and it sets that bench's time.
 
 Other targets:
 
