@@ -4,13 +4,13 @@
 * bypass path, on with byp_on
 * S1's off capacitance loads the base in high gain, where L1 tunes it out. Wider costs NF and
 * S11 in bypass, narrower costs bypass S21.
-xs1 base gate1 mid vss sg13_lv_nmos w=50u l=0.13u ng=10 as=0 ad=0 ps=0 pd=0 $ high-gain NF +0.02 dB at tt, +0.04 dB at slow_hot (schematic)
+xs1 base gate1 mid vss sg13_lv_nmos w=50u l=0.13u ng=10 as=0 ad=0 ps=0 pd=0 $ costs the high-gain NF 0.02 dB at tt and 0.04 dB at slow_hot
 xs2 mid gate2 rfout vss sg13_lv_nmos w=150u l=0.13u ng=30 as=0 ad=0 ps=0 pd=0 $ after the gain, so its capacitance costs no NF
 xs3 mid gate3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=0 ad=0 ps=0 pd=0 $ grounds mid in high gain, so rfout does not feed back into the base
 
 * output switch, on with lna_on
 * In bypass the off LNA's tuned load would take half of the signal at rfout, since it is matched
-* to 50 ohm. The switch opens it, so bypass S21 rises from -6 to -3.4 dB at tt.
+* to 50 ohm. The switch opens it, and bypass S21 rises from -6 to about -3 dB at tt.
 xs4 lna_out gate4 rfout vss sg13_lv_nmos w=150u l=0.13u ng=30 as=0 ad=0 ps=0 pd=0 $ about 4 ohm at tt and 5 ohm at slow_hot, in series with Rout
 
 * gate resistors
