@@ -1,6 +1,6 @@
 # Golrin
 
-Golrin is a 2.4 GHz low-noise amplifier hard macro for the receive path of a low-power radio SoC on IHP SG13G2. It takes the antenna signal from a 50 Ω source and amplifies it by about 17 dB into a 50 Ω port. The noise figure at 2.44 GHz stays under 3.5 dB over 1.14 to 1.26 V and −40 to 85 °C. The radio duty-cycles its receiver, so the macro powers down while `en` is low, wakes in under 400 ns and then asserts `ready`. For strong signals the SoC can pull the static pin `gain` low. The amplifier is then biased off and a switch path carries the signal to the output at about −3 dB, which keeps the macro linear up to about +7 dBm in.
+Golrin is a 2.4 GHz low-noise amplifier hard macro for the receive path of a low-power radio SoC on IHP SG13G2. It takes the antenna signal from a 50 Ω source and amplifies it by about 16.5 dB into a 50 Ω port. The noise figure at 2.44 GHz stays under 3.5 dB over 1.14 to 1.26 V and −40 to 85 °C. The radio duty-cycles its receiver, so the macro powers down while `en` is low, wakes in under 400 ns and then asserts `ready`. For strong signals the SoC can pull the static pin `gain` low. The amplifier is then biased off and a switch path carries the signal to the output at about −3 dB, with its input 1 dB compression point near +10 dBm at typical.
 
 The signal path is a common-emitter npn13G2 stage (Q1) with inductive emitter degeneration and an sg13_lv NMOS cascode (M1). Its tuned load drives the 50 Ω port from a cap_cmim tap through an output switch (S4). Q1 is biased by a diode-connected npn13G2 mirror (Qb) that the SoC's reference current feeds through an rppd filter. At wake-up a small sequencer shorts the filter resistors for a few clock cycles, so the bias settles well inside the wake-up time, and then stops its own clock. In bypass, S1 and S2 join Q1's base to rfout, S4 opens the tuned load from rfout, and C1 and L1 match the source into the path.
 
@@ -104,7 +104,7 @@ The crossings of the specification's ranges beyond the four corners (slow and co
 | vss | ground | 0 V | |
 | rfin | input | RF, 50 Ω | DC-blocked inside |
 | rfout | output | RF, 50 Ω | held at 0 V by Rsh |
-| ibias | input | 250 µA ±10% into the pin, pin at 0.78 to 0.92 V | reference current from the SoC's bias generator, gated by the SoC with `en` (and `gain`, if it likes); it must be within 1% of its final value no later than 20 ns after `en` or `gain` rises. The macro leaves the pin open in bypass |
+| ibias | input | 250 µA ±10% into the pin, pin at 0.78 to 0.92 V | reference current from the SoC's bias generator, gated by the SoC with `en`, or with `en` and `gain`; it must be within 1% of its final value no later than 20 ns after `en` or `gain` rises. The macro leaves the pin open in bypass |
 | en | input | CMOS, asynchronous | high is active, low is power-down |
 | gain | input | CMOS, static | high selects the amplifier, low the bypass; a rise wakes the amplifier as `en` does |
 | clk | input | CMOS, 32 MHz | sequencer clock. It must run from every rise of `en` or `gain` until `ready` is high, and may then be stopped, in either mode. It may keep running in power-down and bypass, where the macro gates it |
@@ -140,7 +140,7 @@ The bypass costs the amplifier little. High-gain NF at 2.44 GHz before and after
 
 Most of the S21 that is lost goes in S4's 4 to 5 Ω. S21 at slow_hot sits 0.07 dB under the plan's 14 dB aim, and 1.9 dB above the specification's 12 dB.
 
-The bypass was chosen over a switched attenuator ahead of C1 from a sweep at tt and slow_hot (`make bypass-sweep`, table in `doc/design_review.rst`). An attenuator that gives the 12 dB step puts the NF above 16 dB, against 8 dB.
+The bypass was chosen over a switched attenuator ahead of C1 from a sweep at tt and slow_hot (`make bypass-sweep`, table in `doc/design_review.rst`). An attenuator's NF is its loss plus the amplifier's, 16.6 dB for the 15 dB pad that was swept and above 13 dB for any pad that gives the 12 dB step, against 8 dB.
 
 `ready` means that the selected path has settled. In bypass it is an RC delay (30 kΩ rppd, 0.6 pF) from the switches' control, which needs no clock, and falls at once when `gain` rises. When `gain` rises, the sequencer runs the normal wake-up from its reset state, so the wake rows apply to `gain` as they do to `en`. The mode bench stops clk after each `ready`, as the SoC may, and starts it again with `gain`. Once the sequencer is released and ready it stops its own gated clock, in either mode, so no clock edge reaches the flops while the LNA receives.
 
