@@ -105,6 +105,7 @@ def main(argv):
     # high gain to bypass
     fall = first_fall(time, gain, half)
     source = table["v(source)"]
+    # The deck's tone runs 165 periods from 10 ns before the fall, to 57.6 ns after it.
     tone_end = fall + 55e-9
     rise = first_rise(time, gain, half, fall)
     if rise < tone_end:

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Noise model bench: the input network cascaded with the core's fitted two-port, against the macro's .noise."""
+"""Noise model bench: the input network cascaded with the core's fitted two-port, and the macro in bypass
+as a passive two-port, each against the macro's .noise."""
 
 import argparse
 import csv
