@@ -17,19 +17,8 @@ FINAL_PERIODS = 8
 SEARCH_DELAY = 2e-9
 
 
-def first_fall(time, signal, level, after=None):
-    """Time of the first falling crossing of level, at or after a given time."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if after is not None:
-        keep = time >= after
-        time, signal = time[keep], signal[keep]
-    if time.size < 2:
-        raise MeasureError("too few points to find a falling edge")
-    return first_crossing(time, -signal, -level)
-
-
 def first_rise(time, signal, level, after):
+    """Time of the first rising crossing of level at or after a given time."""
     time = np.asarray(time, dtype=float)
     keep = time >= after
     if np.count_nonzero(keep) < 2:
@@ -103,7 +92,7 @@ def main(argv):
     gain, ready = table["v(gain)"], table["v(ready)"]
 
     # high gain to bypass
-    fall = first_fall(time, gain, half)
+    fall = first_crossing(time, -gain, -half)
     source = table["v(source)"]
     # The deck's tone runs 165 periods from 10 ns before the fall, to 57.6 ns after it.
     tone_end = fall + 55e-9

@@ -124,13 +124,16 @@ module seq_bench;
     // Released and ready leave nothing for a clock edge to do, so an edge
     // that passes the gate then is a failure. The flops have not taken this
     // edge yet when the check reads them.
+    task automatic edge_after_ready();
+        gated_edges_after_ready++;
+        failures++;
+        $display("mismatch at %0.3f ns in %s: clock edge through the gate after ready",
+                 $realtime, scenario);
+    endtask
+
     always @(posedge gclk) begin
-        if ((seq_ready && !fast_charge) || model_seq_ready) begin
-            gated_edges_after_ready++;
-            failures++;
-            $display("mismatch at %0.3f ns in %s: clock edge through the gate after ready",
-                     $realtime, scenario);
-        end
+        if ((seq_ready && !fast_charge) || model_seq_ready)
+            edge_after_ready();
     end
 
     // 0 just before an edge, 1 just after, 2 mid high phase, 3 mid low phase
@@ -265,12 +268,8 @@ module seq_bench;
     int worst_ready_edges = 0;
 
     always @(posedge power_gclk) begin
-        if (power_seq_ready && !power_fast_charge) begin
-            gated_edges_after_ready++;
-            failures++;
-            $display("mismatch at %0.3f ns in %s: clock edge through the gate after ready",
-                     $realtime, scenario);
-        end
+        if (power_seq_ready && !power_fast_charge)
+            edge_after_ready();
     end
 
     task automatic power_fail(string what);
