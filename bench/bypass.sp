@@ -36,7 +36,7 @@ vport4 port4 0 dc 0 ac 0 portnum=4 z0=50
 
 .control
 op
-let ic_bypass_ma = 1000*i(l.xlow.xload.xl3.l1)
+let ic_bypass_ma = 1000*i(l.xlow.xl3.l1)
 let vbase_bypass_mv = 1000*v(xlow.base)
 echo "ic_bypass_ma = $&ic_bypass_ma"
 echo "vbase_bypass_mv = $&vbase_bypass_mv"

@@ -33,7 +33,7 @@ vport2 rfout 0 dc 0 ac 0 portnum=2 z0=50
 
 .control
 op
-let ic_ma = 1000*i(l.xdut.xload.xl3.l1)
+let ic_ma = 1000*i(l.xdut.xl3.l1)
 echo "ic_ma = $&ic_ma"
 
 sp lin 1991 0.1e9 20e9

@@ -72,7 +72,7 @@ xready_load ready_soc ready vdd_bench 0 sg13g2_buf_1
 
 .control
 save v(en) v(gain) v(xdut.gclk) v(ref_en) v(ready) v(xdut.base) v(xdut.fc_on) v(ibias) v(ref_out) v(vdd_bench)
-+ i(vsupply) i(vibias) l.xdut.xload.xl3.l1#branch
++ i(vsupply) i(vibias) l.xdut.xl3.l1#branch
 tran 1n 1.5u
 
 let supply = v(vdd_bench)[0]
@@ -103,7 +103,7 @@ let t_last = stop_time - period
 meas tran idd_final avg idd from=$&t_last to=$&stop_time
 meas tran vbase_final avg vbase from=$&t_last to=$&stop_time
 meas tran ibias_v avg v(ibias) from=$&t_last to=$&stop_time
-meas tran ic_final avg l.xdut.xload.xl3.l1#branch from=$&t_last to=$&stop_time
+meas tran ic_final avg l.xdut.xl3.l1#branch from=$&t_last to=$&stop_time
 meas tran vref_out avg v(ref_out) from=$&t_last to=$&stop_time
 let power_mw = supply*idd_final*1e3
 let iref_vds_v = supply - vref_out

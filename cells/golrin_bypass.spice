@@ -1,5 +1,5 @@
-* golrin_bypass: series-shunt-series path from Q1's base to rfout, and the LNA's output switch
-.subckt golrin_bypass base lna_out rfout vss byp_on lna_on
+* golrin_bypass: series-shunt-series path from Q1's base to rfout, the LNA's output switch and the bypass ready delay
+.subckt golrin_bypass base lna_out rfout vss byp_on lna_on byp_drive byp_rc bypass_b
 
 * bypass path, on with byp_on
 * S1's off capacitance loads the base in high gain, where L1 tunes it out. Wider costs NF and
@@ -21,5 +21,12 @@ xrg1 byp_on gate1 vss rppd w=0.5u l=19u b=0 $ 10 kohm, with S1's gate 0.5 ns
 xrg2 byp_on gate2 vss rppd w=0.5u l=19u b=0 $ 10 kohm, with S2's gate 1.5 ns
 xrg3 lna_on gate3 vss rppd w=0.5u l=19u b=0 $ 10 kohm, same as xrg1
 xrg4 lna_on gate4 vss rppd w=0.5u l=19u b=0 $ 10 kohm, with S4's gate 1.5 ns
+
+* bypass ready delay
+* The bypass settles within 0.5 dB in 7 to 10 ns over the corners, so ready follows the switches
+* through an RC and needs no clock.
+xdelay_r byp_drive byp_rc vss rppd w=0.5u l=57u b=0 $ 30 kohm
+xdelay_c byp_rc vss cap_cmim w=20u l=20u $ 0.6 pF, 18 ns, crosses half supply near 12 ns
+xdelay_reset byp_rc bypass_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 $ empties 0.6 pF in about 1 ns
 
 .ends golrin_bypass

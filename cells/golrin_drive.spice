@@ -1,6 +1,6 @@
 * golrin_drive: clock gate, mode logic and switch drivers
 .subckt golrin_drive vdd vss clk en gain fast_charge seq_ready gclk_en gclk seq_en bias_on bias_onb
-+ fc_on fc_onb clamp_on byp_on lna_on ready
++ fc_on fc_onb clamp_on byp_on lna_on byp_drive byp_rc bypass_b ready
 * Gate loads of the core's switches, from the charge that a 1.2 V step into
 * each net draws at tt: bias_onb 15 fF, bias_on 3 fF, fc_onb 5 fF, fc_on 3 fF, clamp_on 2 fF.
 
@@ -24,12 +24,9 @@ xbyp_buf byp_on bypass vdd vss sg13g2_buf_4 $ S1 and S2, about 0.25 pF of gate, 
 xlna_buf lna_on bias_on vdd vss sg13g2_buf_4 $ S3 and S4, about 0.2 pF of gate
 
 * ready
-* In bypass ready follows the switches after an RC delay, so it needs no clock, and falls at
-* once when gain rises. The bypass settles within 0.5 dB in 7 to 10 ns over the corners.
+* In bypass ready follows the switches after golrin_bypass's RC delay, so it needs no clock, and
+* falls at once when gain rises.
 xdelay_drive byp_drive bypass vdd vss sg13g2_buf_1 $ keeps the RC off the switch driver's input
-xdelay_r byp_drive byp_rc vss rppd w=0.5u l=57u b=0 $ 30 kohm
-xdelay_c byp_rc vss cap_cmim w=20u l=20u $ 0.6 pF, 18 ns, crosses half supply near 12 ns
-xdelay_reset byp_rc bypass_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0 ad=0 ps=0 pd=0 $ empties 0.6 pF in about 1 ns
 xbypass_inv bypass_b bypass vdd vss sg13g2_inv_1 $ empties the RC as soon as the bypass ends
 xdelay_sense byp_late byp_rc vdd vss sg13g2_buf_1 $ squares the RC edge
 xbyp_ready byp_ready bypass byp_late vdd vss sg13g2_and2_1 $ falls with the bypass, not with the RC

@@ -1,11 +1,8 @@
-* golrin_input: input DC block, base coil and emitter coil
-.subckt golrin_input rfin base emit vss
+* golrin_input: input DC block
+.subckt golrin_input rfin tap
 
-xc1 rfin tap cap_cmim w=89.5u l=89.5u $ 12 pF, 13 times Cin, so it stays out of the resonance
-xl1 tap base golrin_coil l=3.4n $ tunes Cin and the drawn base wiring out at 2.44 GHz, its 5.2 ohm loss costs about 0.4 dB of NF
-xl2 emit vss golrin_coil l=0.34n $ Re(Zin) = gm L2 / Cin near 50 ohm less the loss of L1, set on the extracted core
-
-* estimated wire loads
-xw_rfin rfin vss cparasitic c=30f
-xw_tap tap vss cparasitic c=10f
+* C1, 12 pF, 13 times Cin, so it stays out of the resonance
+* MIM.g allows 5,625 um2 a device, so C1 is two halves in parallel.
+xc1_0 rfin tap cap_cmim w=63.3u l=63.3u $ 6 pF, half of C1
+xc1_1 rfin tap cap_cmim w=63.3u l=63.3u $ same as xc1_0
 .ends golrin_input
