@@ -5,6 +5,7 @@ import json
 import os
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -89,11 +90,15 @@ def pcell(library, name, device, **parameters):
     """One SG13_dev PCell, made by KLayout and read back as a gdstk cell."""
     PCELL_DIR.mkdir(parents=True, exist_ok=True)
     out = PCELL_DIR / f"{name}.gds"
-    environment = dict(os.environ, KLAYOUT_PATH=str(KIT / "libs.tech" / "klayout"))
     command = ["klayout", "-zz", "-rd", f"device={device}", "-rd", f"name={name}",
                "-rd", f"params={json.dumps(parameters)}", "-rd", f"out={out}",
                "-r", str(ROOT / "layout" / "pcell.py")]
-    subprocess.run(command, check=True, env=environment, stdout=subprocess.DEVNULL)
+
+    # The kit's PCell library writes fixed file names into the temporary folder when it loads,
+    # so two builds at once break each other. Each run gets a folder of its own.
+    with tempfile.TemporaryDirectory(prefix="golrin_pcell_") as scratch:
+        environment = dict(os.environ, KLAYOUT_PATH=str(KIT / "libs.tech" / "klayout"), TMPDIR=scratch)
+        subprocess.run(command, check=True, env=environment, stdout=subprocess.DEVNULL)
     cell = gdstk.read_gds(str(out)).cells[0]
     library.add(cell)
     return cell
