@@ -14,6 +14,9 @@ Z0 = 50.0
 # simulated noise is only as exact as ngspice's numbers.
 PHYSICAL_SLACK = 1e-6
 
+# relative size of a rounding error in a matrix built from simulated S-parameters
+ROUNDING = 1e-9
+
 
 # Checked inputs
 
@@ -168,8 +171,16 @@ class NoiseSources:
     def from_chain_correlation(cls, matrix):
         matrix = matrix_2x2(matrix, "chain correlation matrix")
         scale = np.max(np.abs(matrix))
-        if abs(matrix[0, 1] - np.conj(matrix[1, 0])) > 1e-9 * scale or np.max(np.abs(np.diag(matrix).imag)) > 1e-9 * scale:
+        asymmetry = max(abs(matrix[0, 1] - np.conj(matrix[1, 0])), np.max(np.abs(np.diag(matrix).imag)))
+        if asymmetry > ROUNDING * scale:
             raise ValueError("a chain correlation matrix must be Hermitian")
+        # A network of series elements alone has no ieq, and rounding can leave its matrix a hair
+        # short of positive, so eigenvalues within rounding below zero are clipped. NoiseSources
+        # judges anything larger.
+        matrix = (matrix + matrix.conj().T) / 2
+        values, vectors = np.linalg.eigh(matrix)
+        if -ROUNDING * scale <= values.min() < 0:
+            matrix = (vectors * np.clip(values, 0, None)) @ vectors.conj().T
         return cls(matrix[0, 0].real, matrix[1, 1].real, matrix[1, 0])
 
     @classmethod

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Noise model bench: the input network cascaded with the core's fitted two-port, and the macro in bypass
-as a passive two-port, each against the macro's .noise."""
+"""Noise model bench: golrin_analog's path from rfin to tap and L1, cascaded with the two-port fitted at
+its base, and the macro in bypass as a passive two-port, each against the macro's .noise."""
 
 import argparse
 import csv
@@ -9,6 +9,7 @@ import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -27,8 +28,8 @@ TIMEOUT_SECONDS = 600
 
 # Source terminations at the base: resistance, series inductance, series capacitance.
 # The inductance can't be zero in ngspice, and the capacitance blocks the base's DC.
-# At 2.44 GHz they surround the core's Zopt (35+j46 ohm at tt) and the 55+j45 ohm that the
-# input network presents to the base.
+# At 2.44 GHz they surround the core's Zopt and the source that the input network presents to
+# the base (37+j50 and 55+j47 ohm at tt, model bench on the schematic).
 TERMINATIONS = [
     (50.0, 1e-12, 1e-6),
     (25.0, 4.4e-9, 1e-6),
@@ -56,6 +57,16 @@ ERROR_LINE = re.compile(r"\berror\b|aborted|doanalyses|timestep too small|no suc
                         r"simulation interrupted|unknown subckt|could not find", re.IGNORECASE)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
+SPICE_VALUE = re.compile(rf"^({NUMBER})(meg|[fpnumkgt])?h?$", re.IGNORECASE)
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+         "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+# Netlist names
+TOP = "golrin"
+ANALOG = "golrin_analog"
+COIL_PINS = ("tap", "base", "emit", "drain")
+ANALOG_PINS = ("vdd", "vss", "rfin", "rfout", "ibias", *COIL_PINS)
+COILS = {"xl1": ("tap", "base"), "xl2": ("emit", "vss"), "xl3": ("vdd", "drain")}
 
 
 class BenchError(Exception):
@@ -118,8 +129,13 @@ def subcircuit(text, name):
             ports = [token for token in tokens[2:] if "=" not in token]
             body = []
             for inner in lines[index + 1:]:
-                if inner.split()[0].lower() == ".ends":
+                keyword, *rest = inner.split()
+                if keyword.lower() == ".ends":
+                    if rest and rest[0] != name:
+                        raise ValueError(f"subcircuit {name} ends as {rest[0]}")
                     return ports, body
+                if keyword.lower() == ".subckt":
+                    break
                 body.append(inner)
             raise ValueError(f"subcircuit {name} has no .ends")
     raise ValueError(f"the netlist has no subcircuit {name}")
@@ -130,36 +146,96 @@ def defined_subcircuits(text):
             if line.split()[0].lower() == ".subckt" and len(line.split()) > 1}
 
 
-def emitter_side(netlist):
-    """golrin_input's elements that hang from emit, as a subcircuit of their own.
+def ports_of(netlist, name):
+    """The ports of one .subckt, in order; a name given twice is an error."""
+    ports, _ = subcircuit(netlist, name)
+    if not ports:
+        raise ValueError(f"subcircuit {name} has no ports")
+    repeated = sorted({port for port in ports if ports.count(port) > 1})
+    if repeated:
+        raise ValueError(f"subcircuit {name} names {', '.join(repeated)} more than once")
+    return ports
 
-    The core's fit takes them, and the rest (C1, L1, wire loads) is the input network.
+
+def spice_number(text, name):
+    """A SPICE value such as 3.4n or 0.34nH, as a positive float."""
+    match = SPICE_VALUE.match(text)
+    if not match:
+        raise ValueError(f"{name} is not a SPICE number: {text!r}")
+    value = float(match.group(1)) * SCALE[(match.group(2) or "").lower()]
+    if not np.isfinite(value) or value <= 0:
+        raise ValueError(f"{name} must be positive, not {text}")
+    return value
+
+
+@dataclass(frozen=True)
+class Coil:
+    name: str
+    pins: tuple
+    inductance: float
+
+    def line(self, nets=None):
+        nets = nets or {}
+        return f"{self.name} {' '.join(nets.get(pin, pin) for pin in self.pins)} golrin_coil l={self.inductance:.12g}"
+
+
+def top_coils(top, analog_ports):
+    """L1, L2 and L3 of the top level, their ends named as golrin_analog's pins.
+
+    Each must be a golrin_coil between the nets that COILS gives, and carry its own l.
     """
-    ports, body = subcircuit(netlist, "golrin_input")
-    if len(ports) != 4:
-        raise ValueError(f"golrin_input has ports {ports}, not rfin base emit vss")
-    rfin, base, emit, vss = ports
-    ground = {vss, "0"}
-    parent = {}
+    ports, body = subcircuit(top, TOP)
+    for supply in ("vdd", "vss"):
+        if supply not in ports:
+            raise ValueError(f"{TOP} has no port {supply}")
+    analog = [line for line in body if line[0].lower() == "x" and element_nodes(line)[1] == ANALOG]
+    if len(analog) != 1:
+        raise ValueError(f"{TOP} holds {len(analog)} instances of {ANALOG}, not one")
+    nodes = element_nodes(analog[0])[0]
+    if len(nodes) != len(analog_ports):
+        raise ValueError(f"{ANALOG} has {len(analog_ports)} ports, and {TOP} joins {len(nodes)} nets to it")
+    pin_of = {"vdd": "vdd", "vss": "vss"}
+    for port, net in zip(analog_ports, nodes):
+        if port in COIL_PINS:
+            pin_of[net] = port
 
-    def root(node):
-        parent.setdefault(node, node)
-        while parent[node] != node:
-            node = parent[node]
-        return node
+    coils = {}
+    for name, expected in COILS.items():
+        lines = [line for line in body if line.split()[0].lower() == name]
+        if len(lines) != 1:
+            raise ValueError(f"{TOP} holds {len(lines)} lines named {name}, not one")
+        line = lines[0]
+        nets, cell = element_nodes(line)
+        if cell != "golrin_coil":
+            raise ValueError(f"{name} is a {cell}, not a golrin_coil")
+        pins = tuple(pin_of.get(net) for net in nets)
+        if len(pins) != 2 or sorted(pins, key=str) != sorted(expected):
+            raise ValueError(f"{name} joins {' '.join(nets)}, not {ANALOG}'s {' and '.join(expected)}")
+        parameters = {}
+        for token in line.split()[len(nets) + 2:]:
+            key, equals, value = token.partition("=")
+            if not equals or not key or not value or key.lower() in parameters:
+                raise ValueError(f"{name} has a parameter that can't be read: {token!r}")
+            parameters[key.lower()] = value
+        if set(parameters) != {"l"}:
+            raise ValueError(f"{name} sets {', '.join(sorted(parameters)) or 'nothing'}, not l alone")
+        coils[name] = Coil(name, pins, spice_number(parameters["l"], f"{name} l"))
+    return coils
 
-    elements = []
-    for line in body:
-        nodes = [node for node in element_nodes(line)[0] if node not in ground]
-        elements.append((line, nodes))
-        for node in nodes[1:]:
-            parent[root(node)] = root(nodes[0])
-    if root(emit) in (root(rfin), root(base)):
-        raise ValueError("golrin_input joins emit to rfin or base, so the core can't be fitted apart from it")
-    lines = [line for line, nodes in elements if nodes and root(nodes[0]) == root(emit)]
-    if not lines:
-        raise ValueError("golrin_input has no element at emit")
-    return "\n".join([f".subckt golrin_model_emitter {emit} {vss}", *lines, ".ends golrin_model_emitter"])
+
+def instance(name, cell, ports, nets):
+    """An instance joined by port name, except where nets renames a port."""
+    return f"{name} {' '.join(nets.get(port, port) for port in ports)} {cell}"
+
+
+def check_analog_ports(analog_ports, drive_ports):
+    """golrin_analog's pins are its RF, supply and coil pins and controls that the drive has."""
+    missing = [pin for pin in ANALOG_PINS if pin not in analog_ports]
+    if missing:
+        raise ValueError(f"{ANALOG} has no pin {', '.join(missing)}")
+    undriven = [pin for pin in analog_ports if pin not in ANALOG_PINS and pin not in drive_ports]
+    if undriven:
+        raise ValueError(f"{ANALOG}'s pins {', '.join(undriven)} are not pins of golrin_drive")
 
 
 def kit_cells(deck_text, netlist):
@@ -208,13 +284,17 @@ ven en_drive 0 {vdd}
 ren en_drive en 1k
 vclk clk_drive 0 0
 rclk clk_drive clk 1k
-xfc3 fc3 vdd 0 sg13g2_tielo
-xfc2 fc2 vdd 0 sg13g2_tielo
-xfc1 fc1 vdd 0 sg13g2_tiehi
-xfc0 fc0 vdd 0 sg13g2_tielo
+xfc3 fc_cycles3 vdd 0 sg13g2_tielo
+xfc2 fc_cycles2 vdd 0 sg13g2_tielo
+xfc1 fc_cycles1 vdd 0 sg13g2_tiehi
+xfc0 fc_cycles0 vdd 0 sg13g2_tielo
 xgain_high gain_high vdd 0 sg13g2_tiehi
 xgain_low gain_low vdd 0 sg13g2_tielo
 """
+
+GROUND = {"vss": "0"}
+DRIVE_PINS = ("vdd", "vss", "clk", "en", "gain", "ready")
+TIED_PINS = ("vdd", "vss", "fc_cycles3", "fc_cycles2", "fc_cycles1", "fc_cycles0")
 
 SWEEP_ARGUMENTS = f"lin {SWEEP[2]} {SWEEP[0]:g} {SWEEP[1]:g}"
 SAVE = "set wr_singlescale\nset wr_vecnames"
@@ -228,6 +308,37 @@ def support(netlist, text):
     """Released sequencer, bench reference and kit cells around a bench body."""
     combined = "\n".join([cell_file("golrin_seq_released.spice"), (ROOT / "bench" / "iref.spice").read_text(), text])
     return "\n".join([combined, kit_cells(combined, netlist)])
+
+
+def control_lines(drive_ports, sequencer_ports, gain):
+    """golrin_drive and the released sequencer joined by pin name, as the AC benches have them."""
+    missing = [pin for pin in DRIVE_PINS if pin not in drive_ports]
+    if missing:
+        raise ValueError(f"golrin_drive has no pin {', '.join(missing)}")
+    loose = [pin for pin in sequencer_ports if pin not in drive_ports and pin not in TIED_PINS]
+    if loose:
+        raise ValueError(f"the sequencer's pins {', '.join(loose)} are not pins of golrin_drive")
+    return [
+        instance("xdrive", "golrin_drive", drive_ports, {**GROUND, "gain": gain}),
+        instance("xseq", "golrin_seq", sequencer_ports, GROUND),
+        "xready_load ready_buffered ready vdd 0 sg13g2_inv_1",
+    ]
+
+
+def block_lines(netlist, coils):
+    """golrin_analog with L2 and L3 at its pins and its controls as in the AC benches, in high gain."""
+    analog_ports = ports_of(netlist, ANALOG)
+    drive_ports = ports_of(netlist, "golrin_drive")
+    check_analog_ports(analog_ports, drive_ports)
+    sequencer_ports = ports_of(cell_file("golrin_seq_released.spice"), "golrin_seq")
+    return [
+        BIAS,
+        "* golrin_analog with L2 and L3, controls as in the AC benches, high gain",
+        instance("xanalog", ANALOG, analog_ports, GROUND),
+        coils["xl2"].line(GROUND),
+        coils["xl3"].line(GROUND),
+        *control_lines(drive_ports, sequencer_ports, "gain_high"),
+    ]
 
 
 def noise_runs(prefix, settings):
@@ -275,46 +386,61 @@ def fit_control(probes=()):
     ]
 
 
-def core_deck(header, netlist_path, netlist):
+def core_deck(header, netlist_path, netlist, coils):
     body = "\n".join([
-        emitter_side(netlist),
-        BIAS,
-        "* core with L2, the load and the bypass's switches, in high gain, driven at the base",
-        "xcore vdd 0 ibias base emit drain bias_on bias_onb fc_on fc_onb clamp_on golrin_core",
-        "xemitter emit 0 golrin_model_emitter",
-        "xload vdd 0 drain lna_out rfout golrin_load",
-        "xbypass base lna_out rfout 0 byp_on lna_on golrin_bypass",
-        "xdrive vdd 0 clk en gain_high fast_charge seq_ready gclk_en gclk seq_en bias_on bias_onb fc_on fc_onb",
-        "+ clamp_on byp_on lna_on ready golrin_drive",
-        "xseq vdd 0 gclk seq_en fc3 fc2 fc1 fc0 fast_charge seq_ready gclk_en golrin_seq",
-        "xready_load ready_buffered ready vdd 0 sg13g2_inv_1",
+        *block_lines(netlist, coils),
+        "",
+        "* rfin ends in the source's noiseless 50 ohm, and tap, open without L1, gets a DC path",
+        "rrfin rfin 0 50 noisy=0",
+        "rtap tap 0 1g noisy=0",
         "",
         "* ports",
         *fit_ports(),
     ])
-    probes = ["let ic_ma = 1000*i(l.xload.xl3.l1)", 'echo "ic_fit_ma = $&ic_ma"']
-    return deck("core two-port, fitted at the base", header, netlist_path,
+    probes = ["let ic_ma = 1000*i(l.xl3.l1)", 'echo "ic_fit_ma = $&ic_ma"']
+    return deck("golrin_analog fitted at its base", header, netlist_path,
                 support(netlist, body) + "\n\n" + "\n".join(fit_control(probes)))
 
 
-def input_deck(header, netlist_path):
+def input_deck(header, netlist_path, netlist, coils):
+    """S-parameters of golrin_analog from rfin to tap, the core biased and terminated as in the fit."""
+    _, inductance, capacitance = TERMINATIONS[0]
     body = "\n".join([
-        "xinput rfin base emit 0 golrin_input",
+        *block_lines(netlist, coils),
+        "",
+        "* base in the fit's S-parameter termination, rfout in 50 ohm",
+        "rbase base_term 0 50 noisy=0",
+        f"lbase base_l base_term {inductance:g}",
+        f"cbase base base_l {capacitance:g}",
+        "rload rfout 0 50 noisy=0",
+        "",
+        "* ports",
         "vport1 rfin 0 dc 0 ac 1 portnum=1 z0=50",
-        "vport2 base 0 dc 0 ac 0 portnum=2 z0=50",
+        "vport2 tap 0 dc 0 ac 0 portnum=2 z0=50",
+    ])
+    control = [".control", SAVE, f"sp {SWEEP_ARGUMENTS}", "wrdata input_s.txt s_1_1 s_1_2 s_2_1 s_2_2", ".endc"]
+    return deck("golrin_analog from rfin to tap", header, netlist_path,
+                support(netlist, body) + "\n\n" + "\n".join(control))
+
+
+def coil_deck(header, netlist_path, coil):
+    body = "\n".join([
+        coil.line(),
+        f"vport1 {COILS['xl1'][0]} 0 dc 0 ac 1 portnum=1 z0=50",
+        f"vport2 {COILS['xl1'][1]} 0 dc 0 ac 0 portnum=2 z0=50",
         ".control", SAVE,
         f"sp {SWEEP_ARGUMENTS}",
-        "wrdata input_s.txt s_1_1 s_1_2 s_2_1 s_2_2",
+        "wrdata coil_s.txt s_1_1 s_1_2 s_2_1 s_2_2",
         ".endc",
     ])
-    return deck("input network from rfin to base", header, netlist_path, body)
+    return deck("L1 from tap to base", header, netlist_path, body)
 
 
 def macro_deck(header, netlist_path, netlist, sources, gain="gain_high", prefix="macro"):
     body = "\n".join([
         cell_file("golrin.spice", drop_includes=True),
         BIAS,
-        f"xdut vdd 0 rfin rfout ibias en {gain} clk fc3 fc2 fc1 fc0 ready golrin",
+        f"xdut vdd 0 rfin rfout ibias en {gain} clk fc_cycles3 fc_cycles2 fc_cycles1 fc_cycles0 ready golrin",
         "xready_load ready_buffered ready vdd 0 sg13g2_inv_1",
         "",
         "* ports as the rf bench has them",
@@ -325,7 +451,7 @@ def macro_deck(header, netlist_path, netlist, sources, gain="gain_high", prefix=
     ])
     control = [
         ".control", SAVE, "op",
-        "let ic_ma = 1000*i(l.xdut.xload.xl3.l1)",
+        "let ic_ma = 1000*i(l.xdut.xl3.l1)",
         'echo "ic_ma = $&ic_ma"',
         f"sp {SWEEP_ARGUMENTS}",
         f"wrdata {prefix}_s.txt s_1_1 s_1_2 s_2_1 s_2_2",
@@ -458,6 +584,7 @@ def analyse(folder, temperature, frequencies, sources):
     core_s = read_s(folder / "core_s.txt", frequencies)
     series = [termination_impedance((SP_RESISTANCE, *TERMINATIONS[0][1:]), frequency) for frequency in frequencies]
     input_s = read_s(folder / "input_s.txt", frequencies)
+    coil_s = read_s(folder / "coil_s.txt", frequencies)
     macro_s = read_s(folder / "macro_s.txt", frequencies)
     core_vn = [read_noise(folder / f"core_noise_{run}.txt", frequencies) for run in range(1, len(TERMINATIONS) + 1)]
     macro_vn = [read_noise(folder / f"macro_noise_{run}.txt", frequencies) for run in range(1, len(sources) + 1)]
@@ -469,7 +596,8 @@ def analyse(folder, temperature, frequencies, sources):
         zs = np.array([termination_impedance(termination, frequency) for termination in TERMINATIONS])
         factors = noise_factor(np.array([vn[index] for vn in core_vn]), zs)
         core, residual = model.fitted_core(core_s[index], zs, factors, series[index])
-        input_network = model.passive_network(input_s[index], temperature)
+        input_network = model.passive_network(input_s[index], temperature).then(
+            model.passive_network(coil_s[index], temperature))
         transistor = {source: model.to_db(noise_factor(vn[index], source)) for source, vn in zip(sources, macro_vn)}
         rows.append({
             "frequency": frequency,
@@ -550,12 +678,14 @@ def main(argv):
         raise BenchError("the run folder, header or netlist from signoff is missing")
     temperature = corner_kelvin()
     netlist = netlist_path.read_text()
+    coils = top_coils(cell_file("golrin.spice"), ports_of(netlist, ANALOG))
     sources = [SOURCE] + CURVE_SOURCES
 
     decks = {
-        "model_core": core_deck(header, netlist_path, netlist),
+        "model_core": core_deck(header, netlist_path, netlist, coils),
         "model_macro": macro_deck(header, netlist_path, netlist, sources),
-        "model_input": input_deck(header, netlist_path),
+        "model_input": input_deck(header, netlist_path, netlist, coils),
+        "model_coil": coil_deck(header, netlist_path, coils["xl1"]),
         "model_bypass": macro_deck(header, netlist_path, netlist, [SOURCE], gain="gain_low", prefix="bypass"),
     }
     # two ngspice runs at once, one thread each

@@ -175,6 +175,24 @@ def test_passive_network_matches_its_elements():
         assert measured.noise_factor(zs) == pytest.approx(elements.noise_factor(zs), rel=1e-10)
 
 
+@pytest.mark.parametrize("z", [complex(5, 30), complex(5, -300), 5.0])
+def test_series_network_from_s_parameters(z):
+    # Series elements alone have no ieq, so F = 1 + R T / (Rs T0) from any source.
+    s = model.s_from_abcd(np.array([[1, z], [0, 1]]))
+    network = model.passive_network(s, 2 * T0)
+    assert network.noise_factor(50.0) == pytest.approx(1.2, rel=1e-9)
+    assert network.noise_factor(complex(20, 40)) == pytest.approx(1.5, rel=1e-9)
+    cascade = network.then(model.passive_network(s, 2 * T0))
+    assert cascade.noise_factor(50.0) == pytest.approx(1.4, rel=1e-9)
+    assert cascade.abcd[0, 1] == pytest.approx(2 * z, rel=1e-9)
+
+
+def test_chain_correlation_short_of_positive_fails():
+    # clipped only within rounding, so an ieq^2 of -1e-5 of the scale is still an error
+    with pytest.raises(ValueError):
+        model.NoiseSources.from_chain_correlation(np.array([[1e-20, 0], [0, -1e-25]]))
+
+
 def test_lpad_known_optimum():
     # Ropt = sqrt(R1 (R1 + R2)), Fmin = 1 + 2 R1/R2 + 2 Ropt/R2, Rn = R1 (R1 + R2)/R2
     lpad = model.passive_network(lpad_s(10.0, 1000.0), T0)
@@ -457,21 +475,145 @@ def test_poor_fit_fails():
 
 # Bench: netlist
 
-def test_emitter_side_of_the_input_cell():
-    text = model_bench.emitter_side((ROOT / "cells" / "golrin_input.spice").read_text())
-    lines = text.splitlines()
-    assert lines[0] == ".subckt golrin_model_emitter emit vss"
-    assert [line.split()[0] for line in lines[1:-1]] == ["xl2"]
+TOP_CASE = CASES.joinpath("golrin_top.spice").read_text()
+CASE_PORTS = ["vdd", "vss", "rfin", "rfout", "ibias", "tap", "base", "emit", "drain", "bias_on"]
 
 
-def test_emitter_joined_to_the_input_fails():
+def cells_netlist(*names):
+    return "\n".join((ROOT / "cells" / name).read_text() for name in names)
+
+
+def test_ports_of_a_continued_subckt_line():
+    assert model_bench.ports_of(TOP_CASE, "golrin_analog") == CASE_PORTS
+
+
+@pytest.mark.parametrize("text", [
+    TOP_CASE.replace(".ends golrin_analog", ""),
+    TOP_CASE.replace("+ emit drain bias_on", "+ emit drain tap"),
+    TOP_CASE.replace("golrin_analog vdd vss rfin rfout ibias tap base\n+ emit drain bias_on", "golrin_analog"),
+    TOP_CASE.replace("golrin_analog vdd", "golrin_analog_x vdd"),
+])
+def test_garbled_analog_ports_fail(text):
     with pytest.raises(ValueError):
-        model_bench.emitter_side(CASES.joinpath("golrin_input_joined.spice").read_text())
+        model_bench.ports_of(text, "golrin_analog")
 
 
-def test_missing_input_cell_fails():
+def test_coils_of_a_known_top():
+    coils = model_bench.top_coils(TOP_CASE, CASE_PORTS)
+    assert coils["xl1"].pins == ("tap", "base")
+    assert coils["xl2"].pins == ("vss", "emit")
+    assert coils["xl3"].pins == ("vdd", "drain")
+    assert coils["xl1"].inductance == pytest.approx(2.7e-9, rel=1e-12)
+    assert coils["xl2"].inductance == pytest.approx(0.45e-9, rel=1e-12)
+    assert coils["xl3"].inductance == pytest.approx(1.5e-9, rel=1e-12)
+    assert coils["xl2"].line({"vss": "0"}) == "xl2 0 emit golrin_coil l=4.5e-10"
+
+
+def test_coils_of_the_design():
+    analog = model_bench.ports_of(cells_netlist("golrin_analog.spice"), "golrin_analog")
+    coils = model_bench.top_coils(cells_netlist("golrin.spice"), analog)
+    assert {name: set(coil.pins) for name, coil in coils.items()} == \
+        {"xl1": {"tap", "base"}, "xl2": {"emit", "vss"}, "xl3": {"vdd", "drain"}}
+    assert all(coil.inductance > 0 for coil in coils.values())
+
+
+@pytest.mark.parametrize("old, new", [
+    ("xl2 vss pin_emit golrin_coil l=450p\n", ""),
+    ("xl1 pin_tap", "xl1 pin_tap pin_base golrin_coil l=2.7n\nxl1 pin_tap"),
+    ("xl1 pin_tap pin_base", "xl1 pin_tap pin_emit"),
+    ("xl3 vdd pin_drain", "xl3 vss pin_drain"),
+    ("xl3 vdd pin_drain golrin_coil", "xl3 vdd pin_drain golrin_inductor"),
+    ("l=2.7n", "l=2.7x"),
+    ("l=2.7n", "l=-2.7n"),
+    ("l=2.7n", "l=0"),
+    ("l=2.7n", "l={l_base}"),
+    ("l=2.7n", "l="),
+    ("l=2.7n", ""),
+    ("l=2.7n", "l=2.7n q=10"),
+    ("l=2.7n", "l=2.7n l=2.7n"),
+    ("+ pin_emit pin_drain bias_on golrin_analog", "+ pin_emit pin_drain golrin_analog"),
+    ("xanalog", "*xanalog"),
+    (".subckt golrin vdd", ".subckt golrin_top vdd"),
+    (".subckt golrin vdd vss", ".subckt golrin vdd ground"),
+    (".ends golrin\n", ""),
+    (".ends golrin\n", ".ends golrin_top\n"),
+])
+def test_garbled_top_fails(old, new):
+    text = TOP_CASE.replace(old, new, 1)
+    assert text != TOP_CASE
     with pytest.raises(ValueError):
-        model_bench.emitter_side((ROOT / "cells" / "golrin_load.spice").read_text())
+        model_bench.top_coils(text, CASE_PORTS)
+
+
+@pytest.mark.parametrize("text, value", [("3.4n", 3.4e-9), ("0.34NH", 0.34e-9), ("450p", 4.5e-10), ("1e-9", 1e-9),
+                                         ("2m", 2e-3), ("1meg", 1e6), ("5", 5.0)])
+def test_spice_number(text, value):
+    assert model_bench.spice_number(text, "l") == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["3.4nn", "3.4 n", "1.2.3n", "n", "", "-1n", "0", "0n", "nan", "1e999"])
+def test_garbled_spice_number_fails(text):
+    with pytest.raises(ValueError):
+        model_bench.spice_number(text, "l")
+
+
+def test_analog_ports_need_the_coil_pins_and_a_driven_control():
+    drive = ["vdd", "vss", "en", "bias_on"]
+    model_bench.check_analog_ports(CASE_PORTS, drive)
+    with pytest.raises(ValueError):
+        model_bench.check_analog_ports([port for port in CASE_PORTS if port != "tap"], drive)
+    with pytest.raises(ValueError):
+        model_bench.check_analog_ports(CASE_PORTS, ["vdd", "vss", "en"])
+
+
+def test_block_joins_the_drive_by_pin_name():
+    # The block runs wire the drive to golrin_analog by pin name, not as the top level does,
+    # so a join swapped at the top shows as a model error.
+    netlist = cells_netlist("golrin_analog.spice", "golrin_drive.spice")
+    coils = model_bench.top_coils(cells_netlist("golrin.spice"), model_bench.ports_of(netlist, "golrin_analog"))
+    lines = model_bench.block_lines(netlist, coils)
+    analog = next(line for line in lines if line.startswith("xanalog "))
+    drive = next(line for line in lines if line.startswith("xdrive "))
+    analog_nets = dict(zip(model_bench.ports_of(netlist, "golrin_analog"), analog.split()[1:-1]))
+    drive_nets = dict(zip(model_bench.ports_of(netlist, "golrin_drive"), drive.split()[1:-1]))
+    for pin in ("fc_on", "fc_onb", "bias_on", "bias_onb", "clamp_on", "byp_on", "lna_on"):
+        assert analog_nets[pin] == drive_nets[pin] == pin
+    assert analog_nets["vss"] == drive_nets["vss"] == "0"
+    assert drive_nets["gain"] == "gain_high"
+    assert "xl2 emit 0 golrin_coil" in "\n".join(lines)
+    assert "xl3 vdd drain golrin_coil" in "\n".join(lines)
+    assert not any(line.startswith("xl1 ") for line in lines)
+
+
+@pytest.mark.parametrize("drive, sequencer", [
+    (["vdd", "vss", "clk", "en", "gain"], ["vdd", "vss"]),
+    (["vdd", "vss", "clk", "en", "gain", "ready"], ["vdd", "vss", "seq_ready"]),
+])
+def test_loose_control_pins_fail(drive, sequencer):
+    with pytest.raises(ValueError):
+        model_bench.control_lines(drive, sequencer, "gain_high")
+
+
+def test_control_lines_tie_gain_and_ground():
+    drive, _, _ = model_bench.control_lines(["vdd", "vss", "clk", "en", "gain", "ready", "seq_en"],
+                                            ["vdd", "vss", "seq_en", "fc_cycles0"], "gain_low")
+    assert drive == "xdrive vdd 0 clk en gain_low ready seq_en golrin_drive"
+
+
+def test_coil_deck_measures_l1_and_its_loss(tmp_path):
+    # golrin_coil of 3 nH at Q 10 is 4.60 ohm in series at 2.44 GHz, so F from 50 ohm at 290 K is 1.0920.
+    header = write(tmp_path / "header.spice", ".temp 16.85\n")
+    coil = model_bench.Coil("xl1", ("tap", "base"), 3e-9)
+    run_ngspice(model_bench.coil_deck(header, ROOT / "cells" / "golrin_coil.spice", coil), tmp_path)
+    frequencies = model_bench.FREQUENCIES
+    s = model_bench.read_s(tmp_path / "coil_s.txt", frequencies)[model_bench.spot_index(frequencies)]
+    network = model.passive_network(s, T0)
+    omega = 2 * math.pi * 2.44e9
+    resistance = omega * 3e-9 / 10
+    assert network.abcd[0, 1] == pytest.approx(complex(resistance, omega * 3e-9), rel=1e-6)
+    assert network.abcd[1, 0] == pytest.approx(0, abs=1e-9)
+    assert network.noise_factor(50.0) == pytest.approx(1 + resistance / 50, rel=1e-6)
+    assert network.noise_factor(50.0) == pytest.approx(1.0920, abs=1e-4)
 
 
 def test_kit_cells_fill_in_the_ties():
