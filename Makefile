@@ -68,7 +68,7 @@ clean:
 # signoff sim exits 1 when a row misses, which is a finding here, so the table is
 # written anyway. The script fails on any figure that is missing.
 CROSSINGS_CORNERS := slow_cold_high,fast_hot_low,fast_cold_high,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
-CROSSINGS_BENCHES := rf stab wake pd
+CROSSINGS_BENCHES := rf bypass stab wake mode pd
 CROSSINGS_RUN     := signoff sim crossings/golrin_crossings.toml $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) --samples 0 --out $(BUILD)/crossings -j 3
 
 .PHONY: crossings

@@ -401,3 +401,23 @@ Cause
 Fix
    The enable starts unknown and falls at 1 ns, which gives the falling edge
    that the asynchronous clear takes, as the reset level does in the cells.
+
+Two layout builds at once broke each other's PCells
+---------------------------------------------------
+
+What failed
+   Three clones ran ``make all`` at the same time, and two of the three
+   core builds stopped in KLayout with ``FileNotFoundError:
+   /tmp/bondpad_code_pre.py`` and then ``SG13_dev has no PCell cmim``.
+
+Cause
+   The kit's PCell library writes each preprocessed PCell module under a
+   fixed name in the temporary folder while it loads, and removes it again.
+   Two KLayout runs that load the library together remove each other's
+   files. A fault check that rebuilds the GDS in its copy while another
+   build runs would meet the same race.
+
+Fix
+   ``layout/golrin_core.py`` gives each PCell run its own temporary folder
+   through TMPDIR, which the library honours. Two builds of the core in
+   separate folders then both finish.
