@@ -11,6 +11,6 @@ xseq vdd vss gclk seq_en fc_cycles3 fc_cycles2 fc_cycles1 fc_cycles0 fast_charge
 
 * coils outside the macro, at its pins
 xl1 tap base golrin_coil l=3.4n $ tunes Cin and the drawn base wiring out at 2.44 GHz, its 5.2 ohm loss costs about 0.4 dB of NF
-xl2 emit vss golrin_coil l=0.34n $ Re(Zin) = gm L2 / Cin near 50 ohm less the loss of L1, set on the extracted core
-xl3 vdd drain golrin_coil l=1.2n $ 184 ohm parallel loss sets S21 near 17.5 dB with the port matched
+xl2 emit vss golrin_coil l=0.32n $ Re(Zin) = gm L2 / Cin near 50 ohm less the loss of L1, set on the extracted golrin_analog
+xl3 vdd drain golrin_coil l=1.14n $ tunes the load with the drawn drain, tap and C3, C4 plates, 184 ohm parallel loss at 1.2 nH
 .ends golrin
