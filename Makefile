@@ -28,20 +28,26 @@ $(COSIM)/golrin_seq.vvp: rtl/golrin_seq.sv rtl/golrin_seq_cosim.sv
 	mkdir -p $(COSIM)
 	$(IVERILOG) -g2012 -Wall -s golrin_seq_cosim -o $@ $^
 
-# drawn core, from the kit's fixed HBT cell and IHP's PCells
-gds: $(BUILD)/gds/golrin_core.gds
+# drawn core, from the kit's fixed HBT cell and IHP's PCells, then the analog block around it
+gds: $(BUILD)/gds/golrin_core.gds $(BUILD)/gds/golrin_analog.gds
 
 $(BUILD)/gds/golrin_core.gds: layout/golrin_core.py layout/pcell.py | venv
 	mkdir -p $(BUILD)/gds
 	python3 layout/golrin_core.py $@
 
-# layout picture for the documents
+$(BUILD)/gds/golrin_analog.gds: layout/golrin_analog.py $(BUILD)/gds/golrin_core.gds | venv
+	python3 layout/golrin_analog.py $@
+
+# layout pictures for the documents
 plot: gds
 	python3 layout/plot_layout.py $(BUILD)/gds/golrin_core.gds doc/golrin_core_layout.png
+	python3 layout/plot_layout.py $(BUILD)/gds/golrin_analog.gds doc/golrin_analog_layout.png
 
-# LU.b and the wide-line spaces on the core, as the rules bench of signoff/golrin.toml runs them
+# LU.b and the wide-line spaces on the core, as the rules bench of signoff/golrin.toml runs them,
+# and on the analog block
 rules: gds
 	python3 layout/rules.py $(BUILD)/gds/golrin_core.gds --cell golrin_core --max-tie-um 20 --min-margin-um 0
+	python3 layout/rules.py $(BUILD)/gds/golrin_analog.gds --cell golrin_analog --max-tie-um 20 --min-margin-um 0
 
 # every bench at typical, then the table of rows
 table: venv cosim gds seq_spice

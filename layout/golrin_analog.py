@@ -16,17 +16,20 @@ TOP_METAL2, TOP_VIA2 = (134, 0), (133, 0)
 WIDTH, HEIGHT = 262.0, 238.0
 CORE = (20.0, 32.0)
 
-# control lines along the south edge (M3) and up both sides (M4), x of the vertical parts
+# control lines: y of the run along the south edge (Metal3), x of the runs up the west and east
+# sides (Metal4)
 LINES = {"byp_on": (13.6, 13.0, 250.0), "lna_on": (15.0, 14.6, 251.6)}
 LINE_WIDTH = 0.6
 
-# Each switch's gate resistor hangs from one control line.
+# S4 sits beside the middle of Rout, where the extraction puts Rout's terminals.
 S4_Y = 80.0
+
+# Each switch's gate resistor hangs from one control line.
 GATES = {"s1": "byp_on", "s2": "byp_on", "s3": "lna_on", "s4": "lna_on"}
 
 
 def core_xy(x, y):
-    """A point of the core, given in its transposed frame (core y along x), in the block."""
+    """A point given in the transposed core's own frame, in the block's frame."""
     return CORE[0] + x, CORE[1] + y
 
 
@@ -111,8 +114,8 @@ def power(cell):
     box(cell, TOP_METAL2, 1.0, 1.0, WIDTH - 1.0, 11.0)
     box(cell, TOP_METAL2, 1.0, 226.0, WIDTH - 1.0, 236.0)
 
-    # west vss bus from the core's vss (the foot of Reb's strap and the core's floor) down to the strap
-    # The ring has via arrays of its own, so stacks beside it join it on plain metal.
+    # West vss bus from the core's vss (the foot of Reb's strap and the core's floor) down to the
+    # strap. The ring has via arrays of its own, so stacks beside it join it on plain metal.
     stack(cell, 1, 5, 2.4, 2.4, 11.2, 107.4)
     for level in (1, 2, 3):
         box(cell, METAL[level], 1.0, 1.0, 11.2, 107.4)
@@ -243,9 +246,9 @@ def bypass_west(cell, library, cex_top):
         box(cell, METAL[level], *joint)
     riser = (joint[0] - 0.3, joint[1], joint[2] + 0.3, joint[3])
     stack(cell, 4, 5, *riser)
-    box(cell, METAL[6], riser[0] - 0.5, riser[1] - 0.45, riser[2] + 0.5, 156.0)
+    box(cell, METAL[6], riser[0] - 0.5, riser[1] - 0.45, riser[2] + 0.5, 157.0)
     cuts(cell, VIA[5], riser[0] + 0.1, riser[1] + 0.24, riser[2] - 0.1, riser[3] - 0.24, 0.42, 0.42)
-    mid = (riser[0] - 0.5, 152.0, riser[2] + 0.5, 156.0)
+    mid = (riser[0] - 0.5, 152.0, riser[2] + 0.5, 157.0)
 
     # gate resistors, across the corner above the switches
     unit, lower, upper = resistor(library, "rppd_gate", "0.5u", "19u")
@@ -346,7 +349,8 @@ def bypass_east(cell, library, lna_out, mid):
     for level in (2, 3, 4):
         box(cell, METAL[level], lna_out[2] - 0.5, rail[1], rail[0] + 0.1, rail[3])
 
-    # rfout strip beside S4's sources, joined to them without vias of its own
+    # rfout strip beside S4's sources, joined on plain metal, since the bars' via arrays would
+    # clash with the strip's
     bar = s4_at["s"]
     rfout = (bar[2] + 0.3, S4_Y - 1.0, bar[2] + 6.3, 132.0)
     stack(cell, 1, 6, *rfout)
@@ -489,7 +493,7 @@ def build(library):
 
 def main():
     if len(sys.argv) != 2:
-        sys.exit("usage: golrin_analog.py OUT.gds")
+        sys.exit("usage: golrin_analog.py OUT.gds, with golrin_core.gds in the same folder")
     library = gdstk.Library("golrin", unit=1e-6, precision=1e-9)
     build(library)
     Path(sys.argv[1]).parent.mkdir(parents=True, exist_ok=True)

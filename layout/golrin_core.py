@@ -89,7 +89,9 @@ def pcell(library, name, device, **parameters):
     """One SG13_dev PCell, made by KLayout and read back as a gdstk cell."""
     PCELL_DIR.mkdir(parents=True, exist_ok=True)
     out = PCELL_DIR / f"{name}.gds"
-    environment = dict(os.environ, KLAYOUT_PATH=str(KIT / "libs.tech" / "klayout"))
+    # The kit's PCell library writes and deletes fixed file names in the temporary folder, so
+    # builds in two folders at once would collide there. Each build keeps its own.
+    environment = dict(os.environ, KLAYOUT_PATH=str(KIT / "libs.tech" / "klayout"), TMPDIR=str(PCELL_DIR))
     command = ["klayout", "-zz", "-rd", f"device={device}", "-rd", f"name={name}",
                "-rd", f"params={json.dumps(parameters)}", "-rd", f"out={out}",
                "-r", str(ROOT / "layout" / "pcell.py")]
