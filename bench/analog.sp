@@ -24,7 +24,7 @@ xdut vdd 0 rfin rfout ibias tap base emit drain bias_on bias_onb fc_on fc_onb cl
 
 * coils at the pins, as at the top level
 xl1 tap base golrin_coil l=3.4n
-xl2 emit 0 golrin_coil l=0.32n
+xl2 emit 0 golrin_coil l=0.33n
 xl3 vdd drain golrin_coil l=1.14n
 
 * RF ports

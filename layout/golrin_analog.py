@@ -21,7 +21,8 @@ CORE = (20.0, 32.0)
 LINES = {"byp_on": (13.6, 13.0, 250.0), "lna_on": (15.0, 14.6, 251.6)}
 LINE_WIDTH = 0.6
 
-# S4 sits beside the middle of Rout, where the extraction puts Rout's terminals.
+# Magic lumps each of Rout's 100 um long heads into one terminal near its middle, so S4 sits
+# beside the middle. At the strip's lower end it had 0.1 ohm more in series.
 S4_Y = 80.0
 
 # Each switch's gate resistor hangs from one control line.
@@ -472,9 +473,9 @@ def bypass_ready(cell, library):
     box(cell, METAL[1], source[0], 1.0, source[2], source[3])
 
 
-def build(library):
+def build(library, core_gds):
     top = library.new_cell("golrin_analog")
-    core_library = gdstk.read_gds(str(Path(sys.argv[1]).parent / "golrin_core.gds"))
+    core_library = gdstk.read_gds(str(core_gds))
     core = next(c for c in core_library.top_level() if c.name == "golrin_core")
     library.add(core, *core.dependencies(True))
     top.add(gdstk.Reference(core, CORE, rotation=math.pi / 2, x_reflection=True))
@@ -495,8 +496,7 @@ def main():
     if len(sys.argv) != 2:
         sys.exit("usage: golrin_analog.py OUT.gds, with golrin_core.gds in the same folder")
     library = gdstk.Library("golrin", unit=1e-6, precision=1e-9)
-    build(library)
-    Path(sys.argv[1]).parent.mkdir(parents=True, exist_ok=True)
+    build(library, Path(sys.argv[1]).parent / "golrin_core.gds")
     library.write_gds(sys.argv[1])
 
 
