@@ -5,7 +5,7 @@ BUILD    := build
 VENV     := .venv
 COSIM    := $(BUILD)/cosim
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := rf bypass stab wake mode pd function p1db ip3 model seq flow rules
+BENCHES  := rf bypass stab wake mode pd function p1db ip3 model seq flow rules rules_analog
 
 .PHONY: all cosim gds rules plot venv table test clean datasheet datasheet-table bypass-sweep
 

@@ -4,9 +4,9 @@
 .include ../cells/golrin_seq_released.spice
 .include iref.spice
 
-* KLU runs this transient about a third faster than Sparse. It breaks .noise, so the AC
-* benches keep the default.
-.options klu
+* This bench keeps the default solver. With KLU on golrin_analog's extraction, the bypass
+* staircase needed over 30 Newton iterations a time point and had not finished after 25 minutes,
+* and the high-gain one took 476 s against 381 s without it.
 
 * supply and reference
 vvdd vdd 0 {vdd}
