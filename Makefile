@@ -54,16 +54,25 @@ table: venv cosim gds seq_spice
 	signoff sim signoff/golrin.toml $(BENCHES) --corner tt --out $(BUILD)/table
 	cat $(BUILD)/table/spec/table.md
 
-# Every configuration and the unit tests run even when one fails, and the
-# target fails at the end if any of them did.
+# Every configuration and the unit tests run side by side, each into its own log, and the
+# target fails at the end if any of them did. golrin.toml takes most of the time, so the
+# others finish in its shadow.
+TEST_LOGS := $(BUILD)/test
+
 test: venv cosim gds seq_spice
-	@start=$$(date +%s); status=0; \
+	@start=$$(date +%s); status=0; pids=""; \
+	rm -rf $(TEST_LOGS); mkdir -p $(TEST_LOGS); \
+	for config in $(CONFIGS); do \
+	    signoff run $$config > $(TEST_LOGS)/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	python3 -m pytest -q tests > $(TEST_LOGS)/pytest.log 2>&1 & pids="$$pids $$!"; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config || status=1; \
+	    cat $(TEST_LOGS)/$$(basename $$config .toml).log; \
 	done; \
 	echo "== pytest"; \
-	python3 -m pytest -q tests || status=1; \
+	cat $(TEST_LOGS)/pytest.log; \
 	echo "test wall time: $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 

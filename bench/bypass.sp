@@ -26,13 +26,11 @@ xready_high_load ready_high_buffered ready_high vdd 0 sg13g2_inv_1
 xready_low_load ready_low_buffered ready_low vdd 0 sg13g2_inv_1
 
 * RF ports, 1 and 2 on the macro in high gain, 3 and 4 on the one in bypass
-* As in the rf bench, the bypass ports drop to 1 uohm for .noise behind noiseless 50 ohm.
+* As in the rf bench, the ports' own noiseless 50 ohm serve .noise too.
 vport1 rfin_high 0 dc 0 ac 1 portnum=1 z0=50
 vport2 rfout_high 0 dc 0 ac 0 portnum=2 z0=50
-vport3 port3 0 dc 0 ac 0 portnum=3 z0=50
-rsource port3 rfin_low 1u noisy=0
-rload rfout_low port4 1u noisy=0
-vport4 port4 0 dc 0 ac 0 portnum=4 z0=50
+vport3 rfin_low 0 dc 0 ac 0 portnum=3 z0=50
+vport4 rfout_low 0 dc 0 ac 0 portnum=4 z0=50
 
 .control
 op
@@ -53,10 +51,6 @@ meas sp s22_db max s22_low from=2.40e9 to=2.48e9
 let s21_step_db = s21_high_db - s21_db
 echo "s21_step_db = $&s21_step_db"
 
-alter vport3 z0=1e-6
-alter vport4 z0=1e-6
-alter rsource r=50
-alter rload r=50
 noise v(rfout_low) vport3 lin 1 2.44e9 2.44e9
 setplot noise1
 * F = 1 + vn,in^2 / (4 k T0 Rs), T0 = 290 K, Rs = 50 ohm

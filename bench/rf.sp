@@ -22,12 +22,11 @@ xdut vdd 0 rfin rfout ibias en gain clk fc3 fc2 fc1 fc0 ready golrin
 xready_load ready_buffered ready vdd 0 sg13g2_inv_1
 
 * RF ports
-* The S-parameter run terminates in the ports' own 50 ohm. For .noise the ports drop to 1 uohm
-* and the series resistors become the noiseless 50 ohm source and load of the IEEE definition.
-vport1 port1 0 dc 0 ac 1 portnum=1 z0=50
-rsource port1 rfin 1u noisy=0
-rload rfout port2 1u noisy=0
-vport2 port2 0 dc 0 ac 0 portnum=2 z0=50
+* A port's own 50 ohm is noiseless, so the ports are also the noiseless source and load of
+* the IEEE definition. .noise must run on the circuit of the S-parameters: with the ports
+* altered to 1 uohm its operating point failed at one mismatch sample in 64 at slow_hot.
+vport1 rfin 0 dc 0 ac 1 portnum=1 z0=50
+vport2 rfout 0 dc 0 ac 0 portnum=2 z0=50
 
 .control
 op
@@ -40,10 +39,6 @@ let s21 = db(s_2_1)
 meas sp s11_db max s11 from=2.40e9 to=2.48e9
 meas sp s21_db find s21 at=2.44e9
 
-alter vport1 z0=1e-6
-alter vport2 z0=1e-6
-alter rsource r=50
-alter rload r=50
 noise v(rfout) vport1 lin 1 2.44e9 2.44e9
 setplot noise1
 * F = 1 + vn,in^2 / (4 k T0 Rs), T0 = 290 K, Rs = 50 ohm

@@ -358,7 +358,7 @@ def noise_runs(prefix, settings):
 
 def termination_alters(termination):
     resistance, inductance, capacitance = termination
-    return [f"alter rsource r={resistance:g}", f"alter lsource = {inductance:g}", f"alter cseries = {capacitance:g}"]
+    return [f"alter vport1 z0={resistance:g}", f"alter lsource = {inductance:g}", f"alter cseries = {capacitance:g}"]
 
 
 def fit_ports():
@@ -380,7 +380,6 @@ def fit_control(probes=()):
         ".control", SAVE, "op", *probes,
         f"sp {SWEEP_ARGUMENTS}",
         "wrdata core_s.txt s_1_1 s_1_2 s_2_1 s_2_2",
-        "alter vport1 z0=1e-6", "alter vport2 z0=1e-6", "alter rload r=50",
         *noise_runs("core_noise", [termination_alters(t) for t in TERMINATIONS]),
         ".endc",
     ]
@@ -455,8 +454,7 @@ def macro_deck(header, netlist_path, netlist, sources, gain="gain_high", prefix=
         'echo "ic_ma = $&ic_ma"',
         f"sp {SWEEP_ARGUMENTS}",
         f"wrdata {prefix}_s.txt s_1_1 s_1_2 s_2_1 s_2_2",
-        "alter vport1 z0=1e-6", "alter vport2 z0=1e-6", "alter rload r=50",
-        *noise_runs(f"{prefix}_noise", [[f"alter rsource r={resistance:g}"] for resistance in sources]),
+        *noise_runs(f"{prefix}_noise", [[f"alter vport1 z0={resistance:g}"] for resistance in sources]),
         ".endc",
     ]
     title = "whole macro, as the rf bench" if gain == "gain_high" else "whole macro in bypass"
