@@ -84,7 +84,8 @@ clean:
 # written anyway. The script fails on any figure that is missing.
 CROSSINGS_CORNERS := slow_cold_high,fast_hot_low,fast_cold_high,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
 CROSSINGS_BENCHES := rf bypass stab wake mode pd
-CROSSINGS_RUN     := signoff sim crossings/golrin_crossings.toml $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) --samples 0 --out $(BUILD)/crossings -j 3
+CROSSINGS_JOBS    ?= 3
+CROSSINGS_RUN     := signoff sim crossings/golrin_crossings.toml $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) --samples 0 --out $(BUILD)/crossings -j $(CROSSINGS_JOBS)
 
 .PHONY: crossings
 crossings: venv cosim gds
@@ -140,7 +141,8 @@ datasheet: venv cosim gds
 
 datasheet-table:
 	python3 doc/datasheet.py table $(BUILD)/signoff/golrin/spec/values.csv \
-	    $(BUILD)/signoff/golrin_core/spec/values.csv doc/datasheet_rows.rst
+	    $(BUILD)/signoff/golrin_analog/spec/values.csv $(BUILD)/signoff/golrin_core/spec/values.csv \
+	    doc/datasheet_rows.rst
 
 # Bypass topologies at tt and slow_hot on the schematic: the built path from Q1's base
 # against a switched attenuator ahead of C1. signoff sim exits 1 when a row misses.

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any design work by reviewers who saw only the
 specification and the plan. They worked cases by hand from the kit's model
 cards and ran no simulation. A second reading of the plan, also without
-simulation, added the cases W1 to W3. The table keeps each finding in our own
+simulation, added the cases V1 to V3. The table keeps each finding in our own
 terms, with the run that now covers it. "CI" means the run is part of
 ``signoff run signoff/golrin.toml``; every figure there is from the schematic.
 
@@ -53,11 +53,11 @@ terms, with the run that now covers it. "CI" means the run is part of
      - medium
      - ``ready`` follows release by four cycles.
      - wake rows ``wake_idd_ready`` and ``wake_vbase_ready`` judge the
-       errors from ``ready`` (CI, every corner, see W2).
+       errors from ``ready`` (CI, every corner, see V2).
    * - R5
      - Long codes miss 400 ns, and a code of 0 could wrap to 16 cycles.
      - medium
-     - No wrap. The hold is clamped to 3 to 5 cycles (see W1 and A1), and
+     - No wrap. The hold is clamped to 3 to 5 cycles (see V1 and A1), and
        the default code is 3.
      - wake rows at codes 0, 3 and 15 (CI, every corner). The sequencer's
        own bench runs every code against a reference model (``seq_bench``,
@@ -107,7 +107,7 @@ terms, with the run that now covers it. "CI" means the run is part of
      - low
      - CI prints its wall time.
      - ``.ci/run`` (CI wall time line).
-   * - W1
+   * - V1
      - With ``fc_cycles`` = 0 and ``en`` just before a clk edge, fast charge
        ended two cycles after the synchroniser, before the base had
        charged. At slow_cold ``ready`` rose at 189 ns with the base 12.8 mV
@@ -117,7 +117,7 @@ terms, with the run that now covers it. "CI" means the run is part of
        ``ready`` at slow_cold is now 0.60% of current.
      - ``ready_time``, ``wake_idd_ready`` and ``wake_vbase_ready`` at codes
        0, 3 and 15, ``en`` before and after a clk edge (CI, every corner).
-   * - W2
+   * - V2
      - The locked wake rows judge only from 400 ns, so a base that settles
        after ``ready`` passes, and so does a ``ready`` that is late or never
        rises. The function bench also measured only after 400 ns.
@@ -127,7 +127,7 @@ terms, with the run that now covers it. "CI" means the run is part of
        rises voids the wake run. The function bench measures from
        ``ready`` and fails when it rises after 400 ns.
      - wake rows above (CI, every corner); function row at typical (CI).
-   * - W3
+   * - V3
      - The port table gave no time for ibias to arrive, while the wake
        budget assumed it within 5 ns. A reference arriving 50 ns late left
        11% of current error at ``ready`` at slow_cold.
@@ -137,7 +137,7 @@ terms, with the run that now covers it. "CI" means the run is part of
        20 ns. The wake bench prints ``ibias_ns``.
      - wake rows (CI, every corner).
 
-The fixes for W1 to W3 changed the sequencer and the port table, so the
+The fixes for V1 to V3 changed the sequencer and the port table, so the
 amended plan went to one more reviewer, who saw only the specification and
 the amended plan and worked its cases by hand. Its findings follow.
 
@@ -449,9 +449,10 @@ findings follow in our terms.
      - C1 (89.5 um square) and Cdec (80 um square) exceed MIM.g, at most
        5,625 um2 a device, which the kit's deck checks.
      - low
-     - Open until the input network and the load are drawn, which is the
-       next step. Each will then be split into parallel devices.
-     - Not covered by a run yet.
+     - C1 is two cap_cmim of 63.3 um square and Cdec two of 56.6 um
+       square, in golrin_input and golrin_load.
+     - DRC of golrin_analog (``signoff run signoff/golrin_analog.toml``,
+       CI), clean.
    * - B5
      - The 32 MHz clock kept running while the macro was active, with its
        75th to 77th harmonics at 2.400, 2.432 and 2.464 GHz.
@@ -537,8 +538,9 @@ the amended plan went to one more fresh reviewer. Its findings follow.
        empties as soon as the bypass ends, ANDed with the bypass select,
        so it falls at once and always restarts from zero.
      - ``bypass_ready_time``, ``bypass_ready_hold`` and
-       ``bypass_settled`` (mode bench, CI, every corner). No bench pulses
-       ``gain`` for less than the delay.
+       ``bypass_settled`` (mode bench, CI, every corner), and the pulses of
+       ``gain`` of 5 ns in both modes (``gain_pulse_*`` and
+       ``bypass_pulse_*``, mode bench, CI, every corner).
    * - G2
      - In bypass ``ready`` is high, so the SoC may stop clk, and a rise of
        ``gain`` then never reaches ``ready`` and leaves fast charge on.
@@ -576,3 +578,79 @@ the amended plan went to one more fresh reviewer. Its findings follow.
        bypass P1dB is +10.3 dBm at tt from the sweep above, against -5 dBm,
        and high-gain mu is at least 1.24 at every corner.
      - ``ip1db_bypass`` and ``mu`` (CI).
+
+The analog block drawn
+----------------------
+
+The plan to draw the whole macro puts the core, C1, the load's tap, the
+bypass and the bypass ready's RC into one drawn block, golrin_analog, and
+moves the three coils to the top level at its pins tap, base, emit and
+drain. One fresh reviewer read the specification, that section of the
+plan and the built design, and worked its cases by reading and by hand.
+Its findings follow in our terms. golrin_analog is now drawn, and every
+row of ``signoff/golrin.toml`` runs on its extraction with wire resistance
+and capacitance. The routed logic block and golrin_macro come next.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - The model bench instanced golrin_core, golrin_load and golrin_bypass
+       by name and found L2 inside golrin_input. None of them is in the
+       netlist once golrin_analog is extracted flat, so both model rows
+       would stop, and pointing the bench at the schematics would fit a
+       schematic core against an extracted macro.
+     - high
+     - The bench fits golrin_analog's own netlist at its base pin, with L2
+       on emit and L3 on drain at the values of ``cells/golrin.spice``, and
+       the drive and released sequencer joined by pin name. The input
+       network is the extracted path from rfin to tap, from ``.sp``,
+       followed by L1. Model and transistors agree within 0.0006 dB, where
+       the schematic cascade gave 1e-7 dB, because the extraction couples
+       the pieces a little.
+     - ``model_nf`` and ``model_nf_bypass`` (CI, every corner, on
+       golrin_analog's extraction).
+   * - W2
+     - ``shunt_polarity`` and ``fast_charge_swap`` patched schematics that
+       the extraction no longer follows, and ``l2_decimal_slip`` patched
+       golrin_input, which no longer holds L2.
+     - medium
+     - ``fast_charge_swap`` swaps fc_on and fc_onb where the drive joins
+       golrin_analog in ``cells/golrin.spice``, which stays a schematic.
+       ``l2_decimal_slip`` types L2 as 3.3 nH there. ``shunt_polarity``
+       patches the bypass schematic and the gate table of
+       ``layout/golrin_analog.py`` alike, and its fault entry rebuilds the
+       GDS, so the extraction carries the slip and still matches.
+     - faults check (CI): s11, model_nf and s21_bypass catch them.
+   * - W3
+     - The flow and pd rows judge the standalone sequencer, which is not
+       the logic block that will ship.
+     - medium
+     - Open. It belongs to golrin_ctrl, the routed drive and sequencer,
+       which is the next step of the drawing and stands in
+       ``signoff/pending``.
+     - Not covered yet.
+   * - W4
+     - The extraction and the extra runs push CI towards 30 minutes.
+     - medium
+     - The transient benches were timed at tt on the extraction (README).
+       KLU stalled the bypass compression run there and the p1db bench no
+       longer selects it. The benches over three CPU minutes (p1db,
+       function, ip3) carry ``minutes`` with their measured time. ``make
+       test`` runs the configurations and the unit tests side by side.
+     - CI wall time line.
+   * - W5
+     - The rule script measured only the core, while the drawing adds N+
+       switches away from its ties and long, wide TopMetal2 straps.
+     - low
+     - The rules bench also runs on golrin_analog's GDS, with two rows of
+       its own. LU.b is 17.6 um there (at S2's far end), and the least
+       wide-line margin is 0.05 um.
+     - ``latchup_tie_distance_analog`` and ``wide_line_space_analog``
+       (CI).

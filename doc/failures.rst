@@ -421,3 +421,97 @@ Fix
    ``layout/golrin_core.py`` gives each PCell run its own temporary folder
    through TMPDIR, which the library honours. Two builds of the core in
    separate folders then both finish.
+
+The first extraction of golrin_analog lost 1.8 dB of S21
+--------------------------------------------------------
+
+What failed
+   With golrin_analog drawn and extracted with wire resistance, S21 at
+   2.44 GHz fell by about 1.8 dB against the schematic, at every corner
+   (``signoff sim signoff/golrin.toml rf``, first drawing).
+
+Cause
+   L3's current returns through the drain pin, C3, C4 and vss, and every
+   ohm in that loop lowers the tank's Q. Magic gives Metal5 88 mohm a
+   square and each Via1 to Via4 cut 9 ohm, and the first drawing reached
+   C3's top plate through a narrow via stack (0.62 ohm) and returned C4's
+   current to a vss label far from it (0.18 ohm).
+
+Fix
+   The drain pin is a 14 um TopMetal2 band that lands on C3's top plate
+   (0.07 ohm), the vss label sits where C4's return meets the strap
+   (0.05 ohm), and S4 sits beside the middle of Rout, where Magic puts
+   Rout's lumped terminal. Strapping the switch fingers on Metal2 and
+   Metal3 was tried as well and made things worse, because it added
+   capacitance at the base through S1. With L2 set to 0.33 nH and L3 to
+   1.14 nH on the extraction, the worst S21 is 13.82 dB and the worst S11
+   -12.03 dB, both at slow_hot.
+
+KLU stalled the bypass compression run on the extraction
+--------------------------------------------------------
+
+What failed
+   On golrin_analog's extraction the p1db bench in bypass had not finished
+   after 25 minutes at tt, where it took 67 s on the extracted core. A cut
+   of its first 4 ns took 94 s with KLU, at 34 Newton iterations a time
+   point, and 5.4 s with the default solver (``ngspice -b`` on a copy of
+   the run folder, one thread).
+
+Cause
+   Not found beyond the solver: the same deck converges in about three
+   iterations a point without KLU. The extraction has about 2,300
+   resistors and 860 capacitors, most of them in the switches' fingers.
+
+Fix
+   The p1db bench no longer selects KLU. Its high-gain run also became
+   faster without it (381 s against 476 s). The other transient benches
+   keep KLU, which still halves their time, and the pd bench cannot find
+   its operating point without it.
+
+The noise analysis lost its operating point at a mismatch sample
+----------------------------------------------------------------
+
+What failed
+   In the first whole run on golrin_analog's extraction, the rf bench at
+   slow_hot, mismatch sample 7, printed S21 and S11 but no NF: the
+   operating point of ``.noise`` failed through gmin stepping, source
+   stepping and the transient start. A later run failed the same way in
+   the bypass bench at sample 50, with ``rshunt=1e12`` in the options.
+
+Cause
+   The bench altered its ports from 50 ohm to 1 uohm for ``.noise`` and
+   put noiseless 50 ohm resistors in series. That circuit has the same DC
+   solution, and the same netlist converged without the alter. We take
+   the cause to be the 1 uohm branch in a matrix that already holds the
+   twelve dummy npn13G2 of the array, whose four terminals are all on vss
+   and whose inner nodes ngspice reports as singular. Magic numbers the
+   extracted nodes differently from run to run of the same GDS, and the
+   failing sample moved with the numbering: sample 7 converged in a later
+   extraction with the alter still in place.
+
+Fix
+   A port's own 50 ohm is noiseless in ngspice (a 50 ohm resistor behind
+   a port gave exactly its own 4kTR at the output), so the rf and bypass
+   benches now run ``.noise`` on the circuit of their S-parameters with no
+   alter, and the noise figure is unchanged to five digits at every
+   corner. Both failing netlists then converge. The model bench sets its
+   noiseless source resistances with the port's z0 in the same way, in
+   place of a 1 uohm port and a resistor.
+
+The model rejected the noise of a series-only network
+-----------------------------------------------------
+
+What failed
+   Once the input network became the extracted path from rfin to tap and
+   L1, the model bench failed its physical check on the network's noise
+   correlation matrix at every corner.
+
+Cause
+   C1 and L1 are pure series elements, with no current noise. Taken from
+   simulated S-parameters, rounding left that noise at about -1e-34, and
+   the check rejected any negative eigenvalue.
+
+Fix
+   ``golrin_model.from_chain_correlation`` clips negative eigenvalues within
+   1e-9 of the matrix's scale, and a test keeps a larger negative one
+   failing.

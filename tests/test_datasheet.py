@@ -120,9 +120,9 @@ def test_every_row_of_the_macro_is_in_its_table_with_its_source(tmp_path):
     assert lines["latchup_tie_distance"][6] == "core GDS, rule script"
     assert lines["gain_ready_time"][4] == "330"
     assert lines["bypass_ready_hold"][4] == "12"
-    assert lines["pd_current"][6].startswith("extracted core, routed sequencer")
-    assert lines["model_nf_bypass"][6] == "model against extracted core"
-    assert lines["s21_bypass"][6] == "extracted core, other blocks schematic"
+    assert lines["pd_current"][6].startswith("extracted golrin_analog, routed sequencer")
+    assert lines["model_nf_bypass"][6] == "model against extracted golrin_analog"
+    assert lines["s21_bypass"][6] == "extracted golrin_analog, drive schematic"
 
 
 # stab runs in both gain modes
