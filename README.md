@@ -1,28 +1,28 @@
 # Golrin
 
-Golrin is a 2.4 GHz low-noise amplifier hard macro for the receive path of a low-power radio SoC on IHP SG13G2. It takes the antenna signal from a 50 Ω source and amplifies it by about 16.5 dB into a 50 Ω port. The noise figure at 2.44 GHz stays under 3.5 dB over 1.14 to 1.26 V and −40 to 85 °C. The radio duty-cycles its receiver, so the macro powers down while `en` is low, wakes in under 400 ns and then asserts `ready`. For strong signals the SoC can pull the static pin `gain` low. The amplifier is then biased off and a switch path carries the signal to the output at about −3 dB, with its input 1 dB compression point near +10 dBm at typical.
+Golrin is a 2.4 GHz low-noise amplifier hard macro for the receive path of a low-power radio SoC on IHP SG13G2. It takes the antenna signal from a 50 Ω source and amplifies it by about 16 dB into a 50 Ω port. The noise figure at 2.44 GHz stays under 3.5 dB over 1.14 to 1.26 V and −40 to 85 °C. The radio duty-cycles its receiver, so the macro powers down while `en` is low, wakes in under 400 ns and then asserts `ready`. For strong signals the SoC can pull the static pin `gain` low. The amplifier is then biased off and a switch path carries the signal to the output at about −3 dB, with its input 1 dB compression point near +10 dBm at typical.
 
-The signal path is a common-emitter npn13G2 stage (Q1) with inductive emitter degeneration and an sg13_lv NMOS cascode (M1). Its tuned load drives the 50 Ω port from a cap_cmim tap through an output switch (S4). Q1 is biased by a diode-connected npn13G2 mirror (Qb) that the SoC's reference current feeds through an rppd filter. At wake-up a small sequencer shorts the filter resistors for a few clock cycles, so the bias settles well inside the wake-up time, and then stops its own clock. In bypass, S1 and S2 join Q1's base to rfout, S4 opens the tuned load from rfout, and C1 and L1 match the source into the path.
+The signal path is a common-emitter npn13G2 stage (Q1) with inductive emitter degeneration and an sg13_lv NMOS cascode (M1). Its tuned load drives the 50 Ω port from a cap_cmim tap through an output switch (S4). Q1 is biased by a diode-connected npn13G2 mirror (Qb) that the SoC's reference current feeds through an rppd filter. At wake-up a small sequencer shorts the filter resistors for a few clock cycles, so the bias settles well inside the wake-up time, and then stops its own clock. In bypass, S1 and S2 join Q1's base to rfout, S4 opens the tuned load from rfout, and C1 and L1 match the source into the path. The three coils (L1, L2 and L3, lumped models with Q 10) sit outside the macro on its pins `tap`, `base`, `emit` and `drain`, and everything else in the analog path is drawn as one block, golrin_analog.
 
 ```
                          vdd
                           │
-                          L3 (Q 10)        Cdec
-                          │ drain
+                          L3 (Q 10, off the macro)      Cdec
+                          │ drain pin
                           ├──── C3 ──┬──── Rout ── S4 ──┬── rfout (50 Ω)
                vcas ─── M1            C4                 Rsh
                           │           │                  │
-  rfin ── C1 ── L1 ──┬── base ── Q1, Cex                 vss
-                     │  │         │
-                     │  └─ S1 ─┬─ S2 ─────────── rfout (bypass path)
-                     │         S3
-                     Rf        │          L2 (Q 10)
-                     │         vss           │
-                 bias line                  vss
-                     ├── Rc ── Qb (diode, mirror 1:20) ── vss
-                     ├── Cf
-                     └── power-down switch ── ibias
-                 fast-charge switches across Rf and Rc
+  rfin ── C1 ── tap pin ── L1 ── base pin ── Q1, Cex     vss
+                                 │  │         │
+                                 │  └─ S1 ─┬─ S2 ────── rfout (bypass path)
+                                 │         S3
+                                 Rf        │    emit pin ── L2 (Q 10, off the macro)
+                                 │         vss                 │
+                             bias line                        vss
+                                 ├── Rc ── Qb (diode, mirror 1:20) ── vss
+                                 ├── Cf
+                                 └── power-down switch ── ibias
+                             fast-charge switches across Rf and Rc
 
   clk ── clock gate ── golrin_seq ── fast_charge, ready, clock gate enable
   en, gain ── sequencer reset (en and gain), bias and S3, S4 (en and gain),
@@ -104,6 +104,10 @@ The crossings of the specification's ranges beyond the four corners (slow and co
 | vss | ground | 0 V | |
 | rfin | input | RF, 50 Ω | DC-blocked inside |
 | rfout | output | RF, 50 Ω | held at 0 V by Rsh |
+| tap | coil | RF, at the base's DC level through L1 | C1's output, one end of the base coil L1 (3.4 nH, Q 10) |
+| base | coil | RF, about 0.8 V | Q1's base, the other end of L1 |
+| emit | coil | RF, a few mV | Q1's emitter, one end of the degeneration coil L2 (0.33 nH, Q 10), whose other end is vss |
+| drain | coil | RF, at vdd through L3 | M1's drain and C3, one end of the load coil L3 (1.14 nH, Q 10), whose other end is vdd |
 | ibias | input | 250 µA ±10% into the pin, pin at 0.78 to 0.92 V | reference current from the SoC's bias generator, gated by the SoC with `en`, or with `en` and `gain`; it must be within 1% of its final value no later than 20 ns after `en` or `gain` rises. The macro leaves the pin open in bypass |
 | en | input | CMOS, asynchronous | high is active, low is power-down |
 | gain | input | CMOS, static | high selects the amplifier, low the bypass; a rise wakes the amplifier as `en` does |
@@ -111,11 +115,11 @@ The crossings of the specification's ranges beyond the four corners (slow and co
 | fc_cycles[3:0] | input | CMOS, static | fast-charge hold in clk cycles after the synchroniser, clamped to 3 to 5 (codes 0 to 2 act as 3, codes 6 to 15 as 5); default 3 |
 | ready | output | CMOS | asserted once the path that `gain` selects has settled: in high gain the bias and supply current, in bypass the switch path. It falls at once when `en` falls or `gain` changes |
 
-The ibias pin voltage and the VDS left to the SoC's current source are printed by the wake bench at every corner (`ibias_v`, `iref_vds_v`). The pin range in the table, 0.78 to 0.92 V, is from those figures in `signoff run signoff/golrin.toml` above, with the core extracted.
+The ibias pin voltage and the VDS left to the SoC's current source are printed by the wake bench at every corner (`ibias_v`, `iref_vds_v`). The pin range in the table, 0.78 to 0.92 V, is from those figures in `signoff run signoff/golrin.toml` above, with golrin_analog extracted (0.775 V with ibias 10% low at fast_hot).
 
 ## Wake-up
 
-`en` closes the bias switches and both fast-charge switches at once, and the reference charges C1, Cin and Cf to VBE. The sequencer brings `en` into the clock domain in two flops, holds fast charge for the clamped code, releases it and asserts `ready` four cycles later. The wake budget counts the 20 ns allowed for ibias. The base of Q1 then needs about 130 ns at slow_cold to charge, so the hold is never shorter than three cycles. A hold longer than five cycles would put `ready` past 400 ns, so it is never longer than that either. The switch across Rf is wide enough that the base is within 1 mV of its final value when the hold ends, at every corner (row `vbase_release` in the results above, extracted core), and a 0.1 pF capacitor across Rc keeps the diode-connected mirror from ringing.
+`en` closes the bias switches and both fast-charge switches at once, and the reference charges C1, Cin and Cf to VBE. The sequencer brings `en` into the clock domain in two flops, holds fast charge for the clamped code, releases it and asserts `ready` four cycles later. The wake budget counts the 20 ns allowed for ibias. The base of Q1 then needs about 130 ns at slow_cold to charge, so the hold is never shorter than three cycles. A hold longer than five cycles would put `ready` past 400 ns, so it is never longer than that either. The switch across Rf is wide enough that the base is within 1 mV of its final value when the hold ends, at every corner (row `vbase_release` in the results above), and a 0.1 pF capacitor across Rc keeps the diode-connected mirror from ringing.
 
 | Step after `en` rises, slow_cold | Code 3 | Code 5 |
 |---|---|---|
@@ -123,13 +127,13 @@ The ibias pin voltage and the VDS left to the SoC's current source are printed b
 | end of fast charge, `en` before / after a clk edge | 158 / 188 ns | 220 / 251 ns |
 | `ready`, `en` before / after a clk edge | 283 / 313 ns | 345 / 376 ns |
 
-These times are from `signoff sim signoff/golrin.toml wake --corner slow_cold --at fc_code=0,3,15 --at en_offset=-1n,30p` on the schematic, before the core was drawn. The CI run above, with the core extracted and the bypass in place, gives 375.6 ns as the worst `ready`. The times at the other corners differ by less than 1 ns, because they are set by the clock.
+These times are from `signoff sim signoff/golrin.toml wake --corner slow_cold --at fc_code=0,3,15 --at en_offset=-1n,30p` on the schematic, before the core was drawn. The CI run above, with golrin_analog extracted, gives 375.6 ns as the worst `ready`. The times at the other corners differ by less than 1 ns, because they are set by the clock.
 
 ## Bypass and gain changes
 
 With `gain` low and `en` high, golrin_drive holds the sequencer in reset and biases the LNA off as in power-down, but leaves the base clamp open. S1 (50 µm) and S2 (150 µm) then join Q1's base to rfout, S3 (10 µm) no longer grounds the node between them, and S4 (150 µm) opens the tuned load from rfout. C1 and L1 match the source into the path, whose DC level is 0 V through Rsh, so Q1 stays off. Every switch is an sg13_lv_nmos in `cells/golrin_bypass.spice`, and each gate is fed through its own 10 kΩ rppd. The gate then follows its channel, which raises the bypass P1dB and keeps the drivers' noise out of the path (see `doc/failures.rst`). In high gain, S1 is off and adds its capacitance at the base, which L1 absorbs, and S4 adds 4 to 5 Ω after Rout. In high gain the gate resistors of S3 and S4 sit at vdd, and the kit's rppd model then prints a warning that its body voltage against the substrate passes the model's `vmax`. The warning comes from the model card's range check, and the runs go on.
 
-The bypass costs the amplifier little. High-gain NF at 2.44 GHz before and after the bypass was added, from `signoff sim signoff/golrin.toml rf --corner tt,slow_cold,slow_hot,fast_hot --samples 0` on the commit before the change and on this one (core extracted, other blocks schematic):
+The bypass costs the amplifier little. High-gain NF at 2.44 GHz before and after the bypass was added, from `signoff sim signoff/golrin.toml rf --corner tt,slow_cold,slow_hot,fast_hot --samples 0` on the commit before the bypass and on the one that added it (core extracted, other blocks schematic):
 
 | Corner | NF before | NF after | Difference | S21 before | S21 after |
 |---|---|---|---|---|---|
@@ -138,34 +142,53 @@ The bypass costs the amplifier little. High-gain NF at 2.44 GHz before and after
 | slow_hot | 1.6880 dB | 1.7242 dB | +0.036 dB | 14.471 dB | 13.927 dB |
 | fast_hot | 1.3252 dB | 1.3533 dB | +0.028 dB | 16.278 dB | 16.075 dB |
 
-Most of the S21 that is lost goes in S4's 4 to 5 Ω. S21 at slow_hot sits 0.07 dB under the plan's 14 dB aim, and 1.9 dB above the specification's 12 dB.
+Most of the S21 that is lost goes in S4's 4 to 5 Ω. The drawing of golrin_analog moved these figures again (see Results).
 
 The bypass was chosen over a switched attenuator ahead of C1 from a sweep at tt and slow_hot (`make bypass-sweep`, table in `doc/design_review.rst`). An attenuator's NF is its loss plus the amplifier's, 16.6 dB for the 15 dB pad that was swept and above 13 dB for any pad that gives the 12 dB step, against 8 dB.
 
 `ready` means that the selected path has settled. In bypass it is an RC delay (30 kΩ rppd, 0.6 pF) from the switches' control, which needs no clock, and falls at once when `gain` rises. When `gain` rises, the sequencer runs the normal wake-up from its reset state, so the wake rows apply to `gain` as they do to `en`. The mode bench stops clk after each `ready`, as the SoC may, and starts it again with `gain`. Once the sequencer is released and ready it stops its own gated clock, in either mode, so no clock edge reaches the flops while the LNA receives.
 
-| Gain change, extracted core | tt | slow_cold | slow_hot | fast_hot |
+| Gain change, extracted golrin_analog | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| `gain` falling to `ready` | 14.7 ns | 18.4 ns | 18.4 ns | 11.8 ns |
-| `gain` falling to bypass S21 within 0.5 dB of final | 8.2 ns | 9.8 ns | 9.4 ns | 7.4 ns |
-| bypass S21 error from `ready` on | 0.06 dB | 0.04 dB | 0.04 dB | 0.08 dB |
+| `gain` falling to `ready` | 15.0 ns | 18.7 ns | 18.7 ns | 12.0 ns |
+| `gain` falling to bypass S21 within 0.5 dB of final | 9.0 ns | 10.7 ns | 9.8 ns | 7.8 ns |
+| bypass S21 error from `ready` on | 0.07 dB | 0.05 dB | 0.04 dB | 0.09 dB |
 | `gain` rising to `ready`, code 3, clk started with `gain` | 284.3 ns | 284.4 ns | 284.4 ns | 284.2 ns |
 
-These are from `signoff sim signoff/golrin.toml mode --corner tt,slow_cold,slow_hot,fast_hot`, with `gain` falling about 60 ns after `ready` and clk stopped. With `gain` falling in the fast-charge hold the bypass figures are the same within 0.01 ns and 0.01 dB, and `gain` rising to `ready` takes 310.5 to 310.7 ns, because `gain` then rises at another phase of clk.
+These are from the mode bench in the CI run above, with `gain` falling about 60 ns after `ready` and clk stopped. With `gain` falling in the fast-charge hold the bypass figures are the same within 0.01 ns and 0.01 dB, and `gain` rising to `ready` takes 310.5 to 310.7 ns, because `gain` then rises at another phase of clk.
+
+A pulse of `gain` shorter than the bypass ready's delay must not leave `ready` in a false state. The mode bench pulses `gain` for 5 ns in both modes, with clk stopped after `ready` and started again at the rise of `gain`, as the port table asks (`gain_pulse=1` and `gain_pulse=2`).
+
+| Pulse of `gain`, extracted golrin_analog | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| low for 5 ns in high gain: `gain` falling to `ready` falling | 0.56 ns | 0.70 ns | 0.71 ns | 0.47 ns |
+| then `gain` rising to `ready` (one rise only) | 308.0 ns | 308.2 ns | 308.2 ns | 308.0 ns |
+| current and base errors from `ready` | 0.09%, 0.06 mV | 0.18%, 0.09 mV | 0.09%, 0.08 mV | 0.02%, 0.03 mV |
+| high for 5 ns in bypass: `gain` rising to `ready` falling | 0.32 ns | 0.45 ns | 0.45 ns | 0.24 ns |
+| then `gain` falling to `ready` | 15.0 ns | 18.7 ns | 18.7 ns | 12.0 ns |
+| bypass S21 error from `ready` on | 0.005 dB | 0.002 dB | 0.001 dB | 0.007 dB |
+
+During the low pulse the bypass switches pull the base from its 0.74 to 0.87 V down to between 22 and 127 mV over the corners (mode bench on the schematic, before the drawing), and the wake-up that follows restores it through fast charge as from power-down. The high pulse biases the LNA for 5 ns only, and the RC delay restarts from zero when the bypass returns, so `ready` follows the switches as after any fall of `gain`.
 
 ## Layout
 
+![golrin_analog layout](doc/golrin_analog_layout.png)
+
+golrin_analog (`layout/golrin_analog.py`, gdstk) is 262 µm by 237.1 µm. It places the drawn core as a subcell, transposed (mirrored about its diagonal), so that Q1's base and emitter face the west edge, M1's drain faces east and the core's control trunks run straight down to the south edge. The west edge holds rfin, tap, base and emit, with C1 in the north-west corner as two 63.3 µm MIMs on one bottom plate (tap). The base pin is about 22 µm of TopMetal1 from Cex's top plate, the shortest of the RF nets, because every ohm in series with the source adds noise as L1's loss does. S1 and S3 sit in the free corner of the core above Cex, so S1's capacitance hangs on the base with no extra wire, and the node between S1 and S2 (mid) runs east on TopMetal1. C3 and C4 share one Metal5 bottom plate, which is the load's tap, with Rout along its east side and S4, S2 and Rsh beside the east edge, where rfout and drain leave. The drain pin is a 14 µm TopMetal2 band that lands on C3's top plate over its whole width, because L3's current circulates through C3 and C4 and every ohm in that loop lowers the tank's Q (see `doc/failures.rst`). Cdec is two 56.6 µm MIMs under the vdd strap. The bypass ready's RC and its reset NMOS lie in the south band under the core, and every control pin is on the south edge, where the logic block will sit. vdd and vss are 10 µm TopMetal2 straps along the north and south edges, and a substrate-tie ring surrounds the block. Each switch's gate resistor hangs from its control line through one table in the script (`GATES`), which the planted fault `shunt_polarity` edits.
+
+Every port is labelled on metal in the top cell. The sign-off extracts golrin_analog with Magic, with wire resistance (`parasitics = "rc"`), and every row of the macro runs on that netlist, the core's wiring included. The rule script measures LU.b at 17.6 µm at S2's far end and a least wide-line margin of 0.05 µm on golrin_analog's GDS (rows `latchup_tie_distance_analog` and `wide_line_space_analog`).
+
 ![golrin_core layout](doc/golrin_core_layout.png)
 
-Only the core is drawn so far (`layout/golrin_core.py`, gdstk). The input network, the load, the bypass block and the drivers are still simulated from their schematics. The core is 116.8 µm by 113.3 µm. Q1's 40 single-emitter npn13G2 cells and Qb's two sit in one array of 6 rows by 9, all in one orientation, with Qb at the two centre places and a dummy at each row end. The cells are the kit's fixed npn13G2 from `sg13g2_pr.gds`, read when the GDS is built. The switches' controls, the base clamp's `clamp_on` among them, run on Metal4 trunks between the NMOS and PMOS rows. Rf and Rc's 20 units are one rppd of 1 µm by 12.5 µm in a row at a 2 µm pitch, with Rf in the middle and a dummy at each end, so the ratio of 20 holds over process. Reb lies directly below Qb, with short, wide paths to Qb's emitters and to the vss port, because every ohm in series with it moves Q1's current by about 0.4% (core bench on the extracted core, rerun by hand in a copy with the wire resistances of qbe set to zero). The base leaves the array at the bottom and the drain at the top, and the extraction finds no capacitance between them. The MOS devices, rppd and MIM capacitors are IHP's SG13_dev PCells.
+The core (`layout/golrin_core.py`, gdstk) is 116.8 µm by 113.3 µm. Q1's 40 single-emitter npn13G2 cells and Qb's two sit in one array of 6 rows by 9, all in one orientation, with Qb at the two centre places and a dummy at each row end. The cells are the kit's fixed npn13G2 from `sg13g2_pr.gds`, read when the GDS is built. The switches' controls, the base clamp's `clamp_on` among them, run on Metal4 trunks between the NMOS and PMOS rows. Rf and Rc's 20 units are one rppd of 1 µm by 12.5 µm in a row at a 2 µm pitch, with Rf in the middle and a dummy at each end, so the ratio of 20 holds over process. Reb lies directly below Qb, with short, wide paths to Qb's emitters and to the vss port, because every ohm in series with it moves Q1's current by about 0.4% (core bench on the extracted core, rerun by hand in a copy with the wire resistances of qbe set to zero). The base leaves the array at the bottom and the drain at the top, and the extraction finds no capacitance between them. The MOS devices, rppd and MIM capacitors are IHP's SG13_dev PCells.
 
-Every port is labelled on metal in the top cell. The sign-off extracts the core with Magic, with wire resistance (`parasitics = "rc"`), and every row of the macro runs on that netlist. Magic gives the wires to an npn13G2 no resistance, so Q1's emitter wiring (about 0.4 Ω, a hand estimate from the drawn widths) is not simulated. It would lower Q1's current by about 3.5%, taking the sensitivity from the core bench rerun by hand in a copy with `remit` raised by 0.5 Ω (4.3% lower at tt, extracted core).
+Magic gives the wires to an npn13G2 no resistance, so Q1's emitter and base wiring inside the core's array is not simulated. By hand from the drawn widths, Q1's emitter wiring is about 0.4 Ω, which would lower Q1's current by about 3.5% (the sensitivity from the core bench rerun by hand in a copy with `remit` raised by 0.5 Ω, 4.3% lower at tt, extracted core). golrin_analog's own wiring on those nets adds about 0.11 Ω in the emitter path, about 1% of Q1's current, and 0.045 Ω on the base, about 0.004 dB of NF, also by hand.
 
 ## Noise model
 
-`model/golrin_model.py` describes the core, with L2 in its emitter and the load at its output, as a noisy two-port: veq and ieq in front of a noiseless one, with their complex correlation. From them it gives F against a complex source impedance, Fmin, Zopt, Rn, the noise temperature Te = T0(F − 1) with T0 = 290 K, and the gain. The command bench `model` (`model/model_bench.py`) fits it at each corner from `.noise` runs of the core at six source terminations and from the core's S-parameters. It measures the input network (C1, L1 with its loss, and the wire loads) with `.sp` at the same corner and adds that network's thermal noise at the circuit's temperature. It then cascades the two to predict the macro's NF from 50 Ω and runs the macro's own `.noise` in the same command. The two agree to under 1e-6 dB at every corner (row `model_nf`, extracted core), which is what a linear cascade should give. The row would catch a top level that is wired differently from its blocks, and the planted fault `fast_charge_swap` (the core's fast-charge controls swapped at the top) moves it to 1.18 to 1.72 dB over the four corners (faults check of the CI run above, extracted core). The model's unit tests (`tests/test_model.py`) include the bipolar device of section 1.9.2 of *Noise in Integrated Circuits*, Chapter 1 (IC 1 mA, β 100, rb 50 Ω, giving Ropt near 570 Ω and Fmin near 1.22). `doc/datasheet.rst` has the fitted figures at each corner.
+`model/golrin_model.py` describes the amplifier at Q1's base, with L2 in its emitter and the load at its output, as a noisy two-port: veq and ieq in front of a noiseless one, with their complex correlation. From them it gives F against a complex source impedance, Fmin, Zopt, Rn, the noise temperature Te = T0(F − 1) with T0 = 290 K, and the gain. The command bench `model` (`model/model_bench.py`) fits it at each corner from `.noise` runs of golrin_analog's own extracted netlist, driven at its base pin through six source terminations, with L2 on emit and L3 on drain at the values of `cells/golrin.spice`, and from its S-parameters. The drive and the released sequencer are joined to golrin_analog by pin name, as the AC benches have them. The bench measures the input network, the extracted path from rfin to tap followed by L1, with `.sp` at the same corner and adds that network's thermal noise at the circuit's temperature. It then cascades the two to predict the macro's NF from 50 Ω and runs the macro's own `.noise` in the same command. The two agree within 0.0006 dB at every corner (row `model_nf`, extracted golrin_analog). On the schematic they agreed to 1e-7 dB. The extraction couples the input network and the base a little, which the cascade leaves out. The row would catch a top level that is wired differently from its blocks, and the planted fault `fast_charge_swap` (the fast-charge controls swapped where the drive joins golrin_analog) moves it to 1.14 to 1.66 dB over the four corners (faults check of the CI run above, extracted golrin_analog). The model's unit tests (`tests/test_model.py`) include the bipolar device of section 1.9.2 of *Noise in Integrated Circuits*, Chapter 1 (IC 1 mA, β 100, rb 50 Ω, giving Ropt near 570 Ω and Fmin near 1.22). `doc/datasheet.rst` has the fitted figures at each corner.
 
-In bypass the macro is passive, so the model takes it as a passive two-port: its S-parameters from `.sp` at the corner, with Bosma's noise, 2kT(Y + Yᴴ) in admittance form at the circuit's temperature. The same command runs the macro's `.noise` in bypass, and row `model_nf_bypass` holds the two within 0.3 dB at every corner. At tt they give 2.61 and 2.64 dB (`signoff sim signoff/golrin.toml model --corner tt`, extracted core). The row would catch noise that is not thermal, as the switch drivers' PMOS noise was before the gate resistors (see `doc/failures.rst`).
+In bypass the macro is passive, so the model takes it as a passive two-port: its S-parameters from `.sp` at the corner, with Bosma's noise, 2kT(Y + Yᴴ) in admittance form at the circuit's temperature. The same command runs the macro's `.noise` in bypass, and row `model_nf_bypass` holds the two within 0.3 dB at every corner. At tt they give 3.05 and 3.07 dB (`signoff sim signoff/golrin.toml model --corner tt`, extracted golrin_analog). The row would catch noise that is not thermal, as the switch drivers' PMOS noise was before the gate resistors (see `doc/failures.rst`).
 
 ## Sequencer
 
@@ -183,46 +206,49 @@ The sequencer drives its own clock gate's enable, `gclk_en`, which is `seq_en` a
 
 ## Running it
 
-The project needs ngspice, Icarus Verilog, Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout (for IHP's PCells), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 or later with venv, and the sign-off command `signoff`, which runs Magic and Netgen for the core's extraction. Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, which CI prints.
+The project needs ngspice, Icarus Verilog, Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout (for IHP's PCells), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 or later with venv, and the sign-off command `signoff`, which runs Magic and Netgen for the extractions of the core and golrin_analog. Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, which CI prints.
 
-Every bench at the typical corner, printing the table of rows (223 s of wall time on 8 cores in a clone with everything built, against 14 min 22 s before the benches were cut down):
+Every bench at the typical corner, printing the table of rows (about 8 minutes of wall time on 8 cores, set by p1db, on golrin_analog's extraction):
 
     make table
 
-The tests, as CI runs them: `signoff run` whole on each configuration in `signoff/` (`golrin.toml` for the macro, with the core's two rule rows, and `golrin_core.toml` for the drawn core's DRC, LVS, extraction and its own rows), then the pytest tests of the measurement scripts, the noise model, the flow's report readers, the sequencer's SPICE writer and bench script, the datasheet script, the rule script, the crossings table, the sizing tables and the noise fit:
+The tests, as CI runs them: `signoff run` whole on each configuration in `signoff/` (`golrin.toml` for the macro, with the rule rows of the core and of golrin_analog, `golrin_analog.toml` for the analog block's DRC, LVS, extraction and its own row, and `golrin_core.toml` for the drawn core's), side by side with the pytest tests of the measurement scripts, the noise model, the flow's report readers, the sequencer's SPICE writer and bench script, the datasheet script, the rule script, the crossings table, the sizing tables and the noise fit:
 
     make test
 
-`.ci/run` installs what is missing (make, python3-venv) and then runs `make test`. Both make targets build the Python venv from `requirements.txt`, the sequencer's Icarus image for d_cosim, the core's GDS and the routed sequencer (about a minute of OpenROAD) first.
+`.ci/run` installs what is missing (make, python3-venv), runs `make test` and prints its wall time. Both make targets build the Python venv from `requirements.txt`, the sequencer's Icarus image for d_cosim, the GDS of the core and of golrin_analog, and the routed sequencer (about a minute of OpenROAD) first. Each configuration and pytest write their own log under `build/test/`, which the target prints in turn once all have finished.
 
 While working on one bench, run it at one corner with `signoff sim signoff/golrin.toml BENCH --corner tt`.
 
-The longest transient benches were cut down to about two minutes of one core each. p1db now steps its tone through the power levels in one transient, so each level starts from the bias that the level below left, with levels chosen for each gain mode. p1db, function and ip3 integrate with trapezoidal steps, which read a tone within 0.01 dB of gear at an eighth of the step, and every transient bench uses the KLU solver. Both rows below ran on the same netlist (core extracted, other blocks schematic) at tt, with six to eight runs sharing the 8 cores. The old decks are those of the commit before the bypass, with the `gain` pin tied high.
+The transient benches were timed on golrin_analog's extraction at tt, by running each run folder of `signoff sim signoff/golrin.toml wake mode pd function p1db ip3 --corner tt --samples 0` again with `ngspice -b` and signoff's `.spiceinit` (one thread), eight at a time on the 8 cores. The aim is 3 CPU minutes a run, and a bench that misses it carries a time-out (`minutes`) in `signoff/golrin.toml`.
 
-| Bench at tt | Before: CPU time | Before: figures | After: CPU time | After: figures |
-|---|---|---|---|---|
-| p1db, high gain | 1200 s | gain_ss 16.393 dB, ip1db −13.780 dBm | 129 s | gain_ss 16.481 dB, ip1db −13.806 dBm |
-| p1db, bypass | could not compress (levels end at −10 dBm) | | 67 s | gain_ss −3.052 dB, ip1db +10.462 dBm |
-| function | 623 s | gain 16.481 dB | 154 s | gain 16.511 dB |
-| ip3, high gain | new | | 127 s | IIP3 −0.64 dBm, slope 3.00 |
-| ip3, bypass | new | | 71 s | IIP3 +28.22 dBm, slope 3.00 |
-| mode, each of two runs | new | | 67 to 75 s | |
+| Bench at tt | Extracted core, rest schematic | golrin_analog extracted | `minutes` |
+|---|---|---|---|
+| wake, default | not timed | 56 s | |
+| mode, default | 67 to 75 s | 121 s | |
+| mode, 5 ns pulses of `gain` | new | 88 and 100 s (CI run) | |
+| pd (its row runs at fast_hot) | not timed | 152 s | |
+| function | 154 s | 249 s | 10 |
+| p1db, high gain | 129 s | 381 s | 15 |
+| p1db, bypass | 67 s | 279 s | 15 |
+| ip3, high gain | 127 s | 201 s | 10 |
+| ip3, bypass | 71 s | 116 s | 10 |
 
-The before figures are from `signoff sim` of the old decks in a configuration that names them (kept outside the project), and the after figures from `signoff sim signoff/golrin.toml mode p1db ip3 function --corner tt --samples 0 -j 8`. In CI before these changes, p1db took about 14 minutes and function about 6. The function bench's time step stays near 8 ps while the tone runs with the sequencer in d_cosim, against 20 ps with the released view or without the tone. Its cause was not found, and it sets that bench's time.
+The extraction has about 2,300 resistors and 860 capacitors, most of them in the switches' fingers, and the transients timed on both netlists slow by 1.6 to 4.2 times on it. The p1db bench no longer selects KLU, which stalled its bypass run on the extraction (see `doc/failures.rst`). The other transient benches keep KLU, which halves their time there, and the pd bench cannot find its operating point without it. p1db steps its tone through the power levels in one transient, so each level starts from the bias that the level below left, and p1db, function and ip3 integrate with trapezoidal steps, which read a tone within 0.01 dB of gear at an eighth of the step. The function bench's time step stays near 8 ps while the tone runs with the sequencer in d_cosim, against 20 ps with the released view or without the tone. Its cause was not found, and it sets that bench's time. In the CI run the 48 wake runs took about 53 CPU minutes and the 16 mode runs about 32, which together are over half of the macro's sign-off.
 
 Other targets:
 
 | Target | Does |
 |---|---|
-| `make gds` | builds `build/gds/golrin_core.gds` from `layout/golrin_core.py` (about 35 s) |
-| `make rules` | measures LU.b and the wide-line spaces on the built GDS, and fails past their limits (the rules bench of `signoff/golrin.toml` runs the same script) |
-| `make plot` | redraws `doc/golrin_core_layout.png` from the built GDS |
+| `make gds` | builds `build/gds/golrin_core.gds` from `layout/golrin_core.py` and then `build/gds/golrin_analog.gds` from `layout/golrin_analog.py` (about a minute) |
+| `make rules` | measures LU.b and the wide-line spaces on both GDS, and fails past their limits (the rules and rules_analog benches of `signoff/golrin.toml` run the same script) |
+| `make plot` | redraws `doc/golrin_core_layout.png` and `doc/golrin_analog_layout.png` from the built GDS |
 | `make flow` | runs the sequencer through OpenROAD-flow-scripts into `build/flow` (about a minute on 2 cores) |
 | `make seq_spice` | writes the routed sequencer as a SPICE subcircuit of kit cells, `build/flow/golrin_seq.spice` |
 | `make datasheet` | runs the stab and model benches at the four corners in both modes and the wake bench at tt, and redraws the datasheet's curves and model table (about 6 minutes on one core a run) |
 | `make bypass-sweep` | compares the bypass with a switched attenuator ahead of C1 at tt and slow_hot, on the schematic (`sweep/`) |
 | `make datasheet-table` | writes the datasheet's row table from the last `make test` |
-| `make crossings` | runs rf, stab, wake and pd at the seven crossings and writes `crossings/results.md` (about 25 minutes on 3 cores, not part of CI) |
+| `make crossings` | runs rf, bypass, stab, wake, mode and pd at the seven crossings and writes `crossings/results.md` (not part of CI; `CROSSINGS_JOBS` sets the cores, 3 by default) |
 
 ## Benches
 
@@ -232,18 +258,19 @@ Other targets:
 | stab | `.sp` from 0.1 to 20 GHz, scikit-rf | mu_min, mu at 0.1, 2.44 and 20 GHz, frequency of the least |
 | wake | transient, sequencer in d_cosim | ready_ns, release_ns, errors from 400 ns and from `ready`, base error when fast charge ends (vbase_release_err_mv), the switches' kick (vbase_kick_mv), power_mw, ibias_v, iref_vds_v, ibias_ns, vbase_step_mv |
 | bypass | `.sp` and `.noise` of a macro in bypass beside one in high gain, sequencer released | s21_db, worst s11_db and nf_db in bypass, s21_high_db, s21_step_db |
-| mode | transient, sequencer in d_cosim: `gain` falls and rises with `en` high, clk stopped after each `ready`, a −30 dBm tone around the fall | bypass_ready_ns, bypass_settle_ns, bypass_ready_err_db, gain_ready_ns, gclk_edges_ready |
+| mode | transient, sequencer in d_cosim: `gain` falls and rises with `en` high, clk stopped after each `ready`, a −30 dBm tone around the fall, or a 5 ns pulse of `gain` in either mode | bypass_ready_ns, bypass_settle_ns, bypass_ready_err_db, gain_ready_ns, gclk_edges_ready, and for the pulses ready_fall_ns, idd_err_ready_pct, vbase_err_ready_mv, ready_rises |
 | pd | transient ending in power-down, clk running, routed sequencer as kit cells | idd_ua into vdd and ibias |
 | function | transient, `en` to `ready` to a −40 dBm tone | gain_db from `ready`, ready_ns |
 | p1db | transient power staircase in one run, sequencer released, either mode | gain_ss_db, ip1db_dbm |
 | ip3 | two-tone transient at 2.43 and 2.45 GHz, two levels 10 dB apart, FFT, either mode | tone_dbm, gain_db, im3_dbc, iip3_dbm, im3_slope |
-| rules | command: `layout/rules.py` on the core's GDS | lub_max_um, wide_space_margin_um |
-| core | transient of the core alone, 5% step of ibias | ic_ma (Q1), mirror_overshoot_pct |
-| model | command: core fit, input network and macro `.noise`, and the macro in bypass as a passive two-port | nf_err_db, nf_model_db, nf_transistor_db, fmin_db, zopt_re_ohm, zopt_im_ohm, rn_ohm, te_model_k, nf_mismatch_db, s21_db, nf_bypass_err_db, nf_bypass_model_db, nf_bypass_transistor_db |
+| rules, rules_analog | command: `layout/rules.py` on the core's GDS and on golrin_analog's | lub_max_um, wide_space_margin_um |
+| core | transient of the core alone, 5% step of ibias (`golrin_core.toml`) | ic_ma (Q1), mirror_overshoot_pct |
+| analog | `.sp` of golrin_analog alone with its coils and tie cells on its controls (`golrin_analog.toml`) | s21_db, ic_ma |
+| model | command: fit of golrin_analog at its base, the rfin-to-tap path with L1, the macro's `.noise`, and the macro in bypass as a passive two-port | nf_err_db, nf_model_db, nf_transistor_db, fmin_db, zopt_re_ohm, zopt_im_ohm, rn_ohm, te_model_k, nf_mismatch_db, s21_db, nf_bypass_err_db, nf_bypass_model_db, nf_bypass_transistor_db |
 | seq | command: Verilator bench and Icarus reset test | failures, unknown_outputs |
 | flow | command: reports of `make flow` | setup_slack_ns, hold_slack_ns, violations |
 
-The AC benches hold the sequencer's outputs at their released levels through sg13g2 tie cells, so Q1 runs at its working current, and set `gain` with a tie cell too (high unless a row sets `gain=0`). The wake bench takes `fc_code`, `en_offset`, `ref_current` and `wake_by` as parameters. The project's own rows run it at codes 0, 3 and 15, with `en` 1 ns before a clk edge (fastest release) and 30 ps after one (slowest `ready`), at codes 3 and 5 for the base error at release, and once with ibias 10% low. With `wake_by=1`, `en` is high from 2 ns on and `gain` rises in its place, at code 15 with the slowest phase for the time and at code 0 with the fastest for the errors. The wake bench also counts gated clock edges from `ready` to the end of its run. The mode bench takes `gain_fall` and `clk_stop`: by default `gain` falls about 60 ns after `ready` with clk stopped, and the hold rows let it fall at 135 ns, inside the fast-charge hold.
+The AC benches hold the sequencer's outputs at their released levels through sg13g2 tie cells, so Q1 runs at its working current, and set `gain` with a tie cell too (high unless a row sets `gain=0`). The wake bench takes `fc_code`, `en_offset`, `ref_current` and `wake_by` as parameters. The project's own rows run it at codes 0, 3 and 15, with `en` 1 ns before a clk edge (fastest release) and 30 ps after one (slowest `ready`), at codes 3 and 5 for the base error at release, and once with ibias 10% low. With `wake_by=1`, `en` is high from 2 ns on and `gain` rises in its place, at code 15 with the slowest phase for the time and at code 0 with the fastest for the errors. The wake bench also counts gated clock edges from `ready` to the end of its run. The mode bench takes `gain_fall` and `clk_stop`: by default `gain` falls about 60 ns after `ready` with clk stopped, and the hold rows let it fall at 135 ns, inside the fast-charge hold. With `gain_pulse=1` it pulses `gain` low for 5 ns after `ready` in high gain and runs 1.5 µs past the pulse, and with `gain_pulse=2` it pulses `gain` high for 5 ns after the bypass's `ready`, with the tone from 10 ns before the pulse ends.
 
 ## Documents
 
