@@ -208,7 +208,7 @@ The sequencer drives its own clock gate's enable, `gclk_en`, which is `seq_en` a
 
 The project needs ngspice, Icarus Verilog, Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout (for IHP's PCells), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 or later with venv, and the sign-off command `signoff`, which runs Magic and Netgen for the extractions of the core and golrin_analog. Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, which CI prints.
 
-Every bench at the typical corner, printing the table of rows (about 8 minutes of wall time on 8 cores, set by p1db, on golrin_analog's extraction):
+Every bench at the typical corner, printing the table of rows (562 s of wall time on 8 cores in a clone with everything built, most of it the p1db runs on golrin_analog's extraction):
 
     make table
 
