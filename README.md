@@ -168,7 +168,7 @@ A pulse of `gain` shorter than the bypass ready's delay must not leave `ready` i
 | then `gain` falling to `ready` | 15.0 ns | 18.7 ns | 18.7 ns | 12.0 ns |
 | bypass S21 error from `ready` on | 0.005 dB | 0.002 dB | 0.001 dB | 0.007 dB |
 
-During the low pulse the bypass switches pull the base from its 0.74 to 0.87 V down to between 22 and 127 mV over the corners (mode bench on the schematic, before the drawing), and the wake-up that follows restores it through fast charge as from power-down. The high pulse biases the LNA for 5 ns only, and the RC delay restarts from zero when the bypass returns, so `ready` follows the switches as after any fall of `gain`.
+During the low pulse the bypass switches pull the base from its 0.74 to 0.87 V down to between 22 and 127 mV over the corners (mode bench on the schematic, before the drawing), and the wake-up that follows restores it through fast charge as from power-down. The high pulse biases the LNA for 5 ns only, and the RC delay restarts from zero when the bypass returns, so `ready` follows the switches as after any fall of `gain`. The bench's reference follows `gain` 20 ns late, as late as the port table allows, so it never comes on during the high pulse. A reference that follows `gain` at once was not simulated.
 
 ## Layout
 
