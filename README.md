@@ -31,70 +31,103 @@ The signal path is a common-emitter npn13G2 stage (Q1) with inductive emitter de
 
 ## Results
 
-The tables below are `spec/table.md` from `signoff run signoff/golrin.toml` and `signoff run signoff/golrin_core.toml` in a run of `.ci/run` in a fresh clone with an empty HOME, which took 769 s of wall time on 8 cores. The macro's rows run over the four corners (tt, slow_cold at ss, 1.14 V and −40 °C, slow_hot at ss, 1.14 V and 85 °C, fast_hot at ff, 1.26 V and 85 °C) and 16 mismatch samples at typical. The core is simulated from its extracted layout, with wire resistance and capacitance, and the input network, load, bypass block and drivers from their schematics. The AC benches run the sequencer as a released view, the wake, mode and function benches run it in d_cosim, and the pd bench runs the routed sequencer as kit cells. The sign-off calls such a run "on the schematic" because some blocks are still schematics, so the Netlist column says which parts were extracted. Both runs end in SIGNOFF PASS, and `signoff/pending` is empty. The macro's four planted faults are caught: `l2_decimal_slip` by s11, `fast_charge_swap` by model_nf, `seq_ready_count` by seq_bench and `shunt_polarity` (the bypass's shunt switch on the wrong control) by s21_bypass, at −6.32 to −6.55 dB over the corners.
+The tables below are `spec/table.md` from `signoff run` of `signoff/golrin.toml`, `signoff/golrin_analog.toml` and `signoff/golrin_core.toml` in a run of `.ci/run` on commit f7b1bb6 in a fresh clone with an empty HOME, which took 1246 s of wall time on 8 cores. The macro's rows run over the four corners (tt, slow_cold at ss, 1.14 V and −40 °C, slow_hot at ss, 1.14 V and 85 °C, fast_hot at ff, 1.26 V and 85 °C), 16 mismatch samples at typical and 64 at slow_hot. golrin_analog (the core, C1, the load's tap and the bypass) is simulated from its extracted layout, with wire resistance and capacitance, in every row. The coils are lumped models and the drivers are kit cells from the drive's schematic. The AC benches run the sequencer as a released view, the wake, mode and function benches run it in d_cosim, and the pd bench runs the routed sequencer as kit cells. The sign-off calls such a run "on the schematic" because the drive is still a schematic, so the Netlist column says what was extracted. All three runs end in SIGNOFF PASS. `signoff/pending` holds no row, only the open parts of the macro that come next (the routed logic block and golrin_macro). The macro's four planted faults are caught where they are simulated: `l2_decimal_slip` (L2 typed as 3.3 nH at the top level) by s11, `fast_charge_swap` (fc_on and fc_onb swapped where the drive joins golrin_analog) by model_nf at 1.14 to 1.66 dB, `seq_ready_count` by seq_bench with 624 failures, and `shunt_polarity` (the bypass's shunt switch on the wrong control, in the schematic and in the layout script alike, with the GDS rebuilt) by s21_bypass at −6.89 to −6.69 dB. `l2_decimal_slip` leaves S11 at −4.23 to −3.33 dB.
 
-The first 18 rows are the specification's and the two after them its stretch rows. Then come the project's own rows: the wake-up from `ready`, the core's two rule rows (LU.b and the wide-line spaces, measured on the core's GDS by `layout/rules.py` as a command bench of this configuration), the high-gain NF target, the bypass, IIP3's slope, the quiet clock, and the gain changes both ways. Where a row sets bench parameters, the Where column gives them (`gain=0` is bypass, `wake_by=1` wakes on `gain`, and `gain_fall` and `clk_stop` place the fall in the fast-charge hold).
+The first 18 rows are the specification's and the two after them its stretch rows. Then come the project's own rows: the wake-up from `ready`, the rule rows of the core and of golrin_analog (LU.b and the wide-line spaces, measured on each GDS by `layout/rules.py`), the high-gain NF target, the mismatch rows at slow_hot in both modes, the bypass, IIP3's slope, the quiet clock, the gain changes both ways, and pulses of `gain` of 5 ns in both modes. Where a row sets bench parameters, the Where column gives them (`gain=0` is bypass, `wake_by=1` wakes on `gain`, `gain_fall` and `clk_stop` place the fall in the fast-charge hold, and `gain_pulse` selects the short pulses).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| S21 at 2.44 GHz | at least 12 | 13.927 | dB | slow_hot | 13.927 | 16.528 | met on the schematic | extracted core, other blocks schematic |
-| Noise figure at 2.44 GHz from .noise, 50 ohm source at 290 K | at most 3.5 | 1.7242 | dB | slow_hot | 1.0463 | 1.7242 | met on the schematic | extracted core, other blocks schematic |
-| Worst S11 from 2.40 to 2.48 GHz | at most -8 | -12.315 | dB | slow_hot | -17.364 | -12.315 | met on the schematic | extracted core, other blocks schematic |
-| Least stability factor mu from 0.1 to 20 GHz, by scikit-rf | at least 1 | 1.246 |  | slow_cold | 1.246 | 1.2622 | met on the schematic | extracted core, other blocks schematic |
-| S21 at 2.44 GHz over mismatch samples | at least 12 | 16.378 | dB | tt sample 15 | 16.378 | 16.717 | met on the schematic | extracted core, other blocks schematic |
-| Noise figure at 2.44 GHz over mismatch samples | at most 3.5 | 1.2288 | dB | tt sample 1 | 1.2135 | 1.2288 | met on the schematic | extracted core, other blocks schematic |
-| Worst S11 from 2.40 to 2.48 GHz over mismatch samples | at most -8 | -15.123 | dB | tt sample 15 | -16.108 | -15.123 | met on the schematic | extracted core, other blocks schematic |
-| Active power from vdd and ibias after wake-up | at most 10 | 6.3635 | mW | tt | 6.3635 | 6.3635 | met on the schematic | extracted core, other blocks schematic |
-| Power-down current into vdd and ibias, from a transient | at most 3 | 1.0081 | uA | fast_hot | 1.0081 | 1.0081 | met on the schematic | extracted core, routed sequencer as cells, other blocks schematic |
-| Worst supply current error from 400 ns after enable on, against its final value | at most 2 | 0.011129 | % | slow_cold | 0.0013399 | 0.011129 | met on the schematic | extracted core, other blocks schematic |
-| Worst base bias error from 400 ns after enable on, against its final value | at most 2 | 0.0061667 | mV | slow_cold | 0.0011348 | 0.0061667 | met on the schematic | extracted core, other blocks schematic |
-| Transient gain of a 2.44 GHz tone after ready, whole macro | at least 12 | 16.511 | dB | tt | 16.511 | 16.511 | met on the schematic | extracted core, other blocks schematic |
-| Model NF against transistor NF at 2.44 GHz, 50 ohm source | at most 0.3 | 1.4673e-07 | dB | slow_hot | 1.0598e-07 | 1.4673e-07 | met on the schematic | model against the extracted core |
-| Failures of the self-checking sequencer bench | at most 0 | 0 |  | tt | 0 | 0 | met | RTL, logic simulation |
-| Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL, logic simulation |
-| Worst setup slack of the routed sequencer, slow and fast | at least 0 | 3.1337 | ns | tt | 3.1337 | 3.1337 | met | routed gate netlist |
-| Worst hold slack of the routed sequencer, slow and fast | at least 0 | 0.1538 | ns | tt | 0.1538 | 0.1538 | met | routed gate netlist |
-| Routing and antenna violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met | routed gate netlist |
-| Noise figure at 2.44 GHz, stretch | at most 3 | 1.7242 | dB | slow_hot | 1.0463 | 1.7242 | met on the schematic (stretch) | extracted core, other blocks schematic |
-| Input 1 dB compression point at 2.44 GHz | at least -18 | -13.806 | dBm | tt | -13.806 | -13.806 | met on the schematic (stretch) | extracted core, other blocks schematic |
-| Enable to ready | at most 400 | 375.62 | ns | slow_hot en_offset=30p fc_code=15 | 282.69 | 375.62 | met on the schematic | extracted core, other blocks schematic |
-| Worst supply current error from ready, or 400 ns if earlier, against its final value | at most 2 | 0.18257 | % | slow_cold en_offset=-1n fc_code=15 | 0.02209 | 0.18257 | met on the schematic | extracted core, other blocks schematic |
-| Worst base bias error from ready, or 400 ns if earlier, against its final value | at most 2 | 0.091834 | mV | slow_cold en_offset=30p fc_code=15 | 0.025881 | 0.091834 | met on the schematic | extracted core, other blocks schematic |
-| Enable to the end of fast charge, en 1 ns before a clk edge, five cycles | at least 155, at most 160 | 157.91 | ns | slow_hot en_offset=-1n fc_code=3 | 157.69 | 157.91 | met on the schematic | extracted core, other blocks schematic |
-| Base bias error against its final value when fast charge ends | at most 2 | 1.0746 | mV | fast_hot en_offset=-1n fc_code=3 | 0.3214 | 1.0746 | met on the schematic | extracted core, other blocks schematic |
-| Worst supply current error from ready, fastest release, ibias 10% low | at most 2 | 0.19587 | % | slow_cold en_offset=-1n fc_code=3 ref_current=225u | 0.023756 | 0.19587 | met on the schematic | extracted core, other blocks schematic |
+| S21 at 2.44 GHz | at least 12 | 13.822 | dB | slow_hot | 13.822 | 15.98 | met on the schematic | extracted golrin_analog, drive schematic |
+| Noise figure at 2.44 GHz from .noise, 50 ohm source at 290 K | at most 3.5 | 1.756 | dB | slow_hot | 1.0676 | 1.756 | met on the schematic | extracted golrin_analog, drive schematic |
+| Worst S11 from 2.40 to 2.48 GHz | at most -8 | -12.028 | dB | slow_hot | -16.765 | -12.028 | met on the schematic | extracted golrin_analog, drive schematic |
+| Least stability factor mu from 0.1 to 20 GHz, by scikit-rf | at least 1 | 1.2499 |  | slow_cold | 1.2499 | 1.2828 | met on the schematic | extracted golrin_analog, drive schematic |
+| S21 at 2.44 GHz over mismatch samples | at least 12 | 15.783 | dB | tt sample 13 | 15.783 | 16.23 | met on the schematic | extracted golrin_analog, drive schematic |
+| Noise figure at 2.44 GHz over mismatch samples | at most 3.5 | 1.2607 | dB | tt sample 13 | 1.2398 | 1.2607 | met on the schematic | extracted golrin_analog, drive schematic |
+| Worst S11 from 2.40 to 2.48 GHz over mismatch samples | at most -8 | -14.3 | dB | tt sample 13 | -15.415 | -14.3 | met on the schematic | extracted golrin_analog, drive schematic |
+| Active power from vdd and ibias after wake-up | at most 10 | 6.3797 | mW | tt | 6.3797 | 6.3797 | met on the schematic | extracted golrin_analog, drive schematic |
+| Power-down current into vdd and ibias, from a transient | at most 3 | 1.0079 | uA | fast_hot | 1.0079 | 1.0079 | met on the schematic | extracted golrin_analog, routed sequencer as cells, drive schematic |
+| Worst supply current error from 400 ns after enable on, against its final value | at most 2 | 0.011335 | % | slow_cold | 0.0015167 | 0.011335 | met on the schematic | extracted golrin_analog, drive schematic |
+| Worst base bias error from 400 ns after enable on, against its final value | at most 2 | 0.0062421 | mV | slow_cold | 0.0011021 | 0.0062421 | met on the schematic | extracted golrin_analog, drive schematic |
+| Transient gain of a 2.44 GHz tone after ready, whole macro | at least 12 | 15.981 | dB | tt | 15.981 | 15.981 | met on the schematic | extracted golrin_analog, drive schematic |
+| Model NF against transistor NF at 2.44 GHz, 50 ohm source | at most 0.3 | 0.00058641 | dB | slow_hot | 0.00035978 | 0.00058641 | met on the schematic | model against extracted golrin_analog |
+| Failures of the self-checking sequencer bench | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in logic simulation |
+| Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in logic simulation |
+| Worst setup slack of the routed sequencer, slow and fast | at least 0 | 3.1337 | ns | tt | 3.1337 | 3.1337 | met | routed sequencer, OpenROAD |
+| Worst hold slack of the routed sequencer, slow and fast | at least 0 | 0.1538 | ns | tt | 0.1538 | 0.1538 | met | routed sequencer, OpenROAD |
+| Routing and antenna violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met | routed sequencer, OpenROAD |
+| Noise figure at 2.44 GHz, stretch | at most 3 | 1.756 | dB | slow_hot | 1.0676 | 1.756 | met on the schematic (stretch) | extracted golrin_analog, drive schematic |
+| Input 1 dB compression point at 2.44 GHz | at least -18 | -13.711 | dBm | tt | -13.711 | -13.711 | met on the schematic (stretch) | extracted golrin_analog, drive schematic |
+| Enable to ready | at most 400 | 375.62 | ns | slow_hot en_offset=30p fc_code=15 | 282.69 | 375.62 | met on the schematic | extracted golrin_analog, drive schematic |
+| Worst supply current error from ready, or 400 ns if earlier, against its final value | at most 2 | 0.18343 | % | slow_cold en_offset=-1n fc_code=15 | 0.022461 | 0.18343 | met on the schematic | extracted golrin_analog, drive schematic |
+| Worst base bias error from ready, or 400 ns if earlier, against its final value | at most 2 | 0.091797 | mV | slow_cold en_offset=30p fc_code=15 | 0.02596 | 0.091797 | met on the schematic | extracted golrin_analog, drive schematic |
+| Enable to the end of fast charge, en 1 ns before a clk edge, five cycles | at least 155, at most 160 | 157.93 | ns | slow_hot en_offset=-1n fc_code=3 | 157.7 | 157.93 | met on the schematic | extracted golrin_analog, drive schematic |
+| Base bias error against its final value when fast charge ends | at most 2 | 1.1139 | mV | fast_hot en_offset=-1n fc_code=3 | 0.3727 | 1.1139 | met on the schematic | extracted golrin_analog, drive schematic |
+| Worst supply current error from ready, fastest release, ibias 10% low | at most 2 | 0.19695 | % | slow_cold en_offset=-1n fc_code=3 ref_current=225u | 0.02416 | 0.19695 | met on the schematic | extracted golrin_analog, drive schematic |
 | Greatest distance from N+ active outside a well to a substrate tie in the core (LU.b) | at most 20 | 7.87 | um | tt | 7.87 | 7.87 | met | core GDS, rule script |
 | Least margin of the space beside a wide line in the core, Metal1 to TopMetal2 | at least 0 | 0.05 | um | tt | 0.05 | 0.05 | met | core GDS, rule script |
-| Noise figure at 2.44 GHz, high gain, design target | at most 2 | 1.7242 | dB | slow_hot | 1.0463 | 1.7242 | met on the schematic | extracted core, other blocks schematic |
-| S21 step at 2.44 GHz, high gain less bypass | at least 12 | 17.356 | dB | slow_hot | 17.356 | 19.566 | met on the schematic | extracted core, other blocks schematic |
-| S21 at 2.44 GHz, bypass | at least -6 | -3.4289 | dB | slow_hot | -3.4289 | -3.0302 | met on the schematic | extracted core, other blocks schematic |
-| Worst S11 from 2.40 to 2.48 GHz, bypass | at most -8 | -10.266 | dB | slow_cold | -12.557 | -10.266 | met on the schematic | extracted core, other blocks schematic |
-| Noise figure at 2.44 GHz from .noise, bypass | at most 8 | 3.3578 | dB | slow_hot | 2.2339 | 3.3578 | met on the schematic | extracted core, other blocks schematic |
-| Least stability factor mu from 0.1 to 20 GHz, bypass | at least 1 | 1.14 |  | slow_hot gain=0 | 1.14 | 1.1728 | met on the schematic | extracted core, other blocks schematic |
-| Input 1 dB compression point at 2.44 GHz, bypass | at least -5 | 10.462 | dBm | tt gain=0 | 10.462 | 10.462 | met on the schematic | extracted core, other blocks schematic |
-| Slope of the third-order products against input, high gain | at least 2.5, at most 3.5 | 3.0034 |  | tt | 3.0034 | 3.0034 | met on the schematic | extracted core, other blocks schematic |
-| Slope of the third-order products against input, bypass | at least 2.5, at most 3.5 | 2.9992 |  | tt gain=0 | 2.9992 | 2.9992 | met on the schematic | extracted core, other blocks schematic |
-| Gated clock edges from ready to the end of the wake-up run | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted core, other blocks schematic |
-| Gain rising to ready, en high, longest hold | at most 400 | 375.62 | ns | slow_hot en_offset=30p fc_code=15 wake_by=1 | 375.41 | 375.62 | met on the schematic | extracted core, other blocks schematic |
-| Worst supply current error from ready after gain rises, against its final value | at most 2 | 0.18213 | % | slow_cold en_offset=-1n fc_code=0 wake_by=1 | 0.022235 | 0.18213 | met on the schematic | extracted core, other blocks schematic |
-| Worst base bias error from ready after gain rises, against its final value | at most 2 | 0.091692 | mV | slow_cold en_offset=-1n fc_code=0 wake_by=1 | 0.025881 | 0.091692 | met on the schematic | extracted core, other blocks schematic |
-| Gain falling to ready, after ready with the clock stopped | at most 50 | 18.44 | ns | slow_cold | 11.772 | 18.44 | met on the schematic | extracted core, other blocks schematic |
-| Gain falling to ready, during the fast-charge hold | at most 50 | 18.44 | ns | slow_cold clk_stop=165n gain_fall=135n | 11.772 | 18.44 | met on the schematic | extracted core, other blocks schematic |
-| Bypass S21 from ready on against its final value, after ready with the clock stopped | at most 0.5 | 0.083789 | dB | fast_hot | 0.03829 | 0.083789 | met on the schematic | extracted core, other blocks schematic |
-| Bypass S21 from ready on against its final value, gain falling during the hold | at most 0.5 | 0.082444 | dB | fast_hot clk_stop=165n gain_fall=135n | 0.036131 | 0.082444 | met on the schematic | extracted core, other blocks schematic |
-| Gain rising to ready with the clock started again, after bypass | at most 400 | 284.44 | ns | slow_hot | 284.22 | 284.44 | met on the schematic | extracted core, other blocks schematic |
-| Gain rising to ready after a bypass entered during the hold | at most 400 | 310.69 | ns | slow_hot clk_stop=165n gain_fall=135n | 310.47 | 310.69 | met on the schematic | extracted core, other blocks schematic |
-| Gated clock edges while ready is high in high gain, through both gain changes | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted core, other blocks schematic |
-| Passive two-port NF of the bypass against transistor NF at 2.44 GHz, 50 ohm source | at most 0.3 | 0.037775 | dB | slow_hot | 0.019691 | 0.037775 | met on the schematic | model against the extracted core |
+| Greatest distance from N+ active outside a well to a substrate tie in golrin_analog (LU.b) | at most 20 | 17.626 | um | tt | 17.626 | 17.626 | met | golrin_analog GDS, rule script |
+| Least margin of the space beside a wide line in golrin_analog, Metal1 to TopMetal2 | at least 0 | 0.05 | um | tt | 0.05 | 0.05 | met | golrin_analog GDS, rule script |
+| Noise figure at 2.44 GHz, high gain, design target | at most 2 | 1.756 | dB | slow_hot | 1.0676 | 1.756 | met on the schematic | extracted golrin_analog, drive schematic |
+| Noise figure at 2.44 GHz over mismatch samples at slow_hot | at most 3.5 | 1.7725 | dB | slow_hot sample 51 | 1.738 | 1.7725 | met on the schematic | extracted golrin_analog, drive schematic |
+| S21 at 2.44 GHz over mismatch samples at slow_hot | at least 12 | 13.597 | dB | slow_hot sample 51 | 13.597 | 14.081 | met on the schematic | extracted golrin_analog, drive schematic |
+| Worst S11 from 2.40 to 2.48 GHz over mismatch samples at slow_hot | at most -8 | -11.645 | dB | slow_hot sample 51 | -12.5 | -11.645 | met on the schematic | extracted golrin_analog, drive schematic |
+| S21 at 2.44 GHz in bypass over mismatch samples at slow_hot | at least -6 | -3.9486 | dB | slow_hot sample 42 | -3.9486 | -3.9184 | met on the schematic | extracted golrin_analog, drive schematic |
+| Worst S11 from 2.40 to 2.48 GHz in bypass over mismatch samples at slow_hot | at most -8 | -10.802 | dB | slow_hot sample 14 | -10.965 | -10.802 | met on the schematic | extracted golrin_analog, drive schematic |
+| Noise figure at 2.44 GHz in bypass over mismatch samples at slow_hot | at most 8 | 3.872 | dB | slow_hot sample 43 | 3.834 | 3.872 | met on the schematic | extracted golrin_analog, drive schematic |
+| S21 step at 2.44 GHz, high gain less bypass | at least 12 | 17.759 | dB | slow_hot | 17.759 | 19.57 | met on the schematic | extracted golrin_analog, drive schematic |
+| S21 at 2.44 GHz, bypass | at least -6 | -3.9364 | dB | slow_hot | -3.9364 | -3.4932 | met on the schematic | extracted golrin_analog, drive schematic |
+| Worst S11 from 2.40 to 2.48 GHz, bypass | at most -8 | -10.792 | dB | slow_cold | -13.87 | -10.792 | met on the schematic | extracted golrin_analog, drive schematic |
+| Noise figure at 2.44 GHz from .noise, bypass | at most 8 | 3.8577 | dB | slow_hot | 2.6446 | 3.8577 | met on the schematic | extracted golrin_analog, drive schematic |
+| Least stability factor mu from 0.1 to 20 GHz, bypass | at least 1 | 1.1257 |  | slow_cold gain=0 | 1.1257 | 1.1396 | met on the schematic | extracted golrin_analog, drive schematic |
+| Input 1 dB compression point at 2.44 GHz, bypass | at least -5 | 10.302 | dBm | tt gain=0 | 10.302 | 10.302 | met on the schematic | extracted golrin_analog, drive schematic |
+| Slope of the third-order products against input, high gain | at least 2.5, at most 3.5 | 3.0005 |  | tt | 3.0005 | 3.0005 | met on the schematic | extracted golrin_analog, drive schematic |
+| Slope of the third-order products against input, bypass | at least 2.5, at most 3.5 | 3.0024 |  | tt gain=0 | 3.0024 | 3.0024 | met on the schematic | extracted golrin_analog, drive schematic |
+| Gated clock edges from ready to the end of the wake-up run | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted golrin_analog, drive schematic |
+| Gain rising to ready, en high, longest hold | at most 400 | 375.62 | ns | slow_hot en_offset=30p fc_code=15 wake_by=1 | 375.42 | 375.62 | met on the schematic | extracted golrin_analog, drive schematic |
+| Worst supply current error from ready after gain rises, against its final value | at most 2 | 0.18307 | % | slow_cold en_offset=-1n fc_code=0 wake_by=1 | 0.022624 | 0.18307 | met on the schematic | extracted golrin_analog, drive schematic |
+| Worst base bias error from ready after gain rises, against its final value | at most 2 | 0.091649 | mV | slow_cold en_offset=-1n fc_code=0 wake_by=1 | 0.025964 | 0.091649 | met on the schematic | extracted golrin_analog, drive schematic |
+| Gain falling to ready, after ready with the clock stopped | at most 50 | 18.744 | ns | slow_cold | 12.015 | 18.744 | met on the schematic | extracted golrin_analog, drive schematic |
+| Gain falling to ready, during the fast-charge hold | at most 50 | 18.744 | ns | slow_cold clk_stop=165n gain_fall=135n | 12.015 | 18.744 | met on the schematic | extracted golrin_analog, drive schematic |
+| Bypass S21 from ready on against its final value, after ready with the clock stopped | at most 0.5 | 0.085025 | dB | fast_hot | 0.042922 | 0.085025 | met on the schematic | extracted golrin_analog, drive schematic |
+| Bypass S21 from ready on against its final value, gain falling during the hold | at most 0.5 | 0.083618 | dB | fast_hot clk_stop=165n gain_fall=135n | 0.040796 | 0.083618 | met on the schematic | extracted golrin_analog, drive schematic |
+| Gain rising to ready with the clock started again, after bypass | at most 400 | 284.44 | ns | slow_hot | 284.22 | 284.44 | met on the schematic | extracted golrin_analog, drive schematic |
+| Gain rising to ready after a bypass entered during the hold | at most 400 | 310.69 | ns | slow_hot clk_stop=165n gain_fall=135n | 310.47 | 310.69 | met on the schematic | extracted golrin_analog, drive schematic |
+| Gated clock edges while ready is high in high gain, through both gain changes | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted golrin_analog, drive schematic |
+| Gain low for 5 ns in high gain: gain falling to ready falling | at most 5 | 0.70997 | ns | slow_hot gain_pulse=1 | 0.46883 | 0.70997 | met on the schematic | extracted golrin_analog, drive schematic |
+| Gain low for 5 ns in high gain: gain rising to ready | at most 400 | 308.19 | ns | slow_hot gain_pulse=1 | 307.97 | 308.19 | met on the schematic | extracted golrin_analog, drive schematic |
+| Gain low for 5 ns in high gain: worst supply current error from ready, against its final value | at most 2 | 0.18203 | % | slow_cold gain_pulse=1 | 0.022455 | 0.18203 | met on the schematic | extracted golrin_analog, drive schematic |
+| Gain low for 5 ns in high gain: worst base bias error from ready, against its final value | at most 2 | 0.091895 | mV | slow_cold gain_pulse=1 | 0.026034 | 0.091895 | met on the schematic | extracted golrin_analog, drive schematic |
+| Gain low for 5 ns in high gain: rises of ready from the fall to the end of the run | at least 1, at most 1 | 1 |  | tt gain_pulse=1 | 1 | 1 | met on the schematic | extracted golrin_analog, drive schematic |
+| Gain high for 5 ns in bypass: gain rising to ready falling | at most 5 | 0.45447 | ns | slow_hot gain_pulse=2 | 0.24163 | 0.45447 | met on the schematic | extracted golrin_analog, drive schematic |
+| Gain high for 5 ns in bypass: gain falling to ready | at most 50 | 18.735 | ns | slow_cold gain_pulse=2 | 12.011 | 18.735 | met on the schematic | extracted golrin_analog, drive schematic |
+| Gain high for 5 ns in bypass: bypass S21 from ready on against its final value | at most 0.5 | 0.0065733 | dB | fast_hot gain_pulse=2 | 0.0017673 | 0.0065733 | met on the schematic | extracted golrin_analog, drive schematic |
+| Passive two-port NF of the bypass against transistor NF at 2.44 GHz, 50 ohm source | at most 0.3 | 0.034078 | dB | slow_hot | 0.017941 | 0.034078 | met on the schematic | model against extracted golrin_analog |
 
-The drawn core's own configuration checks its DRC (no errors), LVS (match) and extraction, and holds two rows on the core alone at the four corners of its locked limits. Its area is 13,233 µm².
+golrin_analog's own configuration checks its DRC (no errors), LVS (match) and extraction, and holds one row on the block alone, with its coils and tie cells on its controls, at the four corners of its locked limits. Its area is 62,120 µm².
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| S21 at 2.44 GHz, golrin_analog alone with its coils, high gain | at least 12 | 13.818 | dB | slow_hot | 13.818 | 15.976 | met | extracted golrin_analog |
+
+The drawn core's own configuration does the same for the core, with two rows. Its area is 13,233 µm².
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
 | Q1 collector current, ibias 250 uA | at least 4.5, at most 5.6 | 4.7751 | mA | slow_hot | 4.7751 | 5.2866 | met | extracted core |
 | Overshoot of the bias line after a 5% step of ibias | at most 10 | 1.2793 | % | fast_hot | 0 | 1.2793 | met | extracted core |
 
-The crossings of the specification's ranges beyond the four corners (slow and cold at 1.26 V, fast and hot at 1.14 V, fast and cold at 1.26 V, and ss or ff transistors against passives at the other extreme) were run once with `make crossings`, which takes about 25 minutes on 3 cores and is not part of CI. No row was missed there. That run predates the bypass and has not been repeated since. `crossings/results.md` has every figure and the command that made it.
+Drawing golrin_analog moved the RF figures as follows, from `signoff sim signoff/golrin.toml rf bypass --corner tt,slow_cold,slow_hot,fast_hot --samples 0` on commit 02cbac9 (core extracted, input network, load and bypass as schematics with estimated wire loads) and after the drawing (golrin_analog extracted, L2 and L3 retuned on it):
+
+| Corner | NF before | NF after | S21 before | S21 after | S11 before | S11 after | Bypass S21 before | Bypass S21 after |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.222 dB | 1.252 dB | 16.53 dB | 15.98 dB | −15.54 dB | −14.79 dB | −3.04 dB | −3.53 dB |
+| slow_cold | 1.046 dB | 1.068 dB | 15.95 dB | 15.88 dB | −17.36 dB | −16.77 dB | −3.18 dB | −3.69 dB |
+| slow_hot | 1.724 dB | 1.756 dB | 13.93 dB | 13.82 dB | −12.32 dB | −12.03 dB | −3.43 dB | −3.94 dB |
+| fast_hot | 1.353 dB | 1.393 dB | 16.08 dB | 15.18 dB | −13.61 dB | −12.86 dB | −3.03 dB | −3.49 dB |
+
+The drawn wiring costs 0.02 to 0.04 dB of NF and about 0.5 dB of bypass S21. With the old coils S21 at slow_hot fell to 13.30 dB, and L2 at 0.33 nH and L3 at 1.14 nH bring it back to 13.82 dB with the worst S11 at −12.03 dB. That is 0.18 dB under the plan's 14 dB aim at slow_hot and 1.8 dB above the specification's 12 dB.
+
+The crossings of the specification's ranges beyond the four corners (slow and cold at 1.26 V, fast and hot at 1.14 V, fast and cold at 1.26 V, and ss or ff transistors against passives at the other extreme) were run again after the drawing, in both modes, with `make crossings CROSSINGS_JOBS=6`: the rf, bypass, stab (both modes), wake, mode and pd benches on golrin_analog's extraction. The run took 1594 s of wall time and is not part of CI. No row was missed at any crossing. The closest were S21 at 14.49 dB and NF at 1.70 dB at ff_wcs_hot, S11 at −12.57 dB at ss_bcs_hot, and the bypass S11 at −10.60 dB and bypass mu at 1.12 at slow_cold_high. `crossings/results.md` has every figure and the command that made it.
 
 ## Ports
 
