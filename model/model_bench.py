@@ -369,8 +369,7 @@ def fit_ports():
         f"rsource port1 source_l {SP_RESISTANCE:g} noisy=0",
         f"lsource source_l source_c {inductance:g}",
         f"cseries source_c base {capacitance:g}",
-        "rload rfout port2 1u noisy=0",
-        "vport2 port2 0 dc 0 ac 0 portnum=2 z0=50",
+        "vport2 rfout 0 dc 0 ac 0 portnum=2 z0=50",
     ]
 
 
@@ -442,11 +441,9 @@ def macro_deck(header, netlist_path, netlist, sources, gain="gain_high", prefix=
         f"xdut vdd 0 rfin rfout ibias en {gain} clk fc_cycles3 fc_cycles2 fc_cycles1 fc_cycles0 ready golrin",
         "xready_load ready_buffered ready vdd 0 sg13g2_inv_1",
         "",
-        "* ports as the rf bench has them",
-        "vport1 port1 0 dc 0 ac 1 portnum=1 z0=50",
-        "rsource port1 rfin 1u noisy=0",
-        "rload rfout port2 1u noisy=0",
-        "vport2 port2 0 dc 0 ac 0 portnum=2 z0=50",
+        "* ports as the rf bench has them, whose 50 ohm is noiseless and serves .noise as well",
+        "vport1 rfin 0 dc 0 ac 1 portnum=1 z0=50",
+        "vport2 rfout 0 dc 0 ac 0 portnum=2 z0=50",
     ])
     control = [
         ".control", SAVE, "op",
