@@ -515,3 +515,33 @@ Fix
    ``golrin_model.from_chain_correlation`` clips negative eigenvalues within
    1e-9 of the matrix's scale, and a test keeps a larger negative one
    failing.
+
+Flattening the npn13G2 cells brought no wire resistance into Q1
+---------------------------------------------------------------
+
+What failed
+   A copy of the core's GDS with its 54 npn13G2 cells flattened into
+   golrin_core, extracted with ``parasitics = "rc"``, gave the same netlist
+   as the hierarchical GDS: 54 npn13G2 with one 0.07 um by 0.9 um emitter
+   each, a unique LVS match, and the same 613 wire resistors and 474 fF.
+   Q1's 40 bases and emitters still sat on the base and emit ports, and the
+   core bench at tt gave 5.048 mA on both (``signoff extract`` and
+   ``signoff sim CONFIG core --corner tt`` on a copy of
+   ``signoff/golrin_core.toml`` with its layout on the flattened GDS).
+
+Cause
+   The sign-off flattens every layout into one cell before Magic reads it,
+   so the cells' hierarchy never reached the extraction. Magic's resistance
+   extraction cannot place the terminals of an npn13g2 (it reports a missing
+   gate connection at each of Q1's bases) and leaves them on the net's named
+   node, where the sign-off also joins the label over each emitter. For Q1
+   that node is the port. Qb's emitter net is named from the label over one
+   of its emitters, so its extraction holds that cell's Via1 stack (1.1 ohm)
+   for both Qb cells.
+
+Fix
+   None in the extraction. The README's Layout section gives a hand estimate
+   from the kit's cell: 1.79 ohm of base contact and 1.13 ohm of emitter
+   Via1 a cell, at most 0.006 dB of NF, and Q1's current 0.5% lower than
+   extracted (core bench at tt on copies of the extracted core with those
+   resistors added).

@@ -217,6 +217,8 @@ The core (`layout/golrin_core.py`, gdstk) is 116.8 µm by 113.3 µm. Q1's 40 sin
 
 Magic gives the wires to an npn13G2 no resistance, so Q1's emitter and base wiring inside the core's array is not simulated. By hand from the drawn widths, Q1's emitter wiring is about 0.4 Ω, which would lower Q1's current by about 3.5% (the sensitivity from the core bench rerun by hand in a copy with `remit` raised by 0.5 Ω, 4.3% lower at tt, extracted core). golrin_analog's own wiring on those nets adds about 0.11 Ω in the emitter path, about 1% of Q1's current, and 0.045 Ω on the base, about 0.004 dB of NF, also by hand.
 
+Flattening the npn13G2 cells into the core leaves the extraction as it was, because the sign-off flattens every layout before Magic reads it, and Magic's resistance extraction leaves each npn13G2's terminals on its net's named node. For Q1 that node is the port, so the wiring from the port into Q1's cells is not simulated. Qb's emitter net starts at the Metal1 over one Qb emitter, so both Qb cells share that cell's Via1 stack (1.1 Ω, where the two stacks in parallel give 0.56 Ω). By hand from the kit's npn13G2 cell and the kit's typical values (17 Ω for a 0.16 µm contact, 9 Ω a Via1 cut), each cell adds 1.79 Ω of base contact and 1.13 Ω of emitter Via1. Across Q1's 40 cells that is 0.045 Ω and 0.028 Ω, which costs at most 0.006 dB of NF against the 56 Ω seen at the base. The core bench at tt on copies of the extracted core with these resistors added (`signoff sim CONFIG core --corner tt`, the copy named as `extracted`) gives 5.023 mA against 5.048 mA as extracted, 0.5% lower. Qb's cells run at Q1's current per emitter, so the mirror copies most of the drop, and the 0.5% is split between Q1's cells (0.26%) and the shared Via1 stack in Qb's extraction (0.25%). The estimate takes the model's re and rbx to end at the silicon.
+
 ## Noise model
 
 `model/golrin_model.py` describes the amplifier at Q1's base, with L2 in its emitter and the load at its output, as a noisy two-port: veq and ieq in front of a noiseless one, with their complex correlation. From them it gives F against a complex source impedance, Fmin, Zopt, Rn, the noise temperature Te = T0(F − 1) with T0 = 290 K, and the gain. The command bench `model` (`model/model_bench.py`) fits it at each corner from `.noise` runs of golrin_analog's own extracted netlist, driven at its base pin through six source terminations, with L2 on emit and L3 on drain at the values of `cells/golrin.spice`, and from its S-parameters. The drive and the released sequencer are joined to golrin_analog by pin name, as the AC benches have them. The bench measures the input network, the extracted path from rfin to tap followed by L1, with `.sp` at the same corner and adds that network's thermal noise at the circuit's temperature. It then cascades the two to predict the macro's NF from 50 Ω and runs the macro's own `.noise` in the same command. The two agree within 0.0006 dB at every corner (row `model_nf`, extracted golrin_analog). On the schematic they agreed to 1e-7 dB. The extraction couples the input network and the base a little, which the cascade leaves out. The row would catch a top level that is wired differently from its blocks, and the planted fault `fast_charge_swap` (the fast-charge controls swapped where the drive joins golrin_analog) moves it to 1.14 to 1.66 dB over the four corners (faults check of the CI run above, extracted golrin_analog). The model's unit tests (`tests/test_model.py`) include the bipolar device of section 1.9.2 of *Noise in Integrated Circuits*, Chapter 1 (IC 1 mA, β 100, rb 50 Ω, giving Ropt near 570 Ω and Fmin near 1.22). `doc/datasheet.rst` has the fitted figures at each corner.
