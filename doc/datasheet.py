@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet curves and row table of the Golrin macro, from signoff sim and signoff run folders."""
+"""Datasheet curves, row table and pin map of the Golrin macro, from signoff folders and the LEF."""
 
 import argparse
 import csv
@@ -382,6 +382,117 @@ def write_curves(arguments):
     write_model_table(runs / "ac", out / "datasheet_model.rst", ac)
 
 
+# pin map from the macro's LEF abstract
+LEF_NUMBER = re.compile(r"^[-+]?\d+(?:\.\d+)?$")
+EDGES = ("west", "east", "south", "north")
+
+
+def lef_number(text, where):
+    if not LEF_NUMBER.match(text):
+        raise DatasheetError(f"{where}: {text!r} is not a number")
+    return float(text)
+
+
+def read_lef_pins(path):
+    """Size of the LEF's one macro, and each pin's direction, use and (layer, box) shapes."""
+    if not Path(path).is_file():
+        raise DatasheetError(f"{path} is missing")
+    macro, size, pins = None, None, {}
+    pin, layer, in_port = None, None, False
+    for number, raw in enumerate(Path(path).read_text().splitlines(), 1):
+        where = f"{path}:{number}"
+        words = raw.replace(";", " ; ").split()
+        if not words:
+            continue
+        keyword = words[0]
+        if keyword == "MACRO":
+            if macro is not None:
+                raise DatasheetError(f"{where}: a second macro")
+            macro = words[1]
+        elif keyword == "SIZE" and pin is None:
+            if len(words) != 5 or words[2] != "BY":
+                raise DatasheetError(f"{where}: unreadable size {raw.strip()!r}")
+            size = (lef_number(words[1], where), lef_number(words[3], where))
+        elif keyword == "PIN":
+            if pin is not None:
+                raise DatasheetError(f"{where}: pin {words[1]} starts inside pin {pin}")
+            pin = words[1]
+            if pin in pins:
+                raise DatasheetError(f"{where}: pin {pin} twice")
+            pins[pin] = {"direction": None, "use": "SIGNAL", "shapes": []}
+        elif pin is not None and keyword == "DIRECTION":
+            pins[pin]["direction"] = words[1]
+        elif pin is not None and keyword == "USE":
+            pins[pin]["use"] = words[1]
+        elif pin is not None and keyword == "PORT":
+            in_port, layer = True, None
+        elif in_port and keyword == "LAYER":
+            layer = words[1]
+        elif in_port and keyword == "RECT":
+            if layer is None or len(words) != 6 or words[5] != ";":
+                raise DatasheetError(f"{where}: unreadable rectangle {raw.strip()!r}")
+            box = tuple(lef_number(word, where) for word in words[1:5])
+            if box[0] >= box[2] or box[1] >= box[3]:
+                raise DatasheetError(f"{where}: empty rectangle {raw.strip()!r}")
+            pins[pin]["shapes"].append((layer, box))
+        elif in_port and keyword == "END" and len(words) == 1:
+            in_port = False
+        elif pin is not None and keyword == "END" and len(words) > 1 and words[1] == pin:
+            pin = None
+    if macro is None or size is None:
+        raise DatasheetError(f"{path}: no macro with a size")
+    if pin is not None or in_port:
+        raise DatasheetError(f"{path}: pin {pin} is not closed")
+    if not pins:
+        raise DatasheetError(f"{path}: no pins")
+    for name, found in pins.items():
+        if not found["shapes"]:
+            raise DatasheetError(f"{path}: pin {name} has no shape")
+        if found["direction"] is None:
+            raise DatasheetError(f"{path}: pin {name} has no direction")
+    return macro, size, pins
+
+
+def pin_edge(box, size, tolerance=0.005):
+    """The edge that a pin shape touches, and its position along that edge from the south-west corner."""
+    x0, y0, x1, y1 = box
+    width, height = size
+    touching = [edge for edge, touch in zip(EDGES, (x0 <= tolerance, x1 >= width - tolerance,
+                                                    y0 <= tolerance, y1 >= height - tolerance)) if touch]
+    if len(touching) != 1:
+        return "inside", None
+    edge = touching[0]
+    return edge, (y0 + y1) / 2 if edge in ("west", "east") else (x0 + x1) / 2
+
+
+PIN_HEADER = ("Pin", "Direction", "Use", "Layer", "Edge", "Position (um)", "Shape (um)")
+
+
+def pin_lines(size, pins):
+    lines = []
+    for name, found in pins.items():
+        for layer, box in found["shapes"]:
+            edge, position = pin_edge(box, size)
+            if edge == "inside":
+                where = f"x {box[0]:.2f} to {box[2]:.2f}, y {box[1]:.2f} to {box[3]:.2f}"
+            else:
+                where = f"{position:.2f}"
+            shape = f"{box[2] - box[0]:.2f} x {box[3] - box[1]:.2f}"
+            lines.append((name, found["direction"].lower(), found["use"].lower(), layer, edge, where, shape))
+    order = {edge: index for index, edge in enumerate((*EDGES, "inside"))}
+    return sorted(lines, key=lambda line: (order[line[4]], line[5] if line[4] == "inside" else float(line[5])))
+
+
+def write_pins(arguments):
+    macro, size, pins = read_lef_pins(arguments.lef)
+    lines = rst_table(PIN_HEADER, pin_lines(size, pins))
+    text = [f".. Generated by doc/datasheet.py pins from {arguments.lef}.", "",
+            f"{macro} is {size[0]:.2f} um wide and {size[1]:.2f} um high. Positions are the middle of each "
+            f"pin along its edge, from the south-west corner.", "", *lines, ""]
+    Path(arguments.output).write_text("\n".join(text))
+    print(f"wrote {arguments.output}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -393,9 +504,13 @@ def main(argv=None):
     table.add_argument("analog_values")
     table.add_argument("core_values")
     table.add_argument("output")
+    pins = commands.add_parser("pins", help="pin map from the macro's LEF abstract")
+    pins.add_argument("lef")
+    pins.add_argument("output")
     arguments = parser.parse_args(argv)
+    run = {"curves": write_curves, "table": write_table, "pins": write_pins}[arguments.command]
     try:
-        (write_curves if arguments.command == "curves" else write_table)(arguments)
+        run(arguments)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

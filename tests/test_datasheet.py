@@ -181,3 +181,62 @@ def test_bypass_figure_needs_every_corner_in_both_modes(tmp_path):
     (tmp_path / "bypass" / "spec" / "stab" / "fast_hot_gain_0.0" / "stab.s2p").unlink()
     with pytest.raises(DatasheetError):
         datasheet.plot_bypass(tmp_path / "ac", tmp_path / "bypass", tmp_path, "caption")
+
+
+# pin map from the LEF
+LEF_CASE = ROOT / "tests" / "cases" / "datasheet" / "block.lef"
+
+
+def test_pins_of_a_known_lef():
+    macro, size, pins = datasheet.read_lef_pins(LEF_CASE)
+    assert macro == "block"
+    assert size == (100.0, 50.0)
+    assert list(pins) == ["rfin", "rfout", "en", "clk", "vdd", "vss"]
+    assert pins["vdd"]["use"] == "POWER"
+    assert pins["en"]["shapes"] == [("Metal2", (60.0, 0.0, 60.4, 1.0))]
+
+
+def test_pin_edges_and_positions():
+    size = (100.0, 50.0)
+    assert datasheet.pin_edge((0.0, 30.0, 4.0, 40.0), size) == ("west", 35.0)
+    assert datasheet.pin_edge((96.0, 10.0, 100.0, 14.0), size) == ("east", 12.0)
+    assert datasheet.pin_edge((60.0, 0.0, 60.4, 1.0), size) == pytest.approx(("south", 60.2))
+    assert datasheet.pin_edge((5.0, 44.0, 95.0, 50.0), size) == ("north", 50.0)
+    assert datasheet.pin_edge((40.0, 20.0, 50.0, 30.0), size) == ("inside", None)
+    # a shape across the whole height touches two edges and is no edge pin
+    assert datasheet.pin_edge((0.0, 0.0, 4.0, 50.0), size) == ("inside", None)
+
+
+def test_pin_lines_run_round_the_edges_in_order():
+    macro, size, pins = datasheet.read_lef_pins(LEF_CASE)
+    lines = datasheet.pin_lines(size, pins)
+    assert [(line[0], line[4]) for line in lines] == [
+        ("rfin", "west"), ("rfout", "east"), ("clk", "south"), ("en", "south"), ("vdd", "north"), ("vss", "inside")]
+    assert lines[2][5] == "20.20"
+    assert lines[2][6] == "0.40 x 1.00"
+
+
+@pytest.mark.parametrize("old, new", [
+    ("SIZE 100.000 BY 50.000 ;", ""),
+    ("SIZE 100.000 BY 50.000 ;", "SIZE 100.000 50.000 ;"),
+    ("RECT 60.000 0.000 60.400 1.000 ;", "RECT 60.000 0.000 60.400 ;"),
+    ("RECT 60.000 0.000 60.400 1.000 ;", "RECT 60.400 0.000 60.000 1.000 ;"),
+    ("RECT 60.000 0.000 60.400 1.000 ;", "RECT 60.000 0.000 6O.400 1.000 ;"),
+    ("    DIRECTION OUTPUT ;\n", ""),
+    ("  END en\n", ""),
+    ("  PIN clk\n", "  PIN en\n"),
+    ("      LAYER Metal2 ;\n        RECT 20.000 0.000 20.400 1.000 ;\n", ""),
+    ("MACRO block", "MACRO block ;\nMACRO other"),
+])
+def test_garbled_lef_fails(tmp_path, old, new):
+    text = LEF_CASE.read_text()
+    assert old in text
+    path = tmp_path / "garbled.lef"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(DatasheetError):
+        datasheet.read_lef_pins(path)
+
+
+def test_missing_lef_fails(tmp_path):
+    with pytest.raises(DatasheetError):
+        datasheet.read_lef_pins(tmp_path / "none.lef")
