@@ -12,7 +12,7 @@ BENCHES  := rf bypass stab wake mode pd function p1db ip3 model seq flow rules r
 # The post scripts run as python3, so the venv comes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-all: cosim gds seq_spice
+all: cosim gds ctrl_spice
 
 venv: $(VENV)/installed
 
@@ -50,7 +50,7 @@ rules: gds
 	python3 layout/rules.py $(BUILD)/gds/golrin_analog.gds --cell golrin_analog --max-tie-um 20 --min-margin-um 0
 
 # every bench at typical, then the table of rows
-table: venv cosim gds seq_spice
+table: venv cosim gds ctrl_spice
 	signoff sim signoff/golrin.toml $(BENCHES) --corner tt --out $(BUILD)/table
 	cat $(BUILD)/table/spec/table.md
 
@@ -59,7 +59,7 @@ table: venv cosim gds seq_spice
 # others finish in its shadow.
 TEST_LOGS := $(BUILD)/test
 
-test: venv cosim gds seq_spice
+test: venv cosim gds ctrl_spice
 	@start=$$(date +%s); status=0; pids=""; \
 	rm -rf $(TEST_LOGS); mkdir -p $(TEST_LOGS); \
 	for config in $(CONFIGS); do \
@@ -97,14 +97,15 @@ crossings: venv cosim gds
 	    crossings/results.md --benches $(CROSSINGS_BENCHES) \
 	    --command "$(CROSSINGS_RUN)" --wall-seconds $$(( $$(date +%s) - start ))
 
-# Sequencer through OpenROAD-flow-scripts on ihp-sg13g2. A change to the RTL or
-# to the flow's settings reruns the whole flow from an empty folder, a few minutes.
+# Control block (drive cells and sequencer) through OpenROAD-flow-scripts on
+# ihp-sg13g2. A change to the RTL or to the flow's settings reruns the whole flow
+# from an empty folder, about a minute on 2 cores.
 FLOW_WORK    := $(BUILD)/flow
-FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/golrin_seq/base
-FLOW_INPUTS  := rtl/golrin_seq.sv flow/config.mk flow/constraint.sdc \
+FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/golrin_ctrl/base
+FLOW_INPUTS  := rtl/golrin_ctrl.sv rtl/golrin_seq.sv flow/config.mk flow/constraint.sdc \
                 $(filter-out flow/write_netlist.tcl,$(wildcard flow/*.tcl))
 
-.PHONY: flow seq_spice
+.PHONY: flow ctrl_spice
 flow: $(FLOW_WORK)/flow.done
 
 $(FLOW_WORK)/flow.done: $(FLOW_INPUTS)
@@ -115,16 +116,18 @@ $(FLOW_WORK)/flow.done: $(FLOW_INPUTS)
 	echo "flow wall time: $$(( $$(date +%s) - start )) s"
 	touch $@
 
-# routed sequencer as kit cells at transistor level, for the pd bench
-seq_spice: $(FLOW_WORK)/golrin_seq.spice
+# Routed control block as kit cells at transistor level, with the ports of cells/golrin_ctrl.spice.
+# The script fails unless the drive schematic's cells are in it as drawn.
+ctrl_spice: $(FLOW_WORK)/golrin_ctrl.spice
 
-$(FLOW_WORK)/golrin_seq.spice: $(FLOW_WORK)/flow.done flow/write_netlist.tcl flow/seq_spice.py cells/golrin_seq_cosim.spice
-	ROUTED_ODB=$(FLOW_RESULTS)/6_final.odb ROUTED_NETLIST=$(FLOW_WORK)/golrin_seq_cells.v \
+$(FLOW_WORK)/golrin_ctrl.spice: $(FLOW_WORK)/flow.done flow/write_netlist.tcl flow/seq_spice.py \
+                                cells/golrin_ctrl.spice cells/golrin_drive.spice
+	ROUTED_ODB=$(FLOW_RESULTS)/6_final.odb ROUTED_NETLIST=$(FLOW_WORK)/golrin_ctrl_cells.v \
 	    openroad -no_init -no_splash -threads 1 -exit flow/write_netlist.tcl
-	python3 flow/seq_spice.py $(FLOW_WORK)/golrin_seq_cells.v \
+	python3 flow/seq_spice.py $(FLOW_WORK)/golrin_ctrl_cells.v \
 	    $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice \
 	    $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v \
-	    --ports cells/golrin_seq_cosim.spice -o $@
+	    --ports cells/golrin_ctrl.spice --kept cells/golrin_drive.spice -o $@
 
 # Datasheet curves from the stab and model benches at the four corners, the stab bench
 # again in bypass, and the wake bench at tt, then its row table from the last make test.

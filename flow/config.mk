@@ -1,12 +1,13 @@
-# golrin_seq through OpenROAD-flow-scripts on ihp-sg13g2
+# golrin_ctrl through OpenROAD-flow-scripts on ihp-sg13g2
 
-export DESIGN_NAME     = golrin_seq
-export DESIGN_NICKNAME = golrin_seq
+export DESIGN_NAME     = golrin_ctrl
+export DESIGN_NICKNAME = golrin_ctrl
 export PLATFORM        = ihp-sg13g2
 
 FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 
-export VERILOG_FILES      = $(abspath $(FLOW_DIR)/../rtl/golrin_seq.sv)
+export VERILOG_FILES      = $(abspath $(FLOW_DIR)/../rtl/golrin_ctrl.sv) \
+                            $(abspath $(FLOW_DIR)/../rtl/golrin_seq.sv)
 export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
@@ -17,15 +18,27 @@ export HOLD_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT   = 100
 
 # floorplan
-# The power ring needs a core of 100 um or more and 20 um between core and die.
-export DIE_AREA  = 0 0 142 145
-export CORE_AREA = 20.16 22.68 121.92 124.74
+# The die is as wide as the row of pins that face the analog block. The ring of
+# pdn.tcl lies in the margin between core and die.
+export DIE_AREA  = 0 0 96 79.38
+export CORE_AREA = 14.4 11.34 81.6 68.04
+export PDN_TCL   = $(FLOW_DIR)/pdn.tcl
+
+# Pins and the drive cells' dont-touch are set in the footprint script, which
+# runs before the floorplan's buffer removal and repair. A footprint script also
+# makes the IO placer skip. The platform would load its pad cells with it, and
+# the block has none.
+export FOOTPRINT_TCL         = $(FLOW_DIR)/footprint.tcl
+export LOAD_ADDITIONAL_FILES = 0
+
+# Every port but fc_cycles is a pin of a drive cell, and no buffer may sit
+# between the two.
+export DONT_BUFFER_PORTS = 1
 
 # clock tree
-# Liberty limits fanout to 8 on the clock too, so a leaf takes 8 sinks at most
-# and the root gets a buffer every 100 um.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# clk has one sink, the clock gate, and the gated clock is kept as drawn, so
+# CTS inserts nothing.
+export PRE_CTS_TCL = $(FLOW_DIR)/cts.tcl
 
 # routing
 export MAKE_TRACKS   = $(FLOW_DIR)/make_tracks.tcl
@@ -36,5 +49,5 @@ export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 export FILL_CELLS           = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
 export PRE_DETAIL_ROUTE_TCL = $(FLOW_DIR)/fill.tcl
 
-# worst slack at each corner, for flow_figures.py
-export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_slack.tcl
+# worst slack at each corner and the clock gating check, for flow_figures.py
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/final_reports.tcl

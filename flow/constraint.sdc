@@ -1,38 +1,50 @@
-current_design golrin_seq
+current_design golrin_ctrl
 
 # The platform reads ABC's clock period from the clk_period line.
 set clk_period 31.25
 set io_delay [expr {0.2 * $clk_period}]
 
-# gated clock from golrin_drive
-create_clock -name gclk -period $clk_period [get_ports gclk]
-set_clock_uncertainty -setup 0.2 [get_clocks gclk]
-set_clock_uncertainty -hold 0.05 [get_clocks gclk]
+create_clock -name clk -period $clk_period [get_ports clk]
+set_clock_uncertainty -setup 0.2 [get_clocks clk]
+set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
 # on-chip variation
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# drivers and loads in golrin_drive
-set_driving_cell -lib_cell sg13g2_lgcp_1 -pin GCLK [get_ports gclk]
-set_driving_cell -lib_cell sg13g2_and2_1 -pin X [get_ports seq_en]
-set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {fc_cycles[*]}]
-set_load 0.01 [get_ports {fast_charge seq_ready gclk_en}]
+# drivers in the SoC
+set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports {clk en gain fc_cycles[*]}]
 set_max_fanout 8 [current_design]
 
+# loads in the analog block and the SoC
+# Gate charge of each switch at tt and 30 fF of wire to the core, as in the drive schematic
+set_load 0.033 [get_ports bias_on]
+set_load 0.045 [get_ports bias_onb]
+set_load 0.033 [get_ports fc_on]
+set_load 0.035 [get_ports fc_onb]
+set_load 0.032 [get_ports clamp_on]
+set_load 0.280 [get_ports byp_on]
+set_load 0.230 [get_ports lna_on]
+set_load 0.010 [get_ports {byp_drive bypass_b}]
+set_load 0.030 [get_ports ready]
+
 # port budgets
-set_input_delay $io_delay -clock gclk [get_ports {fc_cycles[*]}]
-set_output_delay $io_delay -clock gclk [get_ports {fast_charge seq_ready}]
+set_input_delay $io_delay -clock clk [get_ports {fc_cycles[*]}]
+set_output_delay $io_delay -clock clk [get_ports ready]
 
-# gclk_en goes back to the gate's latch, which closes at the next rise of clk.
-# The budget is the same fifth of a cycle as the other outputs'.
-set_output_delay $io_delay -clock gclk [get_ports gclk_en]
+# en and gain rise with no relation to clk. Only sync[0] takes a 1 at the first
+# edge after release, and every other flop keeps its reset value for two more
+# edges, so a recovery miss costs one cycle and nothing else. byp_rc is the
+# bypass RC's slow edge. We bound all three to every reset pin, the clock gate
+# and the outputs at a third of a cycle instead, and drop their hold and removal
+# checks.
+set async_inputs [get_ports {en gain byp_rc}]
+set_input_delay 0 -clock clk $async_inputs
+set_max_delay -ignore_clock_latency -from $async_inputs 10
+set_false_path -hold -from $async_inputs
 
-# en rises with no relation to gclk. Only sync[0] takes a 1 at the first edge
-# after release, and every other flop keeps its reset value for two more edges,
-# so a recovery miss costs one cycle and nothing else. We bound en to every reset
-# pin, to fast_charge and to gclk_en at a third of a cycle instead, and drop its
-# hold and removal checks.
-set_input_delay 0 -clock gclk [get_ports seq_en]
-set_max_delay -ignore_clock_latency -from [get_ports seq_en] 10
-set_false_path -hold -from [get_ports seq_en]
+# The switch controls are static levels to the analog block. They take the same
+# third of a cycle from the sequencer's flops.
+set analog_outputs [get_ports {bias_on bias_onb fc_on fc_onb clamp_on byp_on lna_on byp_drive bypass_b}]
+set_output_delay 0 -clock clk $analog_outputs
+set_max_delay -ignore_clock_latency -to $analog_outputs 10

@@ -1,4 +1,4 @@
-"""Slack and violation figures of the routed sequencer, from the reports of make flow."""
+"""Slack and violation figures of the routed control block, from the reports of make flow."""
 
 import argparse
 import json
@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 PLATFORM = "ihp-sg13g2"
-DESIGN = "golrin_seq"
+DESIGN = "golrin_ctrl"
 VARIANT = "base"
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
@@ -17,6 +17,11 @@ ANTENNA_METRIC = "detailedroute__antenna__violating__nets"
 
 # OpenSTA prints 1e30 for a corner with no timed path.
 SLACK_LIMIT_NS = 1e6
+
+# The clock gate's enable, timed by the gate's own Liberty check against clk
+GATE_ENDPOINT = "Endpoint: gate (rising clock gating-check end-point clocked by clk)"
+GATE_LAUNCH = "gate/GCLK (sg13g2_lgcp_1)"
+PATH_TYPES = {"max": "setup", "min": "hold"}
 
 
 class ReportError(Exception):
@@ -56,6 +61,29 @@ def read_corner_slack(path):
     if missing:
         raise ReportError(f"{path}: no slack for {', '.join(missing)}")
     return {check: min(slack[corner, check] for corner in CORNERS) for check in CHECKS}
+
+
+def read_clock_gate_check(path):
+    """Fails unless the gate's enable has a clock gating setup and hold check at each corner,
+    on paths launched by flops that the gate clocks."""
+    found = set()
+    for number, block in enumerate(read_text(path).split("Startpoint:")[1:], 1):
+        lines = [line.strip() for line in block.splitlines()]
+        fields = dict(line.split(": ", 1) for line in lines if line.startswith(("Path Type:", "Corner:")))
+        check = PATH_TYPES.get(fields.get("Path Type"))
+        corner = fields.get("Corner")
+        if check is None or corner not in CORNERS:
+            raise ReportError(f"{path}: path {number} has no corner or path type")
+        if GATE_ENDPOINT not in lines:
+            raise ReportError(f"{path}: path {number} does not end at the gate's clock gating check")
+        if not any(line.endswith(GATE_LAUNCH) for line in lines):
+            raise ReportError(f"{path}: path {number} is not launched through the clock gate")
+        found.add((corner, check))
+
+    missing = [f"{corner} {check}" for corner in CORNERS for check in CHECKS
+               if (corner, check) not in found]
+    if missing:
+        raise ReportError(f"{path}: no clock gating check for {', '.join(missing)}")
 
 
 def count_route_drc(path):
@@ -107,6 +135,7 @@ def flow_figures(work):
     logs = Path(work, "logs", PLATFORM, DESIGN, VARIANT)
 
     slack = read_corner_slack(reports / "6_corner_slack.rpt")
+    read_clock_gate_check(reports / "6_clock_gate.rpt")
     drc = count_route_drc(reports / "5_route_drc.rpt")
     metrics = read_route_metrics(logs / "5_2_route.json")
 

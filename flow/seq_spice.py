@@ -1,4 +1,4 @@
-"""Writes the routed sequencer's gate netlist as a SPICE subcircuit of kit cells."""
+"""Writes a routed block's gate netlist as a SPICE subcircuit of kit cells."""
 
 import argparse
 import re
@@ -8,6 +8,9 @@ from pathlib import Path
 
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 GLOBAL_NODES = {"0", "gnd", "vdd", "vss"}
+
+# Cells that the resizer or the clock tree would put on a net to buffer it
+BUFFER = re.compile(r"sg13g2_(buf|clkbuf|dlygate|dlyb)")
 
 TOKEN = re.compile(r"\s*(?:(\\\S+)|([A-Za-z_][A-Za-z0-9_$]*)|(\d+'[bBdDhHoO][0-9a-fA-FxXzZ_]+)|(\d+)|(\S))")
 
@@ -138,6 +141,8 @@ def read_instance(statement, path):
         pin = body[index + 1][1]
         if pin in pins:
             raise NetlistError(f"{path}: instance {name} names pin {pin} twice")
+        if ("symbol", ")") not in body[index + 3:]:
+            raise NetlistError(f"{path}: instance {name} pin {pin} is not closed")
         close = body.index(("symbol", ")"), index + 3)
         inside = body[index + 3:close]
         if not inside:
@@ -154,18 +159,22 @@ def read_instance(statement, path):
     return master, name, pins
 
 
-def read_spice_cells(path):
-    """Port order and device count of each subcircuit of the kit's cell netlist."""
-    cells = {}
-    current = None
-    lines = Path(path).read_text().splitlines()
+def spice_lines(path):
+    """Lines of a SPICE file with continuation lines joined."""
     joined = []
-    for line in lines:
+    for line in Path(path).read_text().splitlines():
         if line.startswith("+") and joined:
             joined[-1] += " " + line[1:]
         else:
             joined.append(line)
-    for line in joined:
+    return joined
+
+
+def read_spice_cells(path):
+    """Port order and device count of each subcircuit of the kit's cell netlist."""
+    cells = {}
+    current = None
+    for line in spice_lines(path):
         fields = line.split()
         if not fields or fields[0].startswith("*"):
             continue
@@ -203,20 +212,108 @@ def read_directions(path):
 
 def read_subckt_ports(path, name):
     """Ports of a named subcircuit in a SPICE file."""
-    for line in Path(path).read_text().splitlines():
+    for line in spice_lines(path):
         fields = line.split()
         if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1] == name:
             return fields[2:]
     raise NetlistError(f"{path}: no subcircuit {name}")
 
 
+def read_kept_cells(path, cells):
+    """Kit-cell instances of the one subcircuit in a SPICE file, as (instance, master, pins).
+
+    Other instances, such as the estimated wire loads, are not cells and are passed over."""
+    name = None
+    kept = []
+    for line in spice_lines(path):
+        fields = line.split("$")[0].split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            if name is not None:
+                raise NetlistError(f"{path}: more than one subcircuit")
+            name = fields[1]
+        elif keyword == ".ends":
+            continue
+        elif name is not None and keyword.startswith("x"):
+            words = [field for field in fields if "=" not in field]
+            master, nodes = words[-1], words[1:-1]
+            if master not in cells:
+                if master.startswith("sg13g2_"):
+                    raise NetlistError(f"{path}: {fields[0]} is {master}, which the kit has not")
+                continue
+            ports = cells[master]["ports"]
+            if len(nodes) != len(ports):
+                raise NetlistError(f"{path}: {fields[0]} has {len(nodes)} nodes for the "
+                                   f"{len(ports)} pins of {master}")
+            pins = dict(zip(ports, nodes))
+            for pin, supply in SUPPLIES.items():
+                node = pins.pop(pin, supply)
+                if node.lower() != supply:
+                    raise NetlistError(f"{path}: {fields[0]} has {pin} on {node}")
+            kept.append((fields[0], master, pins))
+    if name is None:
+        raise NetlistError(f"{path}: no subcircuit")
+    if not kept:
+        raise NetlistError(f"{path}: no kit cells in {name}")
+    return kept
+
+
+def check_kept(instances, port_bits, kept, directions):
+    """Fails unless every kept cell is in the routed block as drawn, with nothing buffering it.
+
+    A routed instance carries the schematic's name without its leading x. Every
+    schematic node must be exactly one routed net and the other way round, a node
+    named after a port of the block must be that port, and no buffer may hang on a
+    kept cell's output."""
+    routed = {name: (master, pins) for master, name, pins in instances}
+    nets = {}
+    nodes = {}
+    outputs = set()
+    for instance, master, pins in kept:
+        name = instance[1:]
+        if name not in routed:
+            raise NetlistError(f"{instance}: no instance {name} in the routed block")
+        routed_master, routed_pins = routed[name]
+        if routed_master != master:
+            raise NetlistError(f"{instance}: {name} is {routed_master} in the routed block, "
+                               f"not {master}")
+        for pin, node in pins.items():
+            net = routed_pins.get(pin)
+            if net is None:
+                raise NetlistError(f"{instance}: pin {pin} of {name} is open in the routed block")
+            if nets.setdefault(node, net) != net:
+                raise NetlistError(f"node {node} is split into {nets[node]} and {net} "
+                                   f"in the routed block")
+            if nodes.setdefault(net, node) != node:
+                raise NetlistError(f"nodes {nodes[net]} and {node} are one net, {net}, "
+                                   f"in the routed block")
+            if directions.get(master, {}).get(pin) == "output":
+                outputs.add(net)
+
+    for node, net in nets.items():
+        if node in port_bits and net != node:
+            raise NetlistError(f"port {node} is on net {net} in the routed block")
+
+    names = {instance[1:] for instance, master, pins in kept}
+    for master, name, pins in instances:
+        if name in names or not BUFFER.match(master):
+            continue
+        for pin, net in pins.items():
+            if net in outputs and directions.get(master, {}).get(pin) == "input":
+                raise NetlistError(f"{master} {name} buffers {net}, an output of a kept cell")
+
+
 def spice_name(name):
     return re.sub(r"[^A-Za-z0-9_]", "_", name)
 
 
-def write_subckt(netlist, cells, directions, ports, origin):
+def write_subckt(netlist, cells, directions, ports, origin, kept=None):
     """SPICE text of the routed module as a subcircuit with the given ports."""
     module, port_bits, instances = read_netlist(netlist)
+    if kept is not None:
+        check_kept(instances, port_bits, kept, directions)
 
     outer = [port for port in ports if port not in SUPPLIES.values()]
     if sorted(port_bits.values()) != sorted(outer):
@@ -269,7 +366,7 @@ def write_subckt(netlist, cells, directions, ports, origin):
                 raise NetlistError(f"{name}: input {pin} of {master} is open")
         lines.append(f"{instance} {' '.join(connections)} {master}")
 
-    text = [f"* {module}: generated by flow/seq_spice.py (make seq_spice) from {origin}, do not edit",
+    text = [f"* {module}: generated by flow/seq_spice.py (make ctrl_spice) from {origin}, do not edit",
             f"* Cells without devices, left out: "
             + (", ".join(f"{master} ({count})" for master, count in sorted(dropped.items()))
                or "none")]
@@ -286,14 +383,18 @@ def main(argv=None):
     parser.add_argument("models", help="the kit's Verilog models of its standard cells")
     parser.add_argument("--ports", required=True,
                         help="SPICE file whose subcircuit of the same name gives the port order")
+    parser.add_argument("--kept",
+                        help="SPICE file whose kit cells must be in the routed block unchanged")
     parser.add_argument("-o", "--output", required=True)
     args = parser.parse_args(argv)
 
     try:
         module = read_netlist(args.netlist)[0]
-        text = write_subckt(args.netlist, read_spice_cells(args.cells), read_directions(args.models),
+        cells = read_spice_cells(args.cells)
+        kept = read_kept_cells(args.kept, cells) if args.kept else None
+        text = write_subckt(args.netlist, cells, read_directions(args.models),
                             read_subckt_ports(args.ports, module),
-                            f"the routed block {Path(args.netlist).name}")
+                            f"the routed block {Path(args.netlist).name}", kept)
     except (NetlistError, OSError) as error:
         print(f"seq_spice: {error}", file=sys.stderr)
         return 1

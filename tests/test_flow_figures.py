@@ -17,8 +17,8 @@ from flow_figures import ReportError  # noqa: E402
 
 def work_tree(folder, slack=None, drc=None, metrics=None, antennas=""):
     """A flow folder laid out as make flow leaves it, from the flow cases by default."""
-    reports = folder / "reports" / "ihp-sg13g2" / "golrin_seq" / "base"
-    logs = folder / "logs" / "ihp-sg13g2" / "golrin_seq" / "base"
+    reports = folder / "reports" / "ihp-sg13g2" / "golrin_ctrl" / "base"
+    logs = folder / "logs" / "ihp-sg13g2" / "golrin_ctrl" / "base"
     reports.mkdir(parents=True)
     logs.mkdir(parents=True)
     if slack is None:
@@ -31,6 +31,7 @@ def work_tree(folder, slack=None, drc=None, metrics=None, antennas=""):
     else:
         (logs / "5_2_route.json").write_text(json.dumps(metrics))
     (reports / "drt_antennas.log").write_text(antennas)
+    shutil.copy(CASES / "clock_gate.rpt", reports / "6_clock_gate.rpt")
     return folder
 
 
@@ -99,6 +100,48 @@ def test_repeated_line_fails(tmp_path):
     report.write_text(slack_report(3.2843, 3.5645, 0.4496, 0.1531) + "fast hold 0.2\n")
     with pytest.raises(ReportError, match="second"):
         flow_figures.read_corner_slack(report)
+
+
+# clock gating check
+
+def clock_gate_blocks():
+    """The routed case's four paths, slow hold and setup then fast hold and setup."""
+    text = (CASES / "clock_gate.rpt").read_text()
+    return ["Startpoint:" + block for block in text.split("Startpoint:")[1:]]
+
+
+def test_routed_case_has_every_clock_gating_check():
+    flow_figures.read_clock_gate_check(CASES / "clock_gate.rpt")
+
+
+@pytest.mark.parametrize("dropped, missing", [(0, "slow hold"), (3, "fast setup")])
+def test_missing_clock_gating_check_fails(tmp_path, dropped, missing):
+    blocks = clock_gate_blocks()
+    del blocks[dropped]
+    report = tmp_path / "clock_gate.rpt"
+    report.write_text("".join(blocks))
+    with pytest.raises(ReportError, match=missing):
+        flow_figures.read_clock_gate_check(report)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("rising clock gating-check end-point", "rising edge-triggered flip-flop", "does not end"),
+    ("gate/GCLK (sg13g2_lgcp_1)", "clkbuf_0/X (sg13g2_buf_2)", "not launched"),
+    ("Corner: fast", "Corner: typical", "no corner"),
+    ("Path Type: min", "Path Type: minimum", "no corner or path type"),
+])
+def test_wrong_clock_gating_path_fails(tmp_path, old, new, message):
+    report = tmp_path / "clock_gate.rpt"
+    report.write_text((CASES / "clock_gate.rpt").read_text().replace(old, new))
+    with pytest.raises(ReportError, match=message):
+        flow_figures.read_clock_gate_check(report)
+
+
+def test_no_paths_found_fails(tmp_path):
+    report = tmp_path / "clock_gate.rpt"
+    report.write_text("No paths found.\nNo paths found.\n")
+    with pytest.raises(ReportError, match="no clock gating check"):
+        flow_figures.read_clock_gate_check(report)
 
 
 # routing violations
@@ -182,8 +225,15 @@ def test_antenna_report_against_metrics(tmp_path, antenna, listed):
 
 def test_missing_antenna_report_fails(tmp_path):
     work = work_tree(tmp_path)
-    (work / "reports" / "ihp-sg13g2" / "golrin_seq" / "base" / "drt_antennas.log").unlink()
+    (work / "reports" / "ihp-sg13g2" / "golrin_ctrl" / "base" / "drt_antennas.log").unlink()
     with pytest.raises(ReportError, match="drt_antennas.log"):
+        flow_figures.flow_figures(work)
+
+
+def test_missing_clock_gate_report_fails(tmp_path):
+    work = work_tree(tmp_path)
+    (work / "reports" / "ihp-sg13g2" / "golrin_ctrl" / "base" / "6_clock_gate.rpt").unlink()
+    with pytest.raises(ReportError, match="6_clock_gate.rpt"):
         flow_figures.flow_figures(work)
 
 
@@ -200,7 +250,7 @@ def test_command_prints_figures(tmp_path):
 
 def test_command_fails_on_missing_report_and_prints_no_figure(tmp_path):
     work = work_tree(tmp_path)
-    (work / "reports" / "ihp-sg13g2" / "golrin_seq" / "base" / "6_corner_slack.rpt").unlink()
+    (work / "reports" / "ihp-sg13g2" / "golrin_ctrl" / "base" / "6_corner_slack.rpt").unlink()
     result = subprocess.run([sys.executable, str(SCRIPT), str(work)], capture_output=True, text=True)
     assert result.returncode != 0
     assert result.stdout == ""

@@ -8,6 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "flow" / "seq_spice.py"
 PORTS = ROOT / "cells" / "golrin_seq_cosim.spice"
+CASES = ROOT / "tests" / "cases" / "flow"
 sys.path.insert(0, str(ROOT / "flow"))
 
 import seq_spice  # noqa: E402
@@ -125,6 +126,7 @@ def test_nothing_dropped_says_so(tmp_path, kit):
     (lambda text: text.replace(".D(net),", ".D(net),\n    .D(net5),"), "twice"),
     (lambda text: text.replace("(.A(seq_en),", "(seq_en,"), "by order"),
     (lambda text: text.replace("endmodule", ""), "no complete module"),
+    (lambda text: text.replace(".CLK(gclk));", ".CLK(gclk);"), "pin CLK is not closed"),
     (lambda text: text.replace(".A(\\sync[0] ),", ".A(\\sync[0] ),\n    .C(net5),"), "no pin C"),
 ])
 def test_broken_netlist_fails(tmp_path, kit, edit, message):
@@ -161,4 +163,136 @@ def test_command_fails_without_output(tmp_path, kit):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "sg13g2_nor2_7" in result.stderr
+    assert not output.exists()
+
+
+def test_ports_on_continuation_lines():
+    ports = seq_spice.read_subckt_ports(CASES / "ports_continued.spice", "block_case")
+    assert ports == ["vdd", "vss", "clk", "en", "gain", "bias_on", "lna_on"]
+
+
+# kept cells
+
+# A routed block around the cells of kept_drive.spice. The and2 that makes
+# seq_en drives a net that synthesis named after the sequencer's port.
+KEPT_ROUTED = r"""module block_case (bias_on,
+    clk,
+    en,
+    gain,
+    lna_on);
+ output bias_on;
+ input clk;
+ input en;
+ input gain;
+ output lna_on;
+
+ wire gclk;
+ wire gclk_en;
+ wire \seq.seq_en ;
+ wire q;
+
+ sg13g2_fill_2 FILLER_0_0 ();
+ sg13g2_lgcp_1 gate (.GATE(gclk_en),
+    .CLK(clk),
+    .GCLK(gclk));
+ sg13g2_and2_1 seq_en (.A(en),
+    .B(gain),
+    .X(\seq.seq_en ));
+ sg13g2_and2_1 bias_and (.A(en),
+    .B(gain),
+    .X(bias_on));
+ sg13g2_buf_4 lna_buf (.X(lna_on),
+    .A(bias_on));
+ sg13g2_dfrbpq_1 flop (.RESET_B(\seq.seq_en ),
+    .D(gclk_en),
+    .Q(q),
+    .CLK(gclk));
+ sg13g2_inv_1 _1_ (.A(q),
+    .Y(gclk_en));
+endmodule
+"""
+
+
+def check(tmp_path, kit, netlist):
+    cells, directions, _, _ = kit
+    path = tmp_path / "routed.v"
+    path.write_text(netlist)
+    module, port_bits, instances = seq_spice.read_netlist(path)
+    kept = seq_spice.read_kept_cells(CASES / "kept_drive.spice", cells)
+    seq_spice.check_kept(instances, port_bits, kept, directions)
+
+
+def test_kept_case_reads_cells_only(kit):
+    kept = seq_spice.read_kept_cells(CASES / "kept_drive.spice", kit[0])
+    assert [(instance, master) for instance, master, pins in kept] == [
+        ("xgate", "sg13g2_lgcp_1"), ("xseq_en", "sg13g2_and2_1"),
+        ("xbias_and", "sg13g2_and2_1"), ("xlna_buf", "sg13g2_buf_4")]
+    assert kept[0][2] == {"GCLK": "gclk", "CLK": "clk", "GATE": "gclk_en"}
+
+
+def test_kept_cells_as_drawn_pass(tmp_path, kit):
+    check(tmp_path, kit, KEPT_ROUTED)
+
+
+@pytest.mark.parametrize("edit, message", [
+    # resized
+    (lambda text: text.replace("sg13g2_buf_4 lna_buf", "sg13g2_buf_8 lna_buf"), "not sg13g2_buf_4"),
+    # renamed or removed
+    (lambda text: text.replace(" bias_and ", " _7_ "), "no instance bias_and"),
+    # buffer between a kept cell and its port
+    (lambda text: text.replace(".X(lna_on)", ".X(net9)").replace(
+        " wire q;", " wire q;\n wire net9;\n sg13g2_buf_2 output9 (.A(net9),\n    .X(lna_on));"),
+     "port lna_on is on net net9"),
+    # buffer on the gated clock to the flops
+    (lambda text: text.replace(".CLK(gclk));", ".CLK(clkbuf));").replace(
+        " wire q;", " wire q;\n wire clkbuf;\n sg13g2_buf_2 clkbuf_0 (.A(gclk),\n    .X(clkbuf));"),
+     "clkbuf_0 buffers gclk"),
+    # lna_buf fed from a copy of bias_on
+    (lambda text: text.replace(".A(bias_on));", ".A(net8));").replace(
+        " wire q;", " wire q;\n wire net8;\n sg13g2_buf_1 split8 (.A(bias_on),\n    .X(net8));"),
+     "bias_on is split"),
+    # two kept nodes shorted
+    (lambda text: text.replace(".GATE(gclk_en)", ".GATE(bias_on)"), "one net, bias_on"),
+    (lambda text: text.replace(".A(en),\n    .B(gain),\n    .X(bias_on)", ".A(en),\n    .X(bias_on)"),
+     "pin B of bias_and is open"),
+])
+def test_kept_cell_changed_fails(tmp_path, kit, edit, message):
+    with pytest.raises(NetlistError, match=message):
+        check(tmp_path, kit, edit(KEPT_ROUTED))
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("xlna_buf lna_on bias_on vdd", "xlna_buf lna_on vdd"), "3 nodes"),
+    (lambda text: text.replace("sg13g2_buf_4", "sg13g2_buf_5"), "which the kit has not"),
+    (lambda text: text.replace("bias_on en gain vdd vss", "bias_on en gain vss vdd"), "VDD on vss"),
+    (lambda text: text.replace(".subckt kept_drive", "* .subckt kept_drive"), "no subcircuit"),
+    (lambda text: text + ".subckt second a\n.ends second\n", "more than one subcircuit"),
+])
+def test_garbled_kept_file_fails(tmp_path, kit, edit, message):
+    path = tmp_path / "kept.spice"
+    path.write_text(edit((CASES / "kept_drive.spice").read_text()))
+    with pytest.raises(NetlistError, match=message):
+        seq_spice.read_kept_cells(path, kit[0])
+
+
+def test_command_checks_kept_cells(tmp_path, kit):
+    _, _, cells, models = kit
+    netlist = tmp_path / "block_case.v"
+    output = tmp_path / "block_case.spice"
+    command = [sys.executable, str(SCRIPT), str(netlist), str(cells), str(models),
+               "--ports", str(CASES / "ports_continued.spice"),
+               "--kept", str(CASES / "kept_drive.spice"), "-o", str(output)]
+
+    netlist.write_text(KEPT_ROUTED)
+    result = subprocess.run(command, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    lines = output.read_text().splitlines()
+    assert lines[2] == ".subckt block_case vdd vss clk en gain bias_on lna_on"
+    assert "xlna_buf lna_on bias_on vdd vss sg13g2_buf_4" in lines
+
+    output.unlink()
+    netlist.write_text(KEPT_ROUTED.replace("sg13g2_buf_4 lna_buf", "sg13g2_buf_2 lna_buf"))
+    result = subprocess.run(command, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "not sg13g2_buf_4" in result.stderr
     assert not output.exists()
