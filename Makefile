@@ -7,12 +7,12 @@ COSIM    := $(BUILD)/cosim
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES  := rf bypass stab wake mode pd function p1db ip3 model seq flow rules rules_analog
 
-.PHONY: all cosim gds rules plot venv table test clean datasheet datasheet-table bypass-sweep
+.PHONY: all cosim gds macro rules plot venv table test clean datasheet datasheet-table bypass-sweep
 
 # The post scripts run as python3, so the venv comes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-all: cosim gds ctrl_spice
+all: cosim gds ctrl_spice macro
 
 venv: $(VENV)/installed
 
@@ -39,18 +39,20 @@ $(BUILD)/gds/golrin_analog.gds: layout/golrin_analog.py $(BUILD)/gds/golrin_core
 	python3 layout/golrin_analog.py $@
 
 # layout pictures for the documents
-plot: gds
+plot: gds macro
 	python3 layout/plot_layout.py $(BUILD)/gds/golrin_core.gds doc/golrin_core_layout.png
 	python3 layout/plot_layout.py $(BUILD)/gds/golrin_analog.gds doc/golrin_analog_layout.png
+	python3 layout/plot_layout.py $(MACRO_GDS) doc/golrin_macro_layout.png
 
 # LU.b and the wide-line spaces on the core, as the rules bench of signoff/golrin.toml runs them,
 # and on the analog block
-rules: gds
+rules: gds macro
 	python3 layout/rules.py $(BUILD)/gds/golrin_core.gds --cell golrin_core --max-tie-um 20 --min-margin-um 0
 	python3 layout/rules.py $(BUILD)/gds/golrin_analog.gds --cell golrin_analog --max-tie-um 20 --min-margin-um 0
+	python3 layout/rules.py $(MACRO_GDS) --cell golrin_macro --max-tie-um 20 --min-margin-um 0
 
 # every bench at typical, then the table of rows
-table: venv cosim gds ctrl_spice
+table: venv cosim gds ctrl_spice macro
 	signoff sim signoff/golrin.toml $(BENCHES) --corner tt --out $(BUILD)/table
 	cat $(BUILD)/table/spec/table.md
 
@@ -59,7 +61,7 @@ table: venv cosim gds ctrl_spice
 # others finish in its shadow.
 TEST_LOGS := $(BUILD)/test
 
-test: venv cosim gds ctrl_spice
+test: venv cosim gds ctrl_spice macro
 	@start=$$(date +%s); status=0; pids=""; \
 	rm -rf $(TEST_LOGS); mkdir -p $(TEST_LOGS); \
 	for config in $(CONFIGS); do \
@@ -129,6 +131,25 @@ $(FLOW_WORK)/golrin_ctrl.spice: $(FLOW_WORK)/flow.done flow/write_netlist.tcl fl
 	    $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v \
 	    --ports cells/golrin_ctrl.spice --kept cells/golrin_drive.spice -o $@
 
+# the hard macro: golrin_analog and the routed golrin_ctrl joined, and its LEF abstract by Magic
+MACRO_GDS := $(BUILD)/gds/golrin_macro.gds
+MACRO_LEF := $(BUILD)/lef/golrin_macro.lef
+MAGIC_RC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+macro: $(MACRO_GDS) $(MACRO_LEF)
+
+$(MACRO_GDS): layout/golrin_macro.py $(BUILD)/gds/golrin_analog.gds $(FLOW_WORK)/flow.done | venv
+	python3 layout/golrin_macro.py $(BUILD)/gds/golrin_analog.gds $(FLOW_RESULTS)/6_final.gds $@
+
+# Magic goes on after a failed command in its script, so its log is read for errors.
+$(MACRO_LEF): layout/golrin_lef.tcl $(MACRO_GDS)
+	mkdir -p $(dir $@)
+	rm -f $@
+	LEF_GDS=$(MACRO_GDS) LEF_OUT=$@ magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/golrin_lef.tcl \
+	    > $(BUILD)/lef/magic.log 2>&1 </dev/null || { tail -20 $(BUILD)/lef/magic.log; exit 1; }
+	if grep -E "^Error|rror while|invalid command|not found|No port|No such|couldn.t" $(BUILD)/lef/magic.log; then rm -f $@; exit 1; fi
+	test -s $@
+
 # Datasheet curves from the stab and model benches at the four corners, the stab bench
 # again in bypass, and the wake bench at tt, then its row table from the last make test.
 # signoff sim exits 1 when a row misses, and the curves are still drawn.
@@ -142,10 +163,11 @@ datasheet: venv cosim gds
 	-signoff sim signoff/golrin.toml wake --corner tt --at fc_code=3 --out $(DATASHEET_RUNS)/wake -j $(DATASHEET_JOBS)
 	python3 doc/datasheet.py curves $(DATASHEET_RUNS) doc
 
-datasheet-table:
+datasheet-table: macro
 	python3 doc/datasheet.py table $(BUILD)/signoff/golrin/spec/values.csv \
-	    $(BUILD)/signoff/golrin_analog/spec/values.csv $(BUILD)/signoff/golrin_core/spec/values.csv \
-	    doc/datasheet_rows.rst
+	    $(BUILD)/signoff/golrin_macro/spec/values.csv $(BUILD)/signoff/golrin_analog/spec/values.csv \
+	    $(BUILD)/signoff/golrin_core/spec/values.csv doc/datasheet_rows.rst
+	python3 doc/datasheet.py pins $(MACRO_LEF) doc/datasheet_pins.rst
 
 # Bypass topologies at tt and slow_hot on the schematic: the built path from Q1's base
 # against a switched attenuator ahead of C1. signoff sim exits 1 when a row misses.

@@ -1,5 +1,6 @@
 * golrin bypass: S-parameters and noise figure in bypass, beside a macro in high gain for the step
 .include ../cells/golrin.spice
+.include ../cells/golrin_ctrl.spice
 .include ../cells/golrin_seq_released.spice
 .include iref.spice
 

@@ -1,5 +1,6 @@
 * golrin function: enable, ready, then a -40 dBm tone at 2.44 GHz, sequencer in d_cosim
 .include ../cells/golrin.spice
+.include ../cells/golrin_ctrl.spice
 .include ../cells/golrin_seq_cosim.spice
 .include iref.spice
 

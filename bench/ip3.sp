@@ -1,5 +1,6 @@
 * golrin ip3: two tones at 2.43 and 2.45 GHz, third-order intercept
 .include ../cells/golrin.spice
+.include ../cells/golrin_ctrl.spice
 * The released sequencer holds the bias on from the start, so no level waits for a wake-up.
 .include ../cells/golrin_seq_released.spice
 .include iref.spice

@@ -1,5 +1,6 @@
 * golrin gain changes with en high: high gain to bypass and back, and 5 ns pulses of gain, sequencer in d_cosim
 .include ../cells/golrin.spice
+.include ../cells/golrin_ctrl.spice
 .include ../cells/golrin_seq_cosim.spice
 .include iref.spice
 
@@ -82,12 +83,12 @@ xdut vdd 0 rfin rfout ibias en gain clk code3 code2 code1 code0 ready golrin
 xready_load ready_soc ready vdd_bench 0 sg13g2_buf_1
 
 .control
-save v(en) v(gain) v(ready) v(source) v(rfout) v(xdut.gclk) v(xdut.base) i(vsupply) i(vibias)
+save v(en) v(gain) v(ready) v(source) v(rfout) v(xdut.xmacro.xctrl.gclk) v(xdut.base) i(vsupply) i(vibias)
 tran 500p $&t_run_end
 let gain_pulse = 0*time + pulse_kind
 set wr_singlescale
 set wr_vecnames
-wrdata mode.txt v(en) v(gain) v(ready) v(source) v(rfout) v(xdut.gclk) v(xdut.base) i(vsupply)
+wrdata mode.txt v(en) v(gain) v(ready) v(source) v(rfout) v(xdut.xmacro.xctrl.gclk) v(xdut.base) i(vsupply)
 + i(vibias) gain_pulse
 .endc
 

@@ -10,7 +10,7 @@ from measure import (MeasureError, fail, first_crossing, print_figure, read_tabl
                      tone_phasor)
 
 FILE = "mode.txt"
-COLUMNS = ["time", "v(en)", "v(gain)", "v(ready)", "v(source)", "v(rfout)", "v(xdut.gclk)",
+COLUMNS = ["time", "v(en)", "v(gain)", "v(ready)", "v(source)", "v(rfout)", "v(xdut.xmacro.xctrl.gclk)",
            "v(xdut.base)", "i(vsupply)", "i(vibias)", "gain_pulse"]
 FREQUENCY = 2.44e9
 SETTLED_DB = 0.5
@@ -226,7 +226,7 @@ def main(argv):
 
     # gated clock edges while ready is high in high gain
     quiet = (table["v(ready)"] > half) & (table["v(gain)"] > half)
-    print_figure("gclk_edges_ready", count_rising(time, table["v(xdut.gclk)"], half, quiet))
+    print_figure("gclk_edges_ready", count_rising(time, table["v(xdut.xmacro.xctrl.gclk)"], half, quiet))
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 * golrin p1db: 2.44 GHz gain against available input power
 .include ../cells/golrin.spice
+.include ../cells/golrin_ctrl.spice
 * The released sequencer holds the bias on from the start, so no power level waits for a wake-up.
 .include ../cells/golrin_seq_released.spice
 .include iref.spice

@@ -1,15 +1,15 @@
-* golrin power-down current with clk running, routed sequencer as kit cells
+* golrin power-down current with clk running, the routed logic block as kit cells
 .include ../cells/golrin.spice
-.include ../build/flow/golrin_seq.spice
+.include ../build/flow/golrin_ctrl.spice
 .include iref.spice
 
 * KLU runs this transient about a third faster than Sparse. It breaks .noise, so the AC
 * benches keep the default.
 .options klu
 
-* The routed sequencer's cells are transistors, so its leakage counts here with
-* that of the clock gate, drivers and analog core. Its flops start unknown and
-* take their reset when en falls.
+* The routed logic block is transistors, so the leakage of every routed cell and the
+* clock tree ahead of the gate count here with the analog block's. Its flops start
+* unknown and take their reset when en falls.
 .param period=31.25n
 .param clk_start=5n
 .param en_fall=400n

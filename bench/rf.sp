@@ -1,5 +1,6 @@
 * golrin rf: S-parameters 2.3 to 2.6 GHz and noise figure at 2.44 GHz
 .include ../cells/golrin.spice
+.include ../cells/golrin_ctrl.spice
 .include ../cells/golrin_seq_released.spice
 .include iref.spice
 

@@ -1,5 +1,6 @@
 * golrin stab: S-parameters 0.1 to 20 GHz for the stability factor
 .include ../cells/golrin.spice
+.include ../cells/golrin_ctrl.spice
 .include ../cells/golrin_seq_released.spice
 .include iref.spice
 

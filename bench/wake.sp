@@ -1,5 +1,6 @@
 * golrin wake-up from power-down or from bypass, sequencer in d_cosim
 .include ../cells/golrin.spice
+.include ../cells/golrin_ctrl.spice
 .include ../cells/golrin_seq_cosim.spice
 .include iref.spice
 
@@ -71,7 +72,7 @@ xdut vdd 0 rfin rfout ibias en gain clk code3 code2 code1 code0 ready golrin
 xready_load ready_soc ready vdd_bench 0 sg13g2_buf_1
 
 .control
-save v(en) v(gain) v(xdut.gclk) v(ref_en) v(ready) v(xdut.base) v(xdut.fc_on) v(ibias) v(ref_out) v(vdd_bench)
+save v(en) v(gain) v(xdut.xmacro.xctrl.gclk) v(ref_en) v(ready) v(xdut.base) v(xdut.xmacro.fc_on) v(ibias) v(ref_out) v(vdd_bench)
 + i(vsupply) i(vibias) l.xdut.xl3.l1#branch
 tran 1n 1.5u
 
@@ -92,7 +93,7 @@ if t_gain_pin > t_en_pin
 end
 let t_search = t_en + 2n
 meas tran t_ready when v(ready)=half rise=1 from=$&t_search
-meas tran t_release when v(xdut.fc_on)=half fall=1
+meas tran t_release when v(xdut.xmacro.fc_on)=half fall=1
 let ready_ns = (t_ready - t_en)*1e9
 let release_ns = (t_release - t_en)*1e9
 echo "ready_ns = $&ready_ns"
@@ -178,7 +179,7 @@ echo "ibias_ns = $&ibias_ns"
 
 * gated clock edges from ready to the end of the run
 let n_last = length(time) - 1
-let gclk_high = v(xdut.gclk) gt half
+let gclk_high = v(xdut.xmacro.xctrl.gclk) gt half
 let gclk_rise = (gclk_high[1,n_last] - gclk_high[0,n_last - 1]) gt 0.5
 let after_ready = time[1,n_last] gt t_ready
 let gclk_edges_after_ready = mean(gclk_rise*after_ready)*n_last

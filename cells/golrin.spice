@@ -1,13 +1,9 @@
 * golrin: 2.4 GHz LNA macro, top level with its three coils
-.include golrin_analog.spice
-.include golrin_drive.spice
+.include golrin_macro.spice
 
 .subckt golrin vdd vss rfin rfout ibias en gain clk fc_cycles3 fc_cycles2 fc_cycles1 fc_cycles0 ready
-xanalog vdd vss rfin rfout ibias tap base emit drain bias_on bias_onb fc_on fc_onb clamp_on
-+ byp_on lna_on byp_drive byp_rc bypass_b golrin_analog
-xdrive vdd vss clk en gain fast_charge seq_ready gclk_en gclk seq_en bias_on bias_onb fc_on fc_onb
-+ clamp_on byp_on lna_on byp_drive byp_rc bypass_b ready golrin_drive
-xseq vdd vss gclk seq_en fc_cycles3 fc_cycles2 fc_cycles1 fc_cycles0 fast_charge seq_ready gclk_en golrin_seq
+xmacro vdd vss rfin rfout ibias tap base emit drain en gain clk fc_cycles3 fc_cycles2 fc_cycles1
++ fc_cycles0 ready golrin_macro
 
 * coils outside the macro, at its pins
 * L2 and L3 are set on golrin_analog's extraction. From 0.34 nH and 1.2 nH, the worst S21 rose

@@ -587,9 +587,10 @@ bypass and the bypass ready's RC into one drawn block, golrin_analog, and
 moves the three coils to the top level at its pins tap, base, emit and
 drain. One fresh reviewer read the specification, that section of the
 plan and the built design, and worked its cases by reading and by hand.
-Its findings follow in our terms. golrin_analog is now drawn, and every
-row of ``signoff/golrin.toml`` runs on its extraction with wire resistance
-and capacitance. The routed logic block and golrin_macro come next.
+Its findings follow in our terms. golrin_analog is drawn, and every row
+of ``signoff/golrin.toml`` runs on its extraction with wire resistance and
+capacitance. The routed logic block and golrin_macro follow in the next
+section.
 
 .. list-table::
    :header-rows: 1
@@ -632,10 +633,9 @@ and capacitance. The routed logic block and golrin_macro come next.
      - The flow and pd rows judge the standalone sequencer, which is not
        the logic block that will ship.
      - medium
-     - Open. It belongs to golrin_ctrl, the routed drive and sequencer,
-       which is the next step of the drawing and stands in
-       ``signoff/pending``.
-     - Not covered yet.
+     - Closed by golrin_ctrl, the routed drive and sequencer (next
+       section).
+     - See the next section.
    * - W4
      - The extraction and the extra runs push CI towards 30 minutes.
      - medium
@@ -654,3 +654,57 @@ and capacitance. The routed logic block and golrin_macro come next.
        wide-line margin is 0.05 um.
      - ``latchup_tie_distance_analog`` and ``wide_line_space_analog``
        (CI).
+
+The whole macro drawn
+---------------------
+
+The routed logic block and the hard macro close the plan's drawing, and with
+them the findings that were left open above. golrin_ctrl is the drive's
+kit cells, kept as instanced, and the synthesised sequencer, routed as one
+block by the stock flow. golrin_macro places golrin_analog and golrin_ctrl
+and joins them, and it is signed off on its own in
+``signoff/golrin_macro.toml``. The floorplan is the plan's, with golrin_ctrl
+under golrin_analog's control pins. At 280 um by 332.13 um the macro is
+larger than the plan's estimate of about 270 um square, because golrin_ctrl
+sits below golrin_analog rather than beside it and leaves the south-east
+corner empty. No part of the architecture changed, so no new review was
+held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W3
+     - The flow and pd rows judged the standalone sequencer, and a clock
+       tree in front of the gate would toggle in power-down unseen.
+     - medium
+     - Closed. golrin_ctrl has its own SDC, with the clock created on clk
+       and the gate's enable timed as a clock-gating check, and the drive
+       cells and their nets are dont-touch. The flow bench reads golrin_ctrl's
+       run, the pd bench runs its routed netlist as kit cells, and
+       golrin_macro's LVS matches its layout against that same netlist. CTS
+       leaves the gated clock alone, so clk reaches only the gate's input
+       in power-down. pd_current at fast_hot is 0.93 uA with golrin_ctrl,
+       against 1.01 uA with the standalone sequencer beside the drive's
+       schematic and its estimated wire loads (``signoff sim
+       signoff/golrin.toml pd --corner fast_hot``).
+     - ``flow_setup``, ``flow_hold``, ``flow_violations`` and
+       ``pd_current`` on golrin_ctrl, and golrin_macro's LVS (CI).
+   * - W4
+     - The macro's function run on its whole extraction pushes CI towards
+       30 minutes.
+     - medium
+     - FUNCTION_TIME
+     - CI wall time line.
+   * - W5
+     - The rule script did not measure the logic or the joins of the macro.
+     - low
+     - The rules bench runs on golrin_macro's GDS as well, with two rows of
+       its own. LU.b is 17.6 um (in golrin_analog, as before) and the least
+       wide-line margin 0 um, in the logic's standard cells.
+     - ``latchup_tie_distance_macro`` and ``wide_line_space_macro`` (CI).

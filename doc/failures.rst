@@ -545,3 +545,41 @@ Fix
    Via1 a cell, at most 0.006 dB of NF, and Q1's current 0.5% lower than
    extracted (core bench at tt on copies of the extracted core with those
    resistors added).
+
+The logic's drive cells lost their supplies and stopped the clock tree
+----------------------------------------------------------------------
+
+What failed
+   In the first runs of golrin_ctrl through the flow, the drive cells that
+   the floorplan step marks dont-touch came out with VDD and VSS open, and
+   clock tree synthesis then stopped with an error on the gated clock.
+
+Cause
+   The flow's global connection passes over a dont-touch instance, and the
+   marks were set before it ran. The gated clock's net is a drive cell's
+   output, so it is dont-touch too, and CTS refuses such a net rather than
+   leave it alone.
+
+Fix
+   ``flow/footprint.tcl`` joins the supplies before it marks the drive
+   cells, and ``flow/cts.tcl`` keeps gclk out of the tree, so the clock gate
+   drives the eight flops directly as the drive schematic has it. The
+   routed netlist's check (``flow/seq_spice.py --kept``) fails if a drive
+   cell is missing, retyped or buffered.
+
+The first macro joined ibias to a control line
+----------------------------------------------
+
+What failed
+   The first LVS of golrin_macro found a control net's gates and drains on
+   the ibias port, and left clamp_on and bias_on unmatched.
+
+Cause
+   ibias ran west through the channel between golrin_analog and the logic
+   on a Metal3 track 1 um high, which overlapped the next track up, the
+   one of the first control net.
+
+Fix
+   ibias's track in ``layout/golrin_macro.py`` is 0.6 um high and the
+   control tracks start above it at the same 0.8 um pitch as each other.
+   LVS then matched (``signoff extract`` on golrin_macro).

@@ -63,6 +63,7 @@ SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
 
 # Netlist names
 TOP = "golrin"
+MACRO = "golrin_macro"
 ANALOG = "golrin_analog"
 COIL_PINS = ("tap", "base", "emit", "drain")
 ANALOG_PINS = ("vdd", "vss", "rfin", "rfout", "ibias", *COIL_PINS)
@@ -179,25 +180,37 @@ class Coil:
         return f"{self.name} {' '.join(nets.get(pin, pin) for pin in self.pins)} golrin_coil l={self.inductance:.12g}"
 
 
+def single_instance(body, cell, parent):
+    lines = [line for line in body if line[0].lower() == "x" and element_nodes(line)[1] == cell]
+    if len(lines) != 1:
+        raise ValueError(f"{parent} holds {len(lines)} instances of {cell}, not one")
+    return element_nodes(lines[0])[0]
+
+
 def top_coils(top, analog_ports):
     """L1, L2 and L3 of the top level, their ends named as golrin_analog's pins.
 
-    Each must be a golrin_coil between the nets that COILS gives, and carry its own l.
+    top holds the top level and golrin_macro. Each coil must be a golrin_coil between the nets that
+    COILS gives, traced through golrin_macro to golrin_analog, and carry its own l.
     """
     ports, body = subcircuit(top, TOP)
     for supply in ("vdd", "vss"):
         if supply not in ports:
             raise ValueError(f"{TOP} has no port {supply}")
-    analog = [line for line in body if line[0].lower() == "x" and element_nodes(line)[1] == ANALOG]
-    if len(analog) != 1:
-        raise ValueError(f"{TOP} holds {len(analog)} instances of {ANALOG}, not one")
-    nodes = element_nodes(analog[0])[0]
-    if len(nodes) != len(analog_ports):
-        raise ValueError(f"{ANALOG} has {len(analog_ports)} ports, and {TOP} joins {len(nodes)} nets to it")
+    macro_ports, macro_body = subcircuit(top, MACRO)
+    macro_nodes = single_instance(body, MACRO, TOP)
+    if len(macro_nodes) != len(macro_ports):
+        raise ValueError(f"{MACRO} has {len(macro_ports)} ports, and {TOP} joins {len(macro_nodes)} nets to it")
+    analog_nodes = single_instance(macro_body, ANALOG, MACRO)
+    if len(analog_nodes) != len(analog_ports):
+        raise ValueError(f"{ANALOG} has {len(analog_ports)} ports, and {MACRO} joins {len(analog_nodes)} nets to it")
+
+    # coil pins of golrin_analog, as nets of the macro and then of the top level
+    analog_pin = {net: port for port, net in zip(analog_ports, analog_nodes) if port in COIL_PINS}
     pin_of = {"vdd": "vdd", "vss": "vss"}
-    for port, net in zip(analog_ports, nodes):
-        if port in COIL_PINS:
-            pin_of[net] = port
+    for port, net in zip(macro_ports, macro_nodes):
+        if port in analog_pin:
+            pin_of[net] = analog_pin[port]
 
     coils = {}
     for name, expected in COILS.items():
@@ -270,6 +283,11 @@ def cell_file(name, drop_includes=False):
         # The netlist holds the extracted core, which the top's own includes would replace.
         lines = [line for line in lines if not line.lstrip().lower().startswith(".include")]
     return "\n".join(lines)
+
+
+def top_level():
+    """The top level and golrin_macro, the two levels between the bench and golrin_analog."""
+    return "\n".join([cell_file("golrin.spice"), cell_file("golrin_macro.spice")])
 
 
 # Decks
@@ -437,6 +455,8 @@ def coil_deck(header, netlist_path, coil):
 def macro_deck(header, netlist_path, netlist, sources, gain="gain_high", prefix="macro"):
     body = "\n".join([
         cell_file("golrin.spice", drop_includes=True),
+        cell_file("golrin_macro.spice", drop_includes=True),
+        cell_file("golrin_ctrl.spice", drop_includes=True),
         BIAS,
         f"xdut vdd 0 rfin rfout ibias en {gain} clk fc_cycles3 fc_cycles2 fc_cycles1 fc_cycles0 ready golrin",
         "xready_load ready_buffered ready vdd 0 sg13g2_inv_1",
@@ -673,7 +693,7 @@ def main(argv):
         raise BenchError("the run folder, header or netlist from signoff is missing")
     temperature = corner_kelvin()
     netlist = netlist_path.read_text()
-    coils = top_coils(cell_file("golrin.spice"), ports_of(netlist, ANALOG))
+    coils = top_coils(top_level(), ports_of(netlist, ANALOG))
     sources = [SOURCE] + CURVE_SOURCES
 
     decks = {

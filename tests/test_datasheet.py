@@ -120,7 +120,8 @@ def test_every_row_of_the_macro_is_in_its_table_with_its_source(tmp_path):
     assert lines["latchup_tie_distance"][6] == "core GDS, rule script"
     assert lines["gain_ready_time"][4] == "330"
     assert lines["bypass_ready_hold"][4] == "12"
-    assert lines["pd_current"][6].startswith("extracted golrin_analog, routed sequencer")
+    assert lines["pd_current"][6] == "extracted golrin_analog, routed golrin_ctrl as cells"
+    assert lines["latchup_tie_distance_macro"][6] == "golrin_macro GDS, rule script"
     assert lines["model_nf_bypass"][6] == "model against extracted golrin_analog"
     assert lines["s21_bypass"][6] == "extracted golrin_analog, drive schematic"
 
@@ -203,8 +204,10 @@ def test_pin_edges_and_positions():
     assert datasheet.pin_edge((60.0, 0.0, 60.4, 1.0), size) == pytest.approx(("south", 60.2))
     assert datasheet.pin_edge((5.0, 44.0, 95.0, 50.0), size) == ("north", 50.0)
     assert datasheet.pin_edge((40.0, 20.0, 50.0, 30.0), size) == ("inside", None)
-    # a shape across the whole height touches two edges and is no edge pin
-    assert datasheet.pin_edge((0.0, 0.0, 4.0, 50.0), size) == ("inside", None)
+    assert datasheet.pin_edge((0.0, 40.0, 100.0, 44.0), size) == ("west to east", 42.0)
+    assert datasheet.pin_edge((70.0, 0.0, 72.0, 50.0), size) == ("south to north", 71.0)
+    # a shape in a corner touches two edges and is no edge pin
+    assert datasheet.pin_edge((0.0, 0.0, 4.0, 4.0), size) == ("inside", None)
 
 
 def test_pin_lines_run_round_the_edges_in_order():

@@ -59,7 +59,7 @@ def trace(ready_bypass=110e-9, ready_back=RISE + 300e-9, overshoot=1.0, bypass_g
     if clock_quiet:
         clock = clock * (ready < VDD / 2)
     return with_bias({"time": time, "v(en)": step(time, 5e-9), "v(gain)": gain_pin, "v(ready)": ready,
-                      "v(source)": source, "v(rfout)": output, "v(xdut.gclk)": clock})
+                      "v(source)": source, "v(rfout)": output, "v(xdut.xmacro.xctrl.gclk)": clock})
 
 
 def run_post(folder, columns=None, vdd=VDD):
@@ -184,7 +184,7 @@ def low_pulse_trace(ready_back=PULSE_RISE + 300e-9, ready_fall=PULSE_FALL + 0.5e
     ready = pulse_ready(time, ready_back, ready_fall, glitch)
     return {"time": time, "v(en)": step(time, 35e-9), "v(gain)": gain_pin, "v(ready)": ready,
             "v(source)": np.zeros_like(time), "v(rfout)": np.zeros_like(time),
-            "v(xdut.gclk)": np.zeros_like(time), "v(xdut.base)": base,
+            "v(xdut.xmacro.xctrl.gclk)": np.zeros_like(time), "v(xdut.base)": base,
             "i(vsupply)": -vdd_current, "i(vibias)": np.full_like(time, IBIAS_CURRENT),
             "gain_pulse": np.ones_like(time)}
 
@@ -305,7 +305,7 @@ def high_pulse_trace(ready_bypass=HIGH_FALL + 10e-9, ready_fall=HIGH_RISE + 0.3e
              - step(time, ready_fall) + step(time, ready_bypass))
     return with_bias({"time": time, "v(en)": step(time, 5e-9), "v(gain)": gain_pin,
                       "v(ready)": np.clip(ready, 0, VDD), "v(source)": source, "v(rfout)": gain * source / 2,
-                      "v(xdut.gclk)": np.zeros_like(time)}, pulse=2)
+                      "v(xdut.xmacro.xctrl.gclk)": np.zeros_like(time)}, pulse=2)
 
 
 HIGH_PULSE_FIGURES = {"ready_fall_ns", "bypass_ready_ns", "bypass_settle_ns", "bypass_ready_err_db",

@@ -511,7 +511,7 @@ def test_coils_of_a_known_top():
 
 def test_coils_of_the_design():
     analog = model_bench.ports_of(cells_netlist("golrin_analog.spice"), "golrin_analog")
-    coils = model_bench.top_coils(cells_netlist("golrin.spice"), analog)
+    coils = model_bench.top_coils(cells_netlist("golrin.spice", "golrin_macro.spice"), analog)
     assert {name: set(coil.pins) for name, coil in coils.items()} == \
         {"xl1": {"tap", "base"}, "xl2": {"emit", "vss"}, "xl3": {"vdd", "drain"}}
     assert all(coil.inductance > 0 for coil in coils.values())
@@ -531,8 +531,16 @@ def test_coils_of_the_design():
     ("l=2.7n", ""),
     ("l=2.7n", "l=2.7n q=10"),
     ("l=2.7n", "l=2.7n l=2.7n"),
-    ("+ pin_emit pin_drain bias_on golrin_analog", "+ pin_emit pin_drain golrin_analog"),
+    ("+ macro_emit macro_drain bias_on golrin_analog", "+ macro_emit macro_drain golrin_analog"),
+    ("+ macro_emit macro_drain bias_on", "+ macro_drain macro_emit bias_on"),
     ("xanalog", "*xanalog"),
+    ("xanalog", "xanalog2 vdd vss rfin rfout ibias macro_tap macro_base macro_emit macro_drain bias_on "
+                "golrin_analog\nxanalog"),
+    ("+ pin_emit pin_drain en golrin_macro", "+ pin_emit pin_drain golrin_macro"),
+    ("+ pin_emit pin_drain en", "+ pin_drain pin_emit en"),
+    ("xmacro", "*xmacro"),
+    (".ends golrin_macro\n", ""),
+    (".subckt golrin_macro", ".subckt golrin_block"),
     (".subckt golrin vdd", ".subckt golrin_top vdd"),
     (".subckt golrin vdd vss", ".subckt golrin vdd ground"),
     (".ends golrin\n", ""),
@@ -570,7 +578,7 @@ def test_block_joins_the_drive_by_pin_name():
     # The block runs wire the drive to golrin_analog by pin name, not as the top level does,
     # so a join swapped at the top shows as a model error.
     netlist = cells_netlist("golrin_analog.spice", "golrin_drive.spice")
-    coils = model_bench.top_coils(cells_netlist("golrin.spice"), model_bench.ports_of(netlist, "golrin_analog"))
+    coils = model_bench.top_coils(model_bench.top_level(), model_bench.ports_of(netlist, "golrin_analog"))
     lines = model_bench.block_lines(netlist, coils)
     analog = next(line for line in lines if line.startswith("xanalog "))
     drive = next(line for line in lines if line.startswith("xdrive "))
@@ -630,3 +638,6 @@ def test_top_drops_its_includes():
     text = model_bench.cell_file("golrin.spice", drop_includes=True)
     assert ".include" not in text.lower()
     assert ".subckt golrin " in text
+    text = model_bench.cell_file("golrin_macro.spice", drop_includes=True)
+    assert ".include" not in text.lower()
+    assert ".subckt golrin_macro " in text

@@ -2,7 +2,7 @@
 
 Golrin is a 2.4 GHz low-noise amplifier hard macro for the receive path of a low-power radio SoC on IHP SG13G2. It takes the antenna signal from a 50 Ω source and amplifies it by about 16 dB into a 50 Ω port. The noise figure at 2.44 GHz stays under 3.5 dB over 1.14 to 1.26 V and −40 to 85 °C. The radio duty-cycles its receiver, so the macro powers down while `en` is low, wakes in under 400 ns and then asserts `ready`. For strong signals the SoC can pull the static pin `gain` low. The amplifier is then biased off and a switch path carries the signal to the output at about −3 dB, with its input 1 dB compression point near +10 dBm at typical.
 
-The signal path is a common-emitter npn13G2 stage (Q1) with inductive emitter degeneration and an sg13_lv NMOS cascode (M1). Its tuned load drives the 50 Ω port from a cap_cmim tap through an output switch (S4). Q1 is biased by a diode-connected npn13G2 mirror (Qb) that the SoC's reference current feeds through an rppd filter. At wake-up a small sequencer shorts the filter resistors for a few clock cycles, so the bias settles well inside the wake-up time, and then stops its own clock. In bypass, S1 and S2 join Q1's base to rfout, S4 opens the tuned load from rfout, and C1 and L1 match the source into the path. The three coils (L1, L2 and L3, lumped models with Q 10) sit outside the macro on its pins `tap`, `base`, `emit` and `drain`, and everything else in the analog path is drawn as one block, golrin_analog.
+The signal path is a common-emitter npn13G2 stage (Q1) with inductive emitter degeneration and an sg13_lv NMOS cascode (M1). Its tuned load drives the 50 Ω port from a cap_cmim tap through an output switch (S4). Q1 is biased by a diode-connected npn13G2 mirror (Qb) that the SoC's reference current feeds through an rppd filter. At wake-up a small sequencer shorts the filter resistors for a few clock cycles, so the bias settles well inside the wake-up time, and then stops its own clock. In bypass, S1 and S2 join Q1's base to rfout, S4 opens the tuned load from rfout, and C1 and L1 match the source into the path. The three coils (L1, L2 and L3, lumped models with Q 10) sit outside the macro on its pins `tap`, `base`, `emit` and `drain`, and everything else in the analog path is drawn as one block, golrin_analog. The sequencer and the drive logic are routed as one block of kit cells, golrin_ctrl, and the two blocks are joined as the hard macro golrin_macro, which is delivered as GDS, a LEF abstract and the netlist that LVS matched.
 
 ```
                          vdd
@@ -205,9 +205,34 @@ During the low pulse the bypass switches pull the base from its 0.74 to 0.87 V d
 
 ## Layout
 
+![golrin_macro layout](doc/golrin_macro_layout.png)
+
+golrin_macro (`layout/golrin_macro.py`, gdstk) is 280 µm by 332.13 µm, 92,988 µm². golrin_analog sits in the north, 6 µm in from the west edge, and the routed logic block golrin_ctrl (96 µm by 79.38 µm, see Logic) sits on the south edge under golrin_analog's control pins, away from rfin. The ten control nets cross the 12 µm channel between the two blocks on Metal2 to Metal4, one Metal3 track each, with jogs of at most 0.2 µm, because golrin_ctrl's pins were placed on the tracks nearest golrin_analog's. ibias runs west on the lowest track and down beside the logic to the south edge. A substrate-tie ring on vss surrounds the logic, apart from golrin_analog's own ring. The macro's supplies are golrin_analog's two 10 µm TopMetal2 straps, taken out to both edges, vss along golrin_analog's south edge and vdd along its north edge. A TopMetal1 link joins the vss strap to the inner (VSS) segment of the logic's ring, and a 5 µm TopMetal1 spine east of golrin_analog brings vdd down to a TopMetal2 strap off the ring's outer (VDD) segment. The RF and coil pins come out to the west and east edges on TopMetal2.
+
+The pins are taken from the LEF abstract that Magic writes from the GDS (`make macro`, `layout/golrin_lef.tcl`). Positions are the middle of each pin along its edge, from the south-west corner.
+
+| Pin | Layer | Edge | Position (µm) |
+|---|---|---|---|
+| rfin | TopMetal2 | west | 303.38 |
+| tap | TopMetal2 | west | 270.15 |
+| base | TopMetal2 | west | 221.05 |
+| emit | TopMetal2 | west | 208.22 |
+| drain | TopMetal2 | east | 199.31 |
+| rfout | TopMetal2 | east | 182.00 |
+| ibias | Metal4 | south | 21.00 |
+| en | Metal2 | south | 36.56 |
+| gain | Metal2 | south | 47.12 |
+| clk | Metal2 | south | 58.16 |
+| fc_cycles[3:0] | Metal2 | south | 68.72, 79.28, 89.84, 100.88 |
+| ready | Metal2 | south | 111.44 |
+| vdd | TopMetal2 | strap across, y 321 to 331 | |
+| vss | TopMetal2 | strap across, y 96 to 106 | |
+
+`signoff/golrin_macro.toml` checks golrin_macro's DRC, its LVS against `cells/golrin_macro.spice` with golrin_ctrl taken from the routed netlist (`build/flow/golrin_ctrl.spice`, the one that the pd bench runs), its LEF and one row on its whole extraction. In that row's bench (`bench/macro_function.sp`) the clock, `en` and the reference come through kit-cell drivers as in the function bench, the logic is transistors, and every wire of the macro has its resistance and capacitance. The rule script measures LU.b and the wide-line spaces on golrin_macro's GDS as well (rows `latchup_tie_distance_macro` and `wide_line_space_macro`).
+
 ![golrin_analog layout](doc/golrin_analog_layout.png)
 
-golrin_analog (`layout/golrin_analog.py`, gdstk) is 262 µm by 237.1 µm. It places the drawn core as a subcell, transposed (mirrored about its diagonal), so that Q1's base and emitter face the west edge, M1's drain faces east and the core's control trunks run straight down to the south edge. The west edge holds rfin, tap, base and emit, with C1 in the north-west corner as two 63.3 µm MIMs on one bottom plate (tap). The base pin is about 22 µm of TopMetal1 from Cex's top plate, the shortest of the RF nets, because every ohm in series with the source adds noise as L1's loss does. S1 and S3 sit in the free corner of the core above Cex, so S1's capacitance hangs on the base with no extra wire, and the node between S1 and S2 (mid) runs east on TopMetal1. C3 and C4 share one Metal5 bottom plate, which is the load's tap, with Rout along its east side and S4, S2 and Rsh beside the east edge, where rfout and drain leave. The drain pin is a 14 µm TopMetal2 band that lands on C3's top plate over its whole width, because L3's current circulates through C3 and C4 and every ohm in that loop lowers the tank's Q (see `doc/failures.rst`). Cdec is two 56.6 µm MIMs under the vdd strap. The bypass ready's RC and its reset NMOS lie in the south band under the core, and every control pin is on the south edge, where the logic block will sit. vdd and vss are 10 µm TopMetal2 straps along the north and south edges, and a substrate-tie ring surrounds the block. Each switch's gate resistor hangs from its control line through one table in the script (`GATES`), which the planted fault `shunt_polarity` edits.
+golrin_analog (`layout/golrin_analog.py`, gdstk) is 262 µm by 237.1 µm. It places the drawn core as a subcell, transposed (mirrored about its diagonal), so that Q1's base and emitter face the west edge, M1's drain faces east and the core's control trunks run straight down to the south edge. The west edge holds rfin, tap, base and emit, with C1 in the north-west corner as two 63.3 µm MIMs on one bottom plate (tap). The base pin is about 22 µm of TopMetal1 from Cex's top plate, the shortest of the RF nets, because every ohm in series with the source adds noise as L1's loss does. S1 and S3 sit in the free corner of the core above Cex, so S1's capacitance hangs on the base with no extra wire, and the node between S1 and S2 (mid) runs east on TopMetal1. C3 and C4 share one Metal5 bottom plate, which is the load's tap, with Rout along its east side and S4, S2 and Rsh beside the east edge, where rfout and drain leave. The drain pin is a 14 µm TopMetal2 band that lands on C3's top plate over its whole width, because L3's current circulates through C3 and C4 and every ohm in that loop lowers the tank's Q (see `doc/failures.rst`). Cdec is two 56.6 µm MIMs under the vdd strap. The bypass ready's RC and its reset NMOS lie in the south band under the core, and every control pin is on the south edge, where the logic block sits. vdd and vss are 10 µm TopMetal2 straps along the north and south edges, and a substrate-tie ring surrounds the block. Each switch's gate resistor hangs from its control line through one table in the script (`GATES`), which the planted fault `shunt_polarity` edits.
 
 Every port is labelled on metal in the top cell. The sign-off extracts golrin_analog with Magic, with wire resistance (`parasitics = "rc"`), and every row of the macro runs on that netlist, the core's wiring included. The rule script measures LU.b at 17.6 µm at S2's far end and a least wide-line margin of 0.05 µm on golrin_analog's GDS (rows `latchup_tie_distance_analog` and `wide_line_space_analog`).
 
@@ -225,33 +250,51 @@ Flattening the npn13G2 cells into the core leaves the extraction as it was, beca
 
 In bypass the macro is passive, so the model takes it as a passive two-port: its S-parameters from `.sp` at the corner, with Bosma's noise, 2kT(Y + Yᴴ) in admittance form at the circuit's temperature. The same command runs the macro's `.noise` in bypass, and row `model_nf_bypass` holds the two within 0.3 dB at every corner. At tt they give 3.05 and 3.07 dB (`signoff sim signoff/golrin.toml model --corner tt`, extracted golrin_analog). The row would catch noise that is not thermal, as the switch drivers' PMOS noise was before the gate resistors (see `doc/failures.rst`).
 
-## Sequencer
+## Logic
 
-`rtl/golrin_seq.sv` has three checks of its own, all in CI:
+golrin_ctrl (`rtl/golrin_ctrl.sv`) holds the sequencer, `rtl/golrin_seq.sv`, and the drive's 16 kit cells of `cells/golrin_drive.spice`, instanced by name with their types and connections. The stock OpenROAD-flow-scripts on ihp-sg13g2 synthesise the sequencer and route both as one block (`make flow`, `flow/config.mk`, `flow/constraint.sdc`). The floorplan hook `flow/footprint.tcl` marks the drive cells and their nets dont-touch, so none is resized or buffered, and places every pin: the controls of golrin_analog on the north edge on the Metal2 tracks nearest golrin_analog's pins, and the logic pins on the south edge. The block has its own power ring (`flow/pdn.tcl`) on TopMetal1 and TopMetal2, VDD outside and VSS inside, with Metal1 rails and no straps across the core, because the platform's stock grid wants a core of 100 µm or more. The clock is created on `clk`, and the sequencer's eight flops are clocked through the drive's clock gate, whose enable is timed as a clock-gating check (`6_clock_gate.rpt`). CTS leaves the gated clock alone, because it is a drive cell's output, so the gate drives the flops directly as in the drive's schematic. `en` and `gain` are asynchronous and reach the flops' resets through the drive's and2, so they get a 10 ns bound and no hold check.
+
+| golrin_ctrl, `make flow` | |
+|---|---|
+| die, core | 96 µm by 79.38 µm, core 67.2 µm by 56.7 µm |
+| cells | 66 (16 of them the drive's), 965 µm², 25% of the core, fill only, no decaps |
+| worst setup slack, slow and fast | 2.66 ns (en to ready through the drive) |
+| worst hold slack | 0.17 ns (fast) |
+| routing and antenna violations | 0 |
+| flow wall time | about a minute on 2 cores |
+
+One design-rule item is left: the drive's and2 that makes `seq_en` drives 9 loads, the eight flops' resets and one synthesised inverter, against the Liberty's fanout limit of 8. Its net is dont-touch, so the flow cannot buffer it, and OpenROAD's `report_check_types` lists it. The load is about 0.02 pF against the 0.3 pF the cell may drive, and no row counts it.
+
+`make ctrl_spice` writes the routed block as a SPICE subcircuit of the kit's sg13g2 cells, `build/flow/golrin_ctrl.spice`, in the port order of `cells/golrin_ctrl.spice` (`flow/seq_spice.py`, which fails if a drive cell is missing, retyped or buffered). The pd bench runs that netlist at transistor level, so the power-down current counts every routed cell's leakage and the clock's wire, and golrin_macro's LVS matches its layout against the same netlist. The benches of `signoff/golrin.toml` other than pd run `cells/golrin_ctrl.spice`, the drive's schematic with the sequencer as a released view (AC benches) or in d_cosim (wake, mode, function), because a routed sequencer at a DC point holds fast charge on.
+
+The sequencer has three checks of its own and the block one more, all in CI:
 
 | Check | Tool | Row |
 |---|---|---|
 | self-checking bench against a reference model written apart from the RTL (`verif/`), with a model of the clock gate: every code, `en` in both clock phases, short `en` pulses, `en` falling in the hold and in the ready count, a clock that stops and restarts, no gated edge after `ready`, and every power-up state of the flops with enable high and the clock running | Verilator | `seq_bench` |
 | reset test on the RTL itself, counting every output that is X or Z at a sampled cycle | Icarus | `seq_reset` |
-| stock OpenROAD-flow-scripts on ihp-sg13g2 (`make flow`, `flow/config.mk`, `flow/constraint.sdc`), slow and fast corners, 5% derate, routed | OpenROAD | `flow_setup`, `flow_hold`, `flow_violations` |
+| golrin_ctrl through OpenROAD-flow-scripts, slow and fast corners, 5% derate, routed | OpenROAD | `flow_setup`, `flow_hold`, `flow_violations` |
+| pin model against a reference built from the drive's cells | Icarus | `pins_bench` |
 
 The sequencer drives its own clock gate's enable, `gclk_en`, which is `seq_en` and not (`seq_ready` and released). Once released and ready it stops its clock and holds its state, and `seq_en` low (`en` low or `gain` low) clears every flop at once. The bench compares 8,696 samples with the reference model, fast charge, ready and `gclk_en` each, and counts gated clock edges after `ready` as failures. For power-up it writes each of the 256 states of the flops at each of the 16 codes into the running sequencer with the clock low, as a supply ramp with `en` high would leave them, and checks by property that fast charge ends within 8 edges, `ready` comes within 16 and the clock never stops while fast charge is on. These 4,096 cases are written one after another into one sequencer and not into separate copies at time zero, because 4,096 copies took 248 s to build in Verilator.
 
-`verif/seq.sh` builds both simulations from the RTL in its run folder. The planted fault `seq_ready_count` (ready one edge early) gives 624 failures there (faults check of the CI run above). `flow/flow_figures.py` reads the worst slack at each corner, the router's DRC report and the antenna count, and fails on a report that is missing or does not parse. `make seq_spice` writes the routed netlist as a SPICE subcircuit of the kit's sg13g2 cells (`flow/seq_spice.py`), and the pd bench runs it at transistor level, so the power-down current counts the flops' leakage.
+`verif/seq.sh` builds both simulations from the RTL in its run folder. The planted fault `seq_ready_count` (ready one edge early) gives 624 failures there (faults check of the CI run above). `flow/flow_figures.py` reads the worst slack at each corner, the clock-gating check, the router's DRC report and the antenna count, and fails on a report that is missing or does not parse.
+
+`rtl/golrin_pins.sv` is a pin model of the macro for the SoC's testbench, with `clk`, `en`, `gain`, `fc_cycles` and `ready` and no analog pins. It runs the sequencer's RTL behind the drive's latch clock gate, so `ready` rises on the same `clk` edge as in the macro in high gain. In bypass, `ready` follows after `BYPASS_READY_NS`, 19 ns by default: the slowest gain-to-ready time of the mode bench, 18.7 ns at slow_cold on the extracted golrin_analog, rounded up. `verif/pins.sh` drives the model through every `en` and `gain` sequence of the mode and wake benches, the clock stopped and started as they do it, and checks `ready` against a reference built from the drive's cells on a 0.1 ns grid and at every edge. The SoC's testbench must drive `en` low after time zero before the first wake, because the sequencer's flops start unknown and clear only when `seq_en` falls. The planted fault `pins_ready` (ready taken from the bypass decode, without its delay) fails that bench.
 
 ## Running it
 
-The project needs ngspice, Icarus Verilog, Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout (for IHP's PCells), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 or later with venv, and the sign-off command `signoff`, which runs Magic and Netgen for the extractions of the core and golrin_analog. Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, which CI prints.
+The project needs ngspice, Icarus Verilog, Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout (for IHP's PCells), Magic (for the macro's LEF), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 or later with venv, and the sign-off command `signoff`, which runs Magic and Netgen for the extractions of the core, golrin_analog and golrin_macro. Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, which CI prints.
 
 Every bench at the typical corner, printing the table of rows (562 s of wall time on 8 cores in a clone with everything built, most of it the p1db runs on golrin_analog's extraction):
 
     make table
 
-The tests, as CI runs them: `signoff run` whole on each configuration in `signoff/` (`golrin.toml` for the macro, with the rule rows of the core and of golrin_analog, `golrin_analog.toml` for the analog block's DRC, LVS, extraction and its own row, and `golrin_core.toml` for the drawn core's), side by side with the pytest tests of the measurement scripts, the noise model, the flow's report readers, the sequencer's SPICE writer and bench script, the datasheet script, the rule script, the crossings table, the sizing tables and the noise fit:
+The tests, as CI runs them: `signoff run` whole on each configuration in `signoff/` (`golrin.toml` for the macro's rows, with the rule rows of the core, golrin_analog and golrin_macro, `golrin_macro.toml` for the hard macro's DRC, LVS, LEF and its function row, `golrin_analog.toml` for the analog block's DRC, LVS, extraction and its own row, and `golrin_core.toml` for the drawn core's), side by side with the pytest tests of the measurement scripts, the noise model, the flow's report readers, the logic's SPICE writer, the sequencer's and pin model's bench scripts, the datasheet script, the rule script, the crossings table, the sizing tables and the noise fit:
 
     make test
 
-`.ci/run` installs what is missing (make, python3-venv), runs `make test` and prints its wall time. Both make targets build the Python venv from `requirements.txt`, the sequencer's Icarus image for d_cosim, the GDS of the core and of golrin_analog, and the routed sequencer (about a minute of OpenROAD) first. Each configuration and pytest write their own log under `build/test/`, which the target prints in turn once all have finished.
+`.ci/run` installs what is missing (make, python3-venv), runs `make test` and prints its wall time. Both make targets build the Python venv from `requirements.txt`, the sequencer's Icarus image for d_cosim, the GDS of the core and of golrin_analog, the routed golrin_ctrl (about a minute of OpenROAD) and its netlist, and golrin_macro's GDS and LEF first. Each configuration and pytest write their own log under `build/test/`, which the target prints in turn once all have finished.
 
 While working on one bench, run it at one corner with `signoff sim signoff/golrin.toml BENCH --corner tt`.
 
@@ -276,13 +319,14 @@ Other targets:
 | Target | Does |
 |---|---|
 | `make gds` | builds `build/gds/golrin_core.gds` from `layout/golrin_core.py` and then `build/gds/golrin_analog.gds` from `layout/golrin_analog.py` (about a minute) |
-| `make rules` | measures LU.b and the wide-line spaces on both GDS, and fails past their limits (the rules and rules_analog benches of `signoff/golrin.toml` run the same script) |
-| `make plot` | redraws `doc/golrin_core_layout.png` and `doc/golrin_analog_layout.png` from the built GDS |
-| `make flow` | runs the sequencer through OpenROAD-flow-scripts into `build/flow` (about a minute on 2 cores) |
-| `make seq_spice` | writes the routed sequencer as a SPICE subcircuit of kit cells, `build/flow/golrin_seq.spice` |
+| `make macro` | builds `build/gds/golrin_macro.gds` from `layout/golrin_macro.py` and its LEF abstract `build/lef/golrin_macro.lef` with Magic (`layout/golrin_lef.tcl`) |
+| `make rules` | measures LU.b and the wide-line spaces on the three GDS, and fails past their limits (the rules, rules_analog and rules_macro benches of `signoff/golrin.toml` run the same script) |
+| `make plot` | redraws `doc/golrin_core_layout.png`, `doc/golrin_analog_layout.png` and `doc/golrin_macro_layout.png` from the built GDS |
+| `make flow` | runs golrin_ctrl through OpenROAD-flow-scripts into `build/flow` (about a minute on 2 cores) |
+| `make ctrl_spice` | writes the routed golrin_ctrl as a SPICE subcircuit of kit cells, `build/flow/golrin_ctrl.spice` |
 | `make datasheet` | runs the stab and model benches at the four corners in both modes and the wake bench at tt, and redraws the datasheet's curves and model table (about 6 minutes on one core a run) |
 | `make bypass-sweep` | compares the bypass with a switched attenuator ahead of C1 at tt and slow_hot, on the schematic (`sweep/`) |
-| `make datasheet-table` | writes the datasheet's row table from the last `make test` |
+| `make datasheet-table` | writes the datasheet's row table from the last `make test` and its pin map from the LEF |
 | `make crossings` | runs rf, bypass, stab, wake, mode and pd at the seven crossings and writes `crossings/results.md` (not part of CI; `CROSSINGS_JOBS` sets the cores, 3 by default) |
 
 ## Benches
@@ -294,25 +338,26 @@ Other targets:
 | wake | transient, sequencer in d_cosim | ready_ns, release_ns, errors from 400 ns and from `ready`, base error when fast charge ends (vbase_release_err_mv), the switches' kick (vbase_kick_mv), power_mw, ibias_v, iref_vds_v, ibias_ns, vbase_step_mv |
 | bypass | `.sp` and `.noise` of a macro in bypass beside one in high gain, sequencer released | s21_db, worst s11_db and nf_db in bypass, s21_high_db, s21_step_db |
 | mode | transient, sequencer in d_cosim: `gain` falls and rises with `en` high, clk stopped after each `ready`, a −30 dBm tone around the fall, or a 5 ns pulse of `gain` in either mode | bypass_ready_ns, bypass_settle_ns, bypass_ready_err_db, gain_ready_ns, gclk_edges_ready, and for the pulses ready_fall_ns, idd_err_ready_pct, vbase_err_ready_mv, ready_rises |
-| pd | transient ending in power-down, clk running, routed sequencer as kit cells | idd_ua into vdd and ibias |
-| function | transient, `en` to `ready` to a −40 dBm tone | gain_db from `ready`, ready_ns |
+| pd | transient ending in power-down, clk running, routed golrin_ctrl as kit cells | idd_ua into vdd and ibias |
+| function | transient, `en` to `ready` to a −40 dBm tone, sequencer in d_cosim; in `golrin_macro.toml` the same on golrin_macro's whole extraction (`bench/macro_function.sp`) | gain_db from `ready`, ready_ns |
 | p1db | transient power staircase in one run, sequencer released, either mode | gain_ss_db, ip1db_dbm |
 | ip3 | two-tone transient at 2.43 and 2.45 GHz, two levels 10 dB apart, FFT, either mode | tone_dbm, gain_db, im3_dbc, iip3_dbm, im3_slope |
-| rules, rules_analog | command: `layout/rules.py` on the core's GDS and on golrin_analog's | lub_max_um, wide_space_margin_um |
+| rules, rules_analog, rules_macro | command: `layout/rules.py` on the core's GDS, golrin_analog's and golrin_macro's | lub_max_um, wide_space_margin_um |
 | core | transient of the core alone, 5% step of ibias (`golrin_core.toml`) | ic_ma (Q1), mirror_overshoot_pct |
 | analog | `.sp` of golrin_analog alone with its coils and tie cells on its controls (`golrin_analog.toml`) | s21_db, ic_ma |
 | model | command: fit of golrin_analog at its base, the rfin-to-tap path with L1, the macro's `.noise`, and the macro in bypass as a passive two-port | nf_err_db, nf_model_db, nf_transistor_db, fmin_db, zopt_re_ohm, zopt_im_ohm, rn_ohm, te_model_k, nf_mismatch_db, s21_db, nf_bypass_err_db, nf_bypass_model_db, nf_bypass_transistor_db |
 | seq | command: Verilator bench and Icarus reset test | failures, unknown_outputs |
-| flow | command: reports of `make flow` | setup_slack_ns, hold_slack_ns, violations |
+| flow | command: reports of `make flow` on golrin_ctrl | setup_slack_ns, hold_slack_ns, violations |
+| pins | command: Icarus bench of the pin model (`verif/pins.sh`) | failures |
 
 The AC benches hold the sequencer's outputs at their released levels through sg13g2 tie cells, so Q1 runs at its working current, and set `gain` with a tie cell too (high unless a row sets `gain=0`). The wake bench takes `fc_code`, `en_offset`, `ref_current` and `wake_by` as parameters. The project's own rows run it at codes 0, 3 and 15, with `en` 1 ns before a clk edge (fastest release) and 30 ps after one (slowest `ready`), at codes 3 and 5 for the base error at release, and once with ibias 10% low. With `wake_by=1`, `en` is high from 2 ns on and `gain` rises in its place, at code 15 with the slowest phase for the time and at code 0 with the fastest for the errors. The wake bench also counts gated clock edges from `ready` to the end of its run. The mode bench takes `gain_fall` and `clk_stop`: by default `gain` falls about 60 ns after `ready` with clk stopped, and the hold rows let it fall at 135 ns, inside the fast-charge hold. With `gain_pulse=1` it pulses `gain` low for 5 ns after `ready` in high gain and runs 1.5 µs past the pulse, and with `gain_pulse=2` it pulses `gain` high for 5 ns after the bypass's `ready`, with the tone from 10 ns before the pulse ends.
 
 ## Documents
 
-- `doc/datasheet.rst`: the macro's datasheet, with its curves and row table.
+- `doc/datasheet.rst`: the macro's datasheet, with its curves, row table, pin map and views.
 - `doc/design_review.rst`: findings of the plan's review and the run that covers each.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
-- `doc/golrin_analog_layout.png` and `doc/golrin_core_layout.png`: the drawn blocks, from `make plot`.
+- `doc/golrin_macro_layout.png`, `doc/golrin_analog_layout.png` and `doc/golrin_core_layout.png`: the drawn blocks, from `make plot`.
 - `crossings/results.md`: the rows at the crossings in both modes on golrin_analog's extraction, generated by `make crossings`.
 - `sweep/`: the decks of the bypass sweep (`make bypass-sweep`).
 - `sizing/`: scripts and generated tables for npn13G2 and sg13_lv_nmos at the four corners.
