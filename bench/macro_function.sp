@@ -12,6 +12,7 @@
 .param en_time=20n
 * open-circuit peak of a -40 dBm available 50 ohm source
 .param tone=6.3246m
+.param tone_start=200n
 
 * supplies
 vsupply vdd 0 {vdd}
@@ -38,10 +39,18 @@ xref_en_buf ref_en ref_en_drive vdd_bench 0 sg13g2_buf_1
 xref vdd_bench 0 ref_en ibias bench_iref
 
 * RF ports
-* The tone runs from the start, so the amplifier meets it while it wakes.
-vtone source 0 dc 0 sin(0 {tone} 2.44g)
+* The tone starts in the ready count, after fast charge has ended, so the amplifier still meets it
+* while it wakes.
+vtone source 0 dc 0 sin(0 {tone} 2.44g {tone_start})
 rsource source rfin 50
 rload rfout 0 50
+
+* time step
+* The edges of this unloaded pulse set a breakpoint every 20 ps from the tone's start, which holds
+* the trapezoidal steps to 20 ps while the tone runs. Before it the wake-up takes steps of up to
+* 100 ps, which halves the run on the whole extraction.
+vstep step 0 pulse(0 1m {tone_start} 20p 20p 0 40p)
+rstep step 0 1meg
 
 * macro, and the SoC's ready input
 xdut vdd 0 rfin rfout ibias en gain clk code3 code2 code1 code0 ready golrin
@@ -49,11 +58,11 @@ xready_load ready_soc ready vdd_bench 0 sg13g2_buf_1
 
 .control
 * Gear at 10 ps reads the tone 0.06 to 0.09 dB low, and trapezoidal steps of 20 ps come within
-* 0.01 dB of gear at 2.5 ps. With the d_cosim view the error control holds most steps near 8 ps.
+* 0.01 dB of gear at 2.5 ps. Steps of 20 ps from the start gave the same gain within 0.001 dB here.
 option method=trap
 save v(en) v(ready) v(source) v(rfout)
 * Ready rises near 320 ns at tt, which leaves about 30 ns of tone, over 70 periods, to 350 ns.
-tran 20p 350n 0 20p
+tran 100p 350n 0 100p
 set wr_singlescale
 set wr_vecnames
 wrdata function.txt v(en) v(ready) v(source) v(rfout)

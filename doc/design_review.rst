@@ -699,7 +699,18 @@ held.
      - The macro's function run on its whole extraction pushes CI towards
        30 minutes.
      - medium
-     - FUNCTION_TIME
+     - ``make test`` runs ``signoff/golrin_macro.toml`` beside
+       ``golrin.toml``. The function bench on golrin_macro's whole
+       extraction (5,445 resistors and 13,061 capacitors, most of them in
+       the logic) took 1,210 CPU seconds at tt with 20 ps steps from the
+       start. The tone now starts at 200 ns, in the ready count, and the
+       edges of an unloaded pulse hold the steps to 20 ps only while it
+       runs. That gave the same gain, 15.79 dB, in 717 s of ``signoff sim``
+       with the extraction, and the bench carries ``minutes = 20``. A
+       capacitance-only extraction ran in 340 s but read the gain 0.39 dB
+       high, because it leaves out the wire resistance, so the row keeps
+       ``parasitics = "rc"``. These times were measured with ``signoff sim``
+       at tt on copies of the configuration, one change at a time.
      - CI wall time line.
    * - W5
      - The rule script did not measure the logic or the joins of the macro.

@@ -129,6 +129,8 @@ The drawn wiring costs 0.02 to 0.04 dB of NF and about 0.5 dB of bypass S21. Wit
 
 The crossings of the specification's ranges beyond the four corners (slow and cold at 1.26 V, fast and hot at 1.14 V, fast and cold at 1.26 V, and ss or ff transistors against passives at the other extreme) were run again after the drawing, in both modes, with `make crossings CROSSINGS_JOBS=6`: the rf, bypass, stab (both modes), wake, mode and pd benches on golrin_analog's extraction. The run took 1594 s of wall time and is not part of CI. No row was missed at any crossing. The closest were S21 at 14.49 dB and NF at 1.70 dB at ff_wcs_hot, S11 at −12.57 dB at ss_bcs_hot, and the bypass S11 at −10.60 dB and bypass mu at 1.12 at slow_cold_high. `crossings/results.md` has every figure and the command that made it.
 
+Once golrin_ctrl was routed, the pd bench ran again at the seven crossings with the routed block, `signoff sim crossings/golrin_crossings.toml pd --corner slow_cold_high,fast_hot_low,fast_cold_high,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot --samples 0 -j 3`. The power-down current is 0.37 to 0.93 µA there, the most at ff_wcs_hot, against the row's 3 µA. `crossings/results.md` still holds the pd figures of the earlier run, with the standalone sequencer beside the drive's schematic.
+
 ## Ports
 
 | Port | Direction | Level | Function |
@@ -313,6 +315,8 @@ The transient benches were timed on golrin_analog's extraction at tt, by running
 | ip3, bypass | 71 s | 116 s | 10 |
 
 The extraction has about 2,300 resistors and 860 capacitors, most of them in the switches' fingers, and the transients timed on both netlists slow by 1.6 to 4.2 times on it. The p1db bench no longer selects KLU, which stalled its bypass run on the extraction (see `doc/failures.rst`). The other transient benches keep KLU, which halves their time there, and the pd bench cannot find its operating point without it. p1db steps its tone through the power levels in one transient, so each level starts from the bias that the level below left, and p1db, function and ip3 integrate with trapezoidal steps, which read a tone within 0.01 dB of gear at an eighth of the step. The function bench's time step stays near 8 ps while the tone runs with the sequencer in d_cosim, against 20 ps with the released view or without the tone. Its cause was not found, and it sets that bench's time. In the CI run the 48 wake runs took about 53 CPU minutes and the 16 mode runs about 32, which together are over half of the macro's sign-off.
+
+golrin_macro's function bench (`bench/macro_function.sp` in `signoff/golrin_macro.toml`) runs on the macro's whole extraction, with 5,445 resistors and 13,061 capacitors, most of them in the logic, and the logic as transistors. With 20 ps steps from the start it took 1,210 CPU seconds at tt. Its tone starts at 200 ns, in the ready count, and the edges of an unloaded pulse hold the steps to 20 ps only while the tone runs, which gives the same gain (15.79 dB) in 717 s of `signoff sim` at tt with the extraction. The bench carries `minutes = 20` and runs beside `golrin.toml` in `make test`. A capacitance-only extraction of the macro ran in 340 s but read the gain 0.39 dB high, because it leaves out the wire resistance, so the row keeps `parasitics = "rc"`.
 
 Other targets:
 
