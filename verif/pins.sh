@@ -2,23 +2,13 @@
 # Pin model bench in Icarus, built from rtl/ and verif/ on every run
 set -euo pipefail
 
-fail() {
-    echo "pins.sh: $1" >&2
-    if [ -n "${2:-}" ] && [ -f "$2" ]; then
-        tail -n 20 "$2" >&2
-    fi
+RUNNER=pins.sh
+if [ ! -f verif/run_common.sh ]; then
+    echo "$RUNNER: verif/run_common.sh is missing" >&2
     exit 1
-}
-
-# The count must stand once, on its own line, or the run is void.
-read_count() {
-    local name=$1 log=$2 lines
-    lines=$(grep -E "^$name = [0-9]+$" "$log" || true)
-    if [ -z "$lines" ] || [ "$(printf '%s\n' "$lines" | wc -l)" -ne 1 ]; then
-        fail "no single '$name = N' line in $log" "$log"
-    fi
-    echo "${lines##* = }"
-}
+fi
+# shellcheck source=run_common.sh
+source verif/run_common.sh
 
 for tool in iverilog vvp timeout; do
     command -v "$tool" > /dev/null || fail "$tool is not on PATH"
