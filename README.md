@@ -288,7 +288,7 @@ The sequencer drives its own clock gate's enable, `gclk_en`, which is `seq_en` a
 
 The project needs ngspice, Icarus Verilog, Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout (for IHP's PCells), Magic (for the macro's LEF), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 or later with venv, and the sign-off command `signoff`, which runs Magic and Netgen for the extractions of the core, golrin_analog and golrin_macro. Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, which CI prints.
 
-Every bench at the typical corner, printing the table of rows (562 s of wall time on 8 cores in a clone with everything built, most of it the p1db runs on golrin_analog's extraction):
+Every bench at the typical corner, printing the table of rows (562 s of wall time on 8 cores in a clone with everything built, most of it the p1db runs on golrin_analog's extraction, timed before the pd bench took the routed golrin_ctrl and the pins and rules_macro benches were added):
 
     make table
 
@@ -316,7 +316,7 @@ The transient benches were timed on golrin_analog's extraction at tt, by running
 
 The extraction has about 2,300 resistors and 860 capacitors, most of them in the switches' fingers, and the transients timed on both netlists slow by 1.6 to 4.2 times on it. The p1db bench no longer selects KLU, which stalled its bypass run on the extraction (see `doc/failures.rst`). The other transient benches keep KLU, which halves their time there, and the pd bench cannot find its operating point without it. p1db steps its tone through the power levels in one transient, so each level starts from the bias that the level below left, and p1db, function and ip3 integrate with trapezoidal steps, which read a tone within 0.01 dB of gear at an eighth of the step. The function bench's time step stays near 8 ps while the tone runs with the sequencer in d_cosim, against 20 ps with the released view or without the tone. Its cause was not found, and it sets that bench's time. In the CI run the 48 wake runs took about 53 CPU minutes and the 16 mode runs about 32, which together are over half of the macro's sign-off.
 
-golrin_macro's function bench (`bench/macro_function.sp` in `signoff/golrin_macro.toml`) runs on the macro's whole extraction, with 5,445 resistors and 13,061 capacitors, most of them in the logic, and the logic as transistors. With 20 ps steps from the start it took 1,210 CPU seconds at tt. Its tone starts at 200 ns, in the ready count, and the edges of an unloaded pulse hold the steps to 20 ps only while the tone runs, which gives the same gain (15.79 dB) in 717 s of `signoff sim` at tt with the extraction. The bench carries `minutes = 20` and runs beside `golrin.toml` in `make test`. A capacitance-only extraction of the macro ran in 340 s but read the gain 0.39 dB high, because it leaves out the wire resistance, so the row keeps `parasitics = "rc"`.
+golrin_macro's function bench (`bench/macro_function.sp` in `signoff/golrin_macro.toml`) runs on the macro's whole extraction, with 5,445 resistors and 13,061 capacitors, most of them in the logic, and the logic as transistors. With 20 ps steps from the start it took 1,210 CPU seconds at tt. Its tone starts at 200 ns, in the ready count, and the edges of an unloaded pulse hold the steps to 20 ps only while the tone runs, which gives the same gain (15.79 dB) in 717 s of `signoff sim` at tt with the extraction. The bench carries `minutes = 30`, because under the load of a whole CI run its row took 1,023 s, and it runs beside `golrin.toml` in `make test`. A capacitance-only extraction of the macro ran in 340 s but read the gain 0.39 dB high, because it leaves out the wire resistance, so the row keeps `parasitics = "rc"`.
 
 Other targets:
 
