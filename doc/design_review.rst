@@ -706,12 +706,12 @@ held.
        start. The tone now starts at 200 ns, in the ready count, and the
        edges of an unloaded pulse hold the steps to 20 ps only while it
        runs. That gave the same gain, 15.79 dB, in 717 s of ``signoff sim``
-       with the extraction. Under the load of a whole CI run the row took
-       1,023 s, so the bench carries ``minutes = 30``. A
-       capacitance-only extraction ran in 340 s but read the gain 0.39 dB
-       high, because it leaves out the wire resistance, so the row keeps
-       ``parasitics = "rc"``. These times were measured with ``signoff sim``
-       at tt on copies of the configuration, one change at a time.
+       with the extraction. A capacitance-only extraction ran in 340 s but
+       read the gain 0.39 dB high, because it leaves out the wire
+       resistance, so the row keeps ``parasitics = "rc"``. These three
+       times were measured with ``signoff sim`` at tt on copies of the
+       configuration, one change at a time. Under the load of a whole CI
+       run the row took 1,023 s, so the bench carries ``minutes = 30``.
      - CI wall time line.
    * - W5
      - The rule script did not measure the logic or the joins of the macro.

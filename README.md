@@ -31,9 +31,11 @@ The signal path is a common-emitter npn13G2 stage (Q1) with inductive emitter de
 
 ## Results
 
-The tables below are `spec/table.md` from `signoff run` of `signoff/golrin.toml`, `signoff/golrin_analog.toml` and `signoff/golrin_core.toml` in a run of `.ci/run` on commit f7b1bb6 in a fresh clone with an empty HOME, which took 1246 s of wall time on 8 cores. The macro's rows run over the four corners (tt, slow_cold at ss, 1.14 V and −40 °C, slow_hot at ss, 1.14 V and 85 °C, fast_hot at ff, 1.26 V and 85 °C), 16 mismatch samples at typical and 64 at slow_hot. golrin_analog (the core, C1, the load's tap and the bypass) is simulated from its extracted layout, with wire resistance and capacitance, in every row. The coils are lumped models and the drivers are kit cells from the drive's schematic. The AC benches run the sequencer as a released view, the wake, mode and function benches run it in d_cosim, and the pd bench runs the routed sequencer as kit cells. The sign-off calls such a run "on the schematic" because the drive is still a schematic, so the Netlist column says what was extracted. All three runs end in SIGNOFF PASS. `signoff/pending` holds no row, only the open parts of the macro that come next (the routed logic block and golrin_macro). The macro's four planted faults are caught where they are simulated: `l2_decimal_slip` (L2 typed as 3.3 nH at the top level) by s11, `fast_charge_swap` (fc_on and fc_onb swapped where the drive joins golrin_analog) by model_nf at 1.14 to 1.66 dB, `seq_ready_count` by seq_bench with 624 failures, and `shunt_polarity` (the bypass's shunt switch on the wrong control, in the schematic and in the layout script alike, with the GDS rebuilt) by s21_bypass at −6.89 to −6.69 dB. `l2_decimal_slip` leaves S11 at −4.23 to −3.33 dB.
+The tables below are `spec/table.md` from `signoff run` of the four configurations in `signoff/` in a run of `.ci/run` on commit 889ebf3 in a fresh clone with an empty HOME, which took 1466 s of wall time on 8 cores. All four runs end in SIGNOFF PASS, and `signoff/pending` is empty.
 
-The first 18 rows are the specification's and the two after them its stretch rows. Then come the project's own rows: the wake-up from `ready`, the rule rows of the core and of golrin_analog (LU.b and the wide-line spaces, measured on each GDS by `layout/rules.py`), the high-gain NF target, the mismatch rows at slow_hot in both modes, the bypass, IIP3's slope, the quiet clock, the gain changes both ways, and pulses of `gain` of 5 ns in both modes. Where a row sets bench parameters, the Where column gives them (`gain=0` is bypass, `wake_by=1` wakes on `gain`, `gain_fall` and `clk_stop` place the fall in the fast-charge hold, and `gain_pulse` selects the short pulses).
+`signoff/golrin.toml` holds the rows of the specification and the project's own. They run over the four corners (tt, slow_cold at ss, 1.14 V and −40 °C, slow_hot at ss, 1.14 V and 85 °C, fast_hot at ff, 1.26 V and 85 °C), with 16 mismatch samples at typical and 64 at slow_hot. golrin_analog (the core, C1, the load's tap and the bypass) is simulated from its extracted layout, with wire resistance and capacitance, in every row. The coils are lumped models, and the logic is golrin_ctrl's schematic, the drive's kit cells with the sequencer as a released view in the AC benches and in d_cosim in the wake, mode and function benches. The pd bench runs the routed golrin_ctrl as kit cells, and the flow rows read golrin_ctrl's run, though their wording, from the locked limits, still names the routed sequencer. The sign-off calls such a run "on the schematic" because the logic is not extracted there, so the Netlist column says what was. The five planted faults are caught where they are simulated: `l2_decimal_slip` (L2 typed as 3.3 nH at the top level) by s11, which it leaves at −4.23 to −3.33 dB, `fast_charge_swap` (fc_on and fc_onb swapped where golrin_ctrl joins golrin_analog in golrin_macro) by model_nf at 1.14 to 1.66 dB, `shunt_polarity` (the bypass's shunt switch on the wrong control, in the schematic and in the layout script alike, with the GDS rebuilt) by s21_bypass at −6.89 to −6.69 dB, `seq_ready_count` by seq_bench with 624 failures, and `pins_ready` by pins_bench with 3037 failures.
+
+The first 18 rows are the specification's and the two after them its stretch rows. Then come the project's own rows: the wake-up from `ready`, the rule rows of the core, golrin_analog and golrin_macro (LU.b and the wide-line spaces, measured on each GDS by `layout/rules.py`), the high-gain NF target, the mismatch rows at slow_hot in both modes, the bypass, IIP3's slope, the quiet clock, the gain changes both ways, pulses of `gain` of 5 ns in both modes, and the pin model's bench. Where a row sets bench parameters, the Where column gives them (`gain=0` is bypass, `wake_by=1` wakes on `gain`, `gain_fall` and `clk_stop` place the fall in the fast-charge hold, and `gain_pulse` selects the short pulses).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -45,28 +47,30 @@ The first 18 rows are the specification's and the two after them its stretch row
 | Noise figure at 2.44 GHz over mismatch samples | at most 3.5 | 1.2607 | dB | tt sample 13 | 1.2398 | 1.2607 | met on the schematic | extracted golrin_analog, drive schematic |
 | Worst S11 from 2.40 to 2.48 GHz over mismatch samples | at most -8 | -14.3 | dB | tt sample 13 | -15.415 | -14.3 | met on the schematic | extracted golrin_analog, drive schematic |
 | Active power from vdd and ibias after wake-up | at most 10 | 6.3797 | mW | tt | 6.3797 | 6.3797 | met on the schematic | extracted golrin_analog, drive schematic |
-| Power-down current into vdd and ibias, from a transient | at most 3 | 1.0079 | uA | fast_hot | 1.0079 | 1.0079 | met on the schematic | extracted golrin_analog, routed sequencer as cells, drive schematic |
-| Worst supply current error from 400 ns after enable on, against its final value | at most 2 | 0.011335 | % | slow_cold | 0.0015167 | 0.011335 | met on the schematic | extracted golrin_analog, drive schematic |
-| Worst base bias error from 400 ns after enable on, against its final value | at most 2 | 0.0062421 | mV | slow_cold | 0.0011021 | 0.0062421 | met on the schematic | extracted golrin_analog, drive schematic |
+| Power-down current into vdd and ibias, from a transient | at most 3 | 0.92774 | uA | fast_hot | 0.92774 | 0.92774 | met on the schematic | extracted golrin_analog, routed golrin_ctrl as cells |
+| Worst supply current error from 400 ns after enable on, against its final value | at most 2 | 0.011335 | % | slow_cold | 0.0014986 | 0.011335 | met on the schematic | extracted golrin_analog, drive schematic |
+| Worst base bias error from 400 ns after enable on, against its final value | at most 2 | 0.0062407 | mV | slow_cold | 0.0011016 | 0.0062407 | met on the schematic | extracted golrin_analog, drive schematic |
 | Transient gain of a 2.44 GHz tone after ready, whole macro | at least 12 | 15.981 | dB | tt | 15.981 | 15.981 | met on the schematic | extracted golrin_analog, drive schematic |
-| Model NF against transistor NF at 2.44 GHz, 50 ohm source | at most 0.3 | 0.00058641 | dB | slow_hot | 0.00035978 | 0.00058641 | met on the schematic | model against extracted golrin_analog |
+| Model NF against transistor NF at 2.44 GHz, 50 ohm source | at most 0.3 | 0.00058649 | dB | slow_hot | 0.00035971 | 0.00058649 | met on the schematic | model against extracted golrin_analog |
 | Failures of the self-checking sequencer bench | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in logic simulation |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in logic simulation |
-| Worst setup slack of the routed sequencer, slow and fast | at least 0 | 3.1337 | ns | tt | 3.1337 | 3.1337 | met | routed sequencer, OpenROAD |
-| Worst hold slack of the routed sequencer, slow and fast | at least 0 | 0.1538 | ns | tt | 0.1538 | 0.1538 | met | routed sequencer, OpenROAD |
-| Routing and antenna violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met | routed sequencer, OpenROAD |
+| Worst setup slack of the routed sequencer, slow and fast | at least 0 | 2.6618 | ns | tt | 2.6618 | 2.6618 | met | routed golrin_ctrl, OpenROAD |
+| Worst hold slack of the routed sequencer, slow and fast | at least 0 | 0.1697 | ns | tt | 0.1697 | 0.1697 | met | routed golrin_ctrl, OpenROAD |
+| Routing and antenna violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met | routed golrin_ctrl, OpenROAD |
 | Noise figure at 2.44 GHz, stretch | at most 3 | 1.756 | dB | slow_hot | 1.0676 | 1.756 | met on the schematic (stretch) | extracted golrin_analog, drive schematic |
 | Input 1 dB compression point at 2.44 GHz | at least -18 | -13.711 | dBm | tt | -13.711 | -13.711 | met on the schematic (stretch) | extracted golrin_analog, drive schematic |
 | Enable to ready | at most 400 | 375.62 | ns | slow_hot en_offset=30p fc_code=15 | 282.69 | 375.62 | met on the schematic | extracted golrin_analog, drive schematic |
-| Worst supply current error from ready, or 400 ns if earlier, against its final value | at most 2 | 0.18343 | % | slow_cold en_offset=-1n fc_code=15 | 0.022461 | 0.18343 | met on the schematic | extracted golrin_analog, drive schematic |
-| Worst base bias error from ready, or 400 ns if earlier, against its final value | at most 2 | 0.091797 | mV | slow_cold en_offset=30p fc_code=15 | 0.02596 | 0.091797 | met on the schematic | extracted golrin_analog, drive schematic |
+| Worst supply current error from ready, or 400 ns if earlier, against its final value | at most 2 | 0.18344 | % | slow_cold en_offset=-1n fc_code=15 | 0.022425 | 0.18344 | met on the schematic | extracted golrin_analog, drive schematic |
+| Worst base bias error from ready, or 400 ns if earlier, against its final value | at most 2 | 0.091797 | mV | slow_cold en_offset=30p fc_code=15 | 0.025962 | 0.091797 | met on the schematic | extracted golrin_analog, drive schematic |
 | Enable to the end of fast charge, en 1 ns before a clk edge, five cycles | at least 155, at most 160 | 157.93 | ns | slow_hot en_offset=-1n fc_code=3 | 157.7 | 157.93 | met on the schematic | extracted golrin_analog, drive schematic |
 | Base bias error against its final value when fast charge ends | at most 2 | 1.1139 | mV | fast_hot en_offset=-1n fc_code=3 | 0.3727 | 1.1139 | met on the schematic | extracted golrin_analog, drive schematic |
-| Worst supply current error from ready, fastest release, ibias 10% low | at most 2 | 0.19695 | % | slow_cold en_offset=-1n fc_code=3 ref_current=225u | 0.02416 | 0.19695 | met on the schematic | extracted golrin_analog, drive schematic |
+| Worst supply current error from ready, fastest release, ibias 10% low | at most 2 | 0.19697 | % | slow_cold en_offset=-1n fc_code=3 ref_current=225u | 0.02416 | 0.19697 | met on the schematic | extracted golrin_analog, drive schematic |
 | Greatest distance from N+ active outside a well to a substrate tie in the core (LU.b) | at most 20 | 7.87 | um | tt | 7.87 | 7.87 | met | core GDS, rule script |
 | Least margin of the space beside a wide line in the core, Metal1 to TopMetal2 | at least 0 | 0.05 | um | tt | 0.05 | 0.05 | met | core GDS, rule script |
 | Greatest distance from N+ active outside a well to a substrate tie in golrin_analog (LU.b) | at most 20 | 17.626 | um | tt | 17.626 | 17.626 | met | golrin_analog GDS, rule script |
 | Least margin of the space beside a wide line in golrin_analog, Metal1 to TopMetal2 | at least 0 | 0.05 | um | tt | 0.05 | 0.05 | met | golrin_analog GDS, rule script |
+| Greatest distance from N+ active outside a well to a substrate tie in golrin_macro (LU.b) | at most 20 | 17.626 | um | tt | 17.626 | 17.626 | met | golrin_macro GDS, rule script |
+| Least margin of the space beside a wide line in golrin_macro, Metal1 to TopMetal2 | at least 0 | 0 | um | tt | 0 | 0 | met | golrin_macro GDS, rule script |
 | Noise figure at 2.44 GHz, high gain, design target | at most 2 | 1.756 | dB | slow_hot | 1.0676 | 1.756 | met on the schematic | extracted golrin_analog, drive schematic |
 | Noise figure at 2.44 GHz over mismatch samples at slow_hot | at most 3.5 | 1.7725 | dB | slow_hot sample 51 | 1.738 | 1.7725 | met on the schematic | extracted golrin_analog, drive schematic |
 | S21 at 2.44 GHz over mismatch samples at slow_hot | at least 12 | 13.597 | dB | slow_hot sample 51 | 13.597 | 14.081 | met on the schematic | extracted golrin_analog, drive schematic |
@@ -84,26 +88,33 @@ The first 18 rows are the specification's and the two after them its stretch row
 | Slope of the third-order products against input, bypass | at least 2.5, at most 3.5 | 3.0024 |  | tt gain=0 | 3.0024 | 3.0024 | met on the schematic | extracted golrin_analog, drive schematic |
 | Gated clock edges from ready to the end of the wake-up run | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted golrin_analog, drive schematic |
 | Gain rising to ready, en high, longest hold | at most 400 | 375.62 | ns | slow_hot en_offset=30p fc_code=15 wake_by=1 | 375.42 | 375.62 | met on the schematic | extracted golrin_analog, drive schematic |
-| Worst supply current error from ready after gain rises, against its final value | at most 2 | 0.18307 | % | slow_cold en_offset=-1n fc_code=0 wake_by=1 | 0.022624 | 0.18307 | met on the schematic | extracted golrin_analog, drive schematic |
-| Worst base bias error from ready after gain rises, against its final value | at most 2 | 0.091649 | mV | slow_cold en_offset=-1n fc_code=0 wake_by=1 | 0.025964 | 0.091649 | met on the schematic | extracted golrin_analog, drive schematic |
+| Worst supply current error from ready after gain rises, against its final value | at most 2 | 0.18305 | % | slow_cold en_offset=-1n fc_code=0 wake_by=1 | 0.022498 | 0.18305 | met on the schematic | extracted golrin_analog, drive schematic |
+| Worst base bias error from ready after gain rises, against its final value | at most 2 | 0.091649 | mV | slow_cold en_offset=-1n fc_code=0 wake_by=1 | 0.025963 | 0.091649 | met on the schematic | extracted golrin_analog, drive schematic |
 | Gain falling to ready, after ready with the clock stopped | at most 50 | 18.744 | ns | slow_cold | 12.015 | 18.744 | met on the schematic | extracted golrin_analog, drive schematic |
 | Gain falling to ready, during the fast-charge hold | at most 50 | 18.744 | ns | slow_cold clk_stop=165n gain_fall=135n | 12.015 | 18.744 | met on the schematic | extracted golrin_analog, drive schematic |
-| Bypass S21 from ready on against its final value, after ready with the clock stopped | at most 0.5 | 0.085025 | dB | fast_hot | 0.042922 | 0.085025 | met on the schematic | extracted golrin_analog, drive schematic |
-| Bypass S21 from ready on against its final value, gain falling during the hold | at most 0.5 | 0.083618 | dB | fast_hot clk_stop=165n gain_fall=135n | 0.040796 | 0.083618 | met on the schematic | extracted golrin_analog, drive schematic |
-| Gain rising to ready with the clock started again, after bypass | at most 400 | 284.44 | ns | slow_hot | 284.22 | 284.44 | met on the schematic | extracted golrin_analog, drive schematic |
-| Gain rising to ready after a bypass entered during the hold | at most 400 | 310.69 | ns | slow_hot clk_stop=165n gain_fall=135n | 310.47 | 310.69 | met on the schematic | extracted golrin_analog, drive schematic |
+| Bypass S21 from ready on against its final value, after ready with the clock stopped | at most 0.5 | 0.085253 | dB | fast_hot | 0.042944 | 0.085253 | met on the schematic | extracted golrin_analog, drive schematic |
+| Bypass S21 from ready on against its final value, gain falling during the hold | at most 0.5 | 0.083642 | dB | fast_hot clk_stop=165n gain_fall=135n | 0.040959 | 0.083642 | met on the schematic | extracted golrin_analog, drive schematic |
+| Gain rising to ready with the clock started again, after bypass | at most 400 | 284.45 | ns | slow_hot | 284.22 | 284.45 | met on the schematic | extracted golrin_analog, drive schematic |
+| Gain rising to ready after a bypass entered during the hold | at most 400 | 310.71 | ns | slow_hot clk_stop=165n gain_fall=135n | 310.47 | 310.71 | met on the schematic | extracted golrin_analog, drive schematic |
 | Gated clock edges while ready is high in high gain, through both gain changes | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted golrin_analog, drive schematic |
-| Gain low for 5 ns in high gain: gain falling to ready falling | at most 5 | 0.70997 | ns | slow_hot gain_pulse=1 | 0.46883 | 0.70997 | met on the schematic | extracted golrin_analog, drive schematic |
+| Gain low for 5 ns in high gain: gain falling to ready falling | at most 5 | 0.70994 | ns | slow_hot gain_pulse=1 | 0.46741 | 0.70994 | met on the schematic | extracted golrin_analog, drive schematic |
 | Gain low for 5 ns in high gain: gain rising to ready | at most 400 | 308.19 | ns | slow_hot gain_pulse=1 | 307.97 | 308.19 | met on the schematic | extracted golrin_analog, drive schematic |
-| Gain low for 5 ns in high gain: worst supply current error from ready, against its final value | at most 2 | 0.18203 | % | slow_cold gain_pulse=1 | 0.022455 | 0.18203 | met on the schematic | extracted golrin_analog, drive schematic |
-| Gain low for 5 ns in high gain: worst base bias error from ready, against its final value | at most 2 | 0.091895 | mV | slow_cold gain_pulse=1 | 0.026034 | 0.091895 | met on the schematic | extracted golrin_analog, drive schematic |
+| Gain low for 5 ns in high gain: worst supply current error from ready, against its final value | at most 2 | 0.18202 | % | slow_cold gain_pulse=1 | 0.022452 | 0.18202 | met on the schematic | extracted golrin_analog, drive schematic |
+| Gain low for 5 ns in high gain: worst base bias error from ready, against its final value | at most 2 | 0.091893 | mV | slow_cold gain_pulse=1 | 0.026033 | 0.091893 | met on the schematic | extracted golrin_analog, drive schematic |
 | Gain low for 5 ns in high gain: rises of ready from the fall to the end of the run | at least 1, at most 1 | 1 |  | tt gain_pulse=1 | 1 | 1 | met on the schematic | extracted golrin_analog, drive schematic |
-| Gain high for 5 ns in bypass: gain rising to ready falling | at most 5 | 0.45447 | ns | slow_hot gain_pulse=2 | 0.24163 | 0.45447 | met on the schematic | extracted golrin_analog, drive schematic |
+| Gain high for 5 ns in bypass: gain rising to ready falling | at most 5 | 0.45446 | ns | slow_hot gain_pulse=2 | 0.24163 | 0.45446 | met on the schematic | extracted golrin_analog, drive schematic |
 | Gain high for 5 ns in bypass: gain falling to ready | at most 50 | 18.735 | ns | slow_cold gain_pulse=2 | 12.011 | 18.735 | met on the schematic | extracted golrin_analog, drive schematic |
-| Gain high for 5 ns in bypass: bypass S21 from ready on against its final value | at most 0.5 | 0.0065733 | dB | fast_hot gain_pulse=2 | 0.0017673 | 0.0065733 | met on the schematic | extracted golrin_analog, drive schematic |
+| Gain high for 5 ns in bypass: bypass S21 from ready on against its final value | at most 0.5 | 0.0062524 | dB | fast_hot gain_pulse=2 | 0.0016295 | 0.0062524 | met on the schematic | extracted golrin_analog, drive schematic |
 | Passive two-port NF of the bypass against transistor NF at 2.44 GHz, 50 ohm source | at most 0.3 | 0.034078 | dB | slow_hot | 0.017941 | 0.034078 | met on the schematic | model against extracted golrin_analog |
+| Failures of the self-checking pin model bench | at most 0 | 0 |  | tt | 0 | 0 | met | pin model RTL in logic simulation |
 
-golrin_analog's own configuration checks its DRC (no errors), LVS (match) and extraction, and holds one row on the block alone, with its coils and tie cells on its controls, at the four corners of its locked limits. Its area is 62,120 µm².
+golrin_macro's own configuration checks its DRC (no errors), its LVS (a match, with golrin_ctrl from the routed netlist), its LEF abstract (size, pins and cover) and its extraction, and holds one row on its whole extraction, with the logic as transistors and wire resistance and capacitance everywhere. Its area is 92,988 µm².
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| Transient gain of a 2.44 GHz tone after ready, golrin_macro's whole extraction with the logic at transistor level | at least 12 | 15.805 | dB | tt | 15.805 | 15.805 | met | extracted golrin_macro, logic as transistors |
+
+golrin_analog's own configuration checks the same for the analog block, with one row on the block alone, its coils and tie cells on its controls, at the four corners of its locked limits. Its area is 62,120 µm².
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -316,7 +327,7 @@ The transient benches were timed on golrin_analog's extraction at tt, by running
 
 The extraction has about 2,300 resistors and 860 capacitors, most of them in the switches' fingers, and the transients timed on both netlists slow by 1.6 to 4.2 times on it. The p1db bench no longer selects KLU, which stalled its bypass run on the extraction (see `doc/failures.rst`). The other transient benches keep KLU, which halves their time there, and the pd bench cannot find its operating point without it. p1db steps its tone through the power levels in one transient, so each level starts from the bias that the level below left, and p1db, function and ip3 integrate with trapezoidal steps, which read a tone within 0.01 dB of gear at an eighth of the step. The function bench's time step stays near 8 ps while the tone runs with the sequencer in d_cosim, against 20 ps with the released view or without the tone. Its cause was not found, and it sets that bench's time. In the CI run the 48 wake runs took about 53 CPU minutes and the 16 mode runs about 32, which together are over half of the macro's sign-off.
 
-golrin_macro's function bench (`bench/macro_function.sp` in `signoff/golrin_macro.toml`) runs on the macro's whole extraction, with 5,445 resistors and 13,061 capacitors, most of them in the logic, and the logic as transistors. With 20 ps steps from the start it took 1,210 CPU seconds at tt. Its tone starts at 200 ns, in the ready count, and the edges of an unloaded pulse hold the steps to 20 ps only while the tone runs, which gives the same gain (15.79 dB) in 717 s of `signoff sim` at tt with the extraction. The bench carries `minutes = 30`, because under the load of a whole CI run its row took 1,023 s, and it runs beside `golrin.toml` in `make test`. A capacitance-only extraction of the macro ran in 340 s but read the gain 0.39 dB high, because it leaves out the wire resistance, so the row keeps `parasitics = "rc"`.
+golrin_macro's function bench (`bench/macro_function.sp` in `signoff/golrin_macro.toml`) runs on the macro's whole extraction, with 5,445 resistors and 13,061 capacitors, most of them in the logic, and the logic as transistors. With 20 ps steps from the start it took 1,210 CPU seconds at tt. Its tone starts at 200 ns, in the ready count, and the edges of an unloaded pulse hold the steps to 20 ps only while the tone runs, which gives the same gain (15.79 dB) in 717 s of `signoff sim` at tt with the extraction. Over the runs the row read 15.79 to 15.81 dB, because Magic numbers the extracted nodes differently each time. The bench carries `minutes = 30`, because under the load of a whole CI run its row took 1,023 s, and it runs beside `golrin.toml` in `make test`. A capacitance-only extraction of the macro ran in 340 s but read the gain 0.39 dB high, because it leaves out the wire resistance, so the row keeps `parasitics = "rc"`.
 
 Other targets:
 
