@@ -7,7 +7,8 @@ from pathlib import Path
 
 import gdstk
 
-from golrin_analog import TOP_METAL2, TOP_VIA2
+from golrin_analog import TOP_METAL2, TOP_VIA2, top_label
+from golrin_analog import WIDTH as ANALOG_WIDTH
 from golrin_core import METAL, VIA, box, cuts, label, stack, tap
 
 TOP_METAL1, TOP_VIA1 = METAL[6], VIA[5]
@@ -142,7 +143,7 @@ def power(cell, analog_origin, outer, inner):
     """vss and vdd straps of golrin_analog out to both edges, and joined to the logic's ring."""
     south = (analog_origin[1] + 1.0, analog_origin[1] + 11.0)
     north = (analog_origin[1] + 226.0, analog_origin[1] + 236.0)
-    analog_east = analog_origin[0] + 262.0
+    analog_east = analog_origin[0] + ANALOG_WIDTH
 
     # straps out to the west and east edges, which makes them the macro's supply pins
     for y0, y1 in (south, north):
@@ -183,19 +184,17 @@ def west_pins(cell, analog, analog_origin):
         box(cell, TOP_METAL1, 0.0, y0, analog_origin[0] + 1.0, y1)
         box(cell, TOP_METAL2, 0.0, y0, analog_origin[0] - 1.0, y1)
         top_vias(cell, 0.0, y0, analog_origin[0] - 1.0, y1)
-        box(cell, (TOP_METAL2[0], 2), 0.0, y0, 2.0, y1)
-        cell.add(gdstk.Label(text.text, (1.0, (y0 + y1) / 2), layer=TOP_METAL2[0], texttype=25))
+        top_label(cell, text.text, 0.0, y0, 2.0, y1)
 
 
 def east_pins(cell, analog, analog_origin):
-    analog_east = analog_origin[0] + 262.0
+    analog_east = analog_origin[0] + ANALOG_WIDTH
     for name, (x0, y0, x1, y1) in pins(analog, TOP_METAL2).items():
         if name not in EAST_PINS:
             continue
         y0, y1 = y0 + analog_origin[1], y1 + analog_origin[1]
         box(cell, TOP_METAL2, analog_east - 2.0, y0, WIDTH, y1)
-        box(cell, (TOP_METAL2[0], 2), WIDTH - 2.0, y0, WIDTH, y1)
-        cell.add(gdstk.Label(name, (WIDTH - 1.0, (y0 + y1) / 2), layer=TOP_METAL2[0], texttype=25))
+        top_label(cell, name, WIDTH - 2.0, y0, WIDTH, y1)
 
 
 def south_pins(cell, ctrl_pins):
@@ -213,8 +212,8 @@ def build(library, analog_gds, ctrl_gds):
     library.add(ctrl, *ctrl.dependencies(True))
 
     (ax0, ay0), (ax1, ay1) = analog.bounding_box()
-    if (ax0, ay0) != (0.0, 0.0) or abs(ax1 - 262.0) > 1e-6:
-        raise ValueError(f"golrin_analog spans {ax0, ay0, ax1, ay1}, not 262 um from the origin")
+    if (ax0, ay0) != (0.0, 0.0) or abs(ax1 - ANALOG_WIDTH) > 1e-6:
+        raise ValueError(f"golrin_analog spans {ax0, ay0, ax1, ay1}, not {ANALOG_WIDTH} um from the origin")
     (cx0, cy0), (cx1, cy1) = ctrl.bounding_box()
     die = moved((cx0, cy0, cx1, cy1), CTRL_ORIGIN)
 
