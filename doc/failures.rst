@@ -583,3 +583,24 @@ Fix
    ibias's track in ``layout/golrin_macro.py`` is 0.6 um high and the
    control tracks start above it at the same 0.8 um pitch as each other.
    LVS then matched (``signoff extract`` on golrin_macro).
+
+The macro's function bench read the tone low with long steps
+------------------------------------------------------------
+
+What failed
+   To shorten the function run on golrin_macro's whole extraction, the tone
+   was started at 200 ns and the transient's largest step raised from 20 ps
+   to 100 ps. The error control then took steps near 52 ps while the tone
+   ran, and the gain read 15.13 dB against 15.79 dB with 20 ps steps
+   (``signoff sim`` of the function bench at tt on copies of
+   ``signoff/golrin_macro.toml``).
+
+Cause
+   The local error bound lets the trapezoidal steps grow to about an eighth
+   of the tone's period, where the measured phasors lose accuracy.
+
+Fix
+   An unloaded pulse in ``bench/macro_function.sp`` sets a breakpoint every
+   20 ps from the tone's start, so the steps stay at 20 ps while the tone
+   runs and only the wake-up before it takes longer ones. The gain then read
+   15.79 dB again, and the run took 717 s against 1,210 s.
