@@ -8,10 +8,32 @@ import numpy as np
 from measure import MeasureError, fail, print_figure, read_two_port, run_folder, stability_mu, value_at
 
 FILE = "stab.s2p"
-SPOTS = {"mu_0p1ghz": 0.1e9, "mu_2p44ghz": 2.44e9, "mu_20ghz": 20e9}
+CARRIER_GHZ = 2.44
+
+
+def spot_name(ghz):
+    return f"mu_{ghz:g}ghz".replace(".", "p")
+
+
+def carrier_argument(argv):
+    """The arguments without --carrier GHZ, and the carrier in GHz (2.44 unless given)."""
+    if "--carrier" not in argv:
+        return argv, CARRIER_GHZ
+    index = argv.index("--carrier")
+    if index + 1 >= len(argv):
+        raise MeasureError("--carrier needs a frequency in GHz")
+    try:
+        carrier = float(argv[index + 1])
+    except ValueError:
+        raise MeasureError(f"--carrier {argv[index + 1]!r} is not a number of GHz") from None
+    if not 0.1 < carrier < 20:
+        raise MeasureError(f"--carrier {carrier:g} GHz lies outside the sweep of 0.1 to 20 GHz")
+    return argv[:index] + argv[index + 2:], carrier
 
 
 def main(argv):
+    argv, carrier = carrier_argument(argv)
+    SPOTS = {"mu_0p1ghz": 0.1e9, spot_name(carrier): carrier * 1e9, "mu_20ghz": 20e9}
     folder = run_folder(argv)
     network = read_two_port(folder / FILE)
     frequencies = network.f

@@ -11,11 +11,12 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "bench" / "stab_post.py"
 
 
-def run_post(folder, environment=None):
+def run_post(folder, environment=None, arguments=()):
     env = dict(os.environ)
     env.pop("SIGNOFF_DIR", None)
     env.update(environment or {})
-    return subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=env, capture_output=True, text=True)
+    return subprocess.run([sys.executable, str(SCRIPT), *arguments], cwd=ROOT, env=env, capture_output=True,
+                          text=True)
 
 
 def figures(case, tmp_path):
@@ -93,3 +94,19 @@ def test_no_run_folder_fails(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr
+
+
+def test_carrier_spot_follows_the_option(stab_cases, tmp_path):
+    shutil.copy(stab_cases["stab_attenuator.s2p"], tmp_path / "stab.s2p")
+    result = run_post(tmp_path, {"SIGNOFF_DIR": str(tmp_path)}, ["--carrier", "5.8"])
+    assert result.returncode == 0, result.stderr
+    names = {line.split(" = ")[0] for line in result.stdout.splitlines()}
+    assert names == {"mu_min", "mu_0p1ghz", "mu_5p8ghz", "mu_20ghz", "mu_min_ghz"}
+
+
+@pytest.mark.parametrize("arguments", [["--carrier"], ["--carrier", "fast"], ["--carrier", "25"]])
+def test_bad_carrier_fails(stab_cases, tmp_path, arguments):
+    shutil.copy(stab_cases["stab_attenuator.s2p"], tmp_path / "stab.s2p")
+    result = run_post(tmp_path, {"SIGNOFF_DIR": str(tmp_path)}, arguments)
+    assert result.returncode != 0
+    assert "error:" in result.stderr
