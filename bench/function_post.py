@@ -4,16 +4,17 @@
 import os
 import sys
 
-from measure import (MeasureError, fail, first_crossing, print_figure, read_table, run_folder,
+from measure import (MeasureError, fail, first_crossing, frequency_option, print_figure, read_table, run_folder,
                      tone_phasor, transducer_gain_db)
 
 FILE = "function.txt"
-FREQUENCY = 2.44e9
+FREQUENCY_GHZ = 2.44
 SETTLE = 400e-9
 WINDOW = 20e-9
 
 
 def main(argv):
+    argv, (frequency,) = frequency_option(argv, "--frequency", FREQUENCY_GHZ)
     folder = run_folder(argv)
     if not os.environ.get("SIGNOFF_VDD"):
         raise MeasureError("SIGNOFF_VDD is not set")
@@ -35,8 +36,8 @@ def main(argv):
         raise MeasureError(f"ready rose {(time[-1] - start) * 1e9:.1f} ns before the end of the run, "
                            f"which leaves less than {WINDOW * 1e9:.0f} ns of tone")
 
-    source = tone_phasor(time, table["v(source)"], FREQUENCY, start, time[-1])
-    output = tone_phasor(time, table["v(rfout)"], FREQUENCY, start, time[-1])
+    source = tone_phasor(time, table["v(source)"], frequency, start, time[-1])
+    output = tone_phasor(time, table["v(rfout)"], frequency, start, time[-1])
     print_figure("gain_db", transducer_gain_db(output, source))
     print_figure("ready_ns", (ready - enable) * 1e9)
     print_figure("window_ns", (time[-1] - start) * 1e9)

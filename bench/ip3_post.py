@@ -5,12 +5,10 @@ import sys
 
 import numpy as np
 
-from measure import (MeasureError, available_power_dbm, fail, print_figure, read_table, run_folder,
+from measure import (MeasureError, available_power_dbm, fail, frequency_option, print_figure, read_table, run_folder,
                      spectrum_lines)
 
-LOW = 2.43e9
-HIGH = 2.45e9
-PRODUCTS = (2 * LOW - HIGH, 2 * HIGH - LOW)
+TONES_GHZ = (2.43, 2.45)
 
 # Both tones and both products repeat every 100 ns, two periods of the 20 MHz beat. The deck
 # sets each mode's settling time, and SETTLE is the least that any mode needs.
@@ -18,7 +16,7 @@ WINDOW = 100e-9
 SETTLE = 20e-9
 
 
-def level(path):
+def level(path, low, high):
     """Per-tone available power, mean tone gain, and output level of the larger product (dB)."""
     table = read_table(path, ["time", "v(source)", "v(rfout)"])
     time = table["time"]
@@ -26,8 +24,8 @@ def level(path):
     if start - time[0] < SETTLE * (1 - 1e-9):
         raise MeasureError(f"{path} spans {(time[-1] - time[0]) * 1e9:.0f} ns, less than "
                            f"{(SETTLE + WINDOW) * 1e9:.0f} ns of settling and window")
-    source = spectrum_lines(time, table["v(source)"], [LOW, HIGH], start, WINDOW)
-    output = spectrum_lines(time, table["v(rfout)"], [LOW, HIGH, *PRODUCTS], start, WINDOW)
+    source = spectrum_lines(time, table["v(source)"], [low, high], start, WINDOW)
+    output = spectrum_lines(time, table["v(rfout)"], [low, high, 2 * low - high, 2 * high - low], start, WINDOW)
     if np.any(np.abs(source) == 0) or np.any(np.abs(output) == 0):
         raise MeasureError(f"{path} holds no tone or no product at one of the lines")
     tone_dbm = float(np.mean(available_power_dbm(np.abs(source))))
@@ -38,11 +36,14 @@ def level(path):
 
 
 def main(argv):
+    argv, (low, high) = frequency_option(argv, "--tones", TONES_GHZ)
+    if high <= low:
+        raise MeasureError("the second tone must lie above the first")
     folder = run_folder(argv)
     paths = sorted(folder.glob("ip3_*.txt"))
     if len(paths) < 2:
         raise MeasureError(f"{folder} holds {len(paths)} power levels, fewer than 2")
-    levels = sorted(level(path) for path in paths)
+    levels = sorted(level(path, low, high) for path in paths)
     tone_dbm = np.array([row[0] for row in levels])
     if np.any(np.diff(tone_dbm) < 1):
         raise MeasureError("two power levels lie less than 1 dB apart")

@@ -29,6 +29,28 @@ def run_folder(argv):
     return folder
 
 
+def frequency_option(argv, option, default_ghz, low_ghz=0.1, high_ghz=20.0):
+    """The arguments without OPTION GHZ[,GHZ...], and its frequencies in Hz (default_ghz unless given)."""
+    argv = list(argv)
+    defaults = [default_ghz] if np.isscalar(default_ghz) else list(default_ghz)
+    if option not in argv:
+        return argv, [value * 1e9 for value in defaults]
+    index = argv.index(option)
+    if index + 1 >= len(argv):
+        raise MeasureError(f"{option} needs a frequency in GHz")
+    text = argv[index + 1]
+    try:
+        values = [float(item) for item in text.split(",")]
+    except ValueError:
+        raise MeasureError(f"{option} {text!r} is not a list of GHz") from None
+    if len(values) != len(defaults):
+        raise MeasureError(f"{option} takes {len(defaults)} frequencies, not {len(values)}")
+    for value in values:
+        if not low_ghz < value < high_ghz:
+            raise MeasureError(f"{option} {value:g} GHz lies outside {low_ghz:g} to {high_ghz:g} GHz")
+    return argv[:index] + argv[index + 2:], [value * 1e9 for value in values]
+
+
 def print_figure(name, value):
     if not np.isfinite(value):
         raise MeasureError(f"{name} is not a finite number")

@@ -5,11 +5,11 @@ import sys
 
 import numpy as np
 
-from measure import (MeasureError, available_power_dbm, compression_point, fail, print_figure,
+from measure import (MeasureError, available_power_dbm, compression_point, fail, frequency_option, print_figure,
                      read_table, run_folder, tone_phasor, transducer_gain_db)
 
 FILE = "p1db.txt"
-FREQUENCY = 2.44e9
+FREQUENCY_GHZ = 2.44
 WINDOW = 10e-9
 # Steps between levels last 10 ps, so a flat stretch shorter than this is part of a step.
 SHORTEST = 1e-9
@@ -29,6 +29,7 @@ def levels(time, envelope):
 
 
 def main(argv):
+    argv, (frequency,) = frequency_option(argv, "--frequency", FREQUENCY_GHZ)
     folder = run_folder(argv)
     table = read_table(folder / FILE, ["time", "v(envelope)", "v(source)", "v(rfout)"])
     time = table["time"]
@@ -39,8 +40,8 @@ def main(argv):
     # Each level is read over its last 10 ns, once the bias has followed the new amplitude.
     points = []
     for _, stop in stretches:
-        source = tone_phasor(time, table["v(source)"], FREQUENCY, stop - WINDOW, stop)
-        output = tone_phasor(time, table["v(rfout)"], FREQUENCY, stop - WINDOW, stop)
+        source = tone_phasor(time, table["v(source)"], frequency, stop - WINDOW, stop)
+        output = tone_phasor(time, table["v(rfout)"], frequency, stop - WINDOW, stop)
         points.append((available_power_dbm(abs(source)), transducer_gain_db(output, source)))
     points.sort()
     input_dbm = np.array([power for power, _ in points])

@@ -5,11 +5,12 @@
 * At 4 mA with the 2.4 GHz channel's load S21 falls under 12 dB at slow_hot, because the
 * effective fT of Q1 is only about 9 times the carrier. We run 6 mA on 48 emitters, the 2.4 GHz
 * core's current density, and keep Cex small, so Cin is near 0.37 pF (48 times 5.7 fF of Cpi
-* and Cmu, and 0.1 pF of Cex) and gm/Cin is near 13 times the carrier. L3 of 1.1 nH at Q 10
+* and Cmu, and 0.1 pF of Cex) and gm/(2 pi Cin) is near 14 times the carrier. L3 of 1.1 nH at Q 10
 * gives Rp near 400 ohm against 175 ohm in the 2.4 GHz channel, and the tap brings the port up
-* to it. By hand this predicts S21 near 16 dB at tt and 14 dB at slow_hot (gm/Cin 24% lower),
-* and an input P1dB near -18 dBm, because the drain's swing at compression is that of the
-* 2.4 GHz channel across 2.3 times its load resistance.
+* to it. Scaled from the 2.4 GHz channel (gain with fT,eff over the carrier and with the square
+* root of Rp), this predicts S21 near 15 dB at tt and 13 dB at slow_hot, and an input P1dB near
+* -17 dBm, because the drain swings as far at compression across a larger load. The schematic
+* gives 16.3 dB, 14.4 dB and -17.4 dBm (rf58 and p1db58 benches).
 
 * Q1, 48 single-emitter instances
 xq1_0 col base emit vss npn13G2 Nx=1 $ 0.125 mA per emitter, sizing/npn13g2_5p80ghz.csv rows tt nx=1 ic_per_emitter_ma=0.1 and 0.15

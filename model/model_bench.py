@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Noise model bench: golrin_analog's path from rfin to tap and L1, cascaded with the two-port fitted at
-its base, and the macro in bypass as a passive two-port, each against the macro's .noise."""
+"""Noise model bench: a channel's analog block from rfin to tap and L1, cascaded with the two-port fitted
+at its base, and the 2.4 GHz macro in bypass as a passive two-port, each against the top level's .noise."""
 
 import argparse
 import csv
@@ -68,6 +68,71 @@ ANALOG = "golrin_analog"
 COIL_PINS = ("tap", "base", "emit", "drain")
 ANALOG_PINS = ("vdd", "vss", "rfin", "rfout", "ibias", *COIL_PINS)
 COILS = {"xl1": ("tap", "base"), "xl2": ("emit", "vss"), "xl3": ("vdd", "drain")}
+
+
+@dataclass(frozen=True)
+class Channel:
+    """Names, band and source terminations of one channel's top level and analog block."""
+    band: str
+    frequency: float
+    sweep: tuple
+    terminations: tuple
+    top: str
+    top_files: tuple
+    macro: str
+    analog: str
+    analog_file: str
+    coil_cell: str
+    pins: dict
+    bypass: bool
+    ties: tuple = ()
+
+    @property
+    def frequencies(self):
+        return np.linspace(*self.sweep)
+
+    @property
+    def sweep_arguments(self):
+        return f"lin {self.sweep[2]} {self.sweep[0]:g} {self.sweep[1]:g}"
+
+    @property
+    def coil_pins(self):
+        return tuple(self.pins[role] for role in COIL_PINS)
+
+    @property
+    def analog_pins(self):
+        return ("vdd", "vss", self.pins["rfin"], self.pins["rfout"], "ibias", *self.coil_pins)
+
+    @property
+    def coils(self):
+        return {name: tuple(self.pins.get(role, role) for role in roles) for name, roles in COILS.items()}
+
+
+CHANNEL_24 = Channel(
+    band="2.4", frequency=FREQUENCY, sweep=SWEEP, terminations=tuple(TERMINATIONS),
+    top=TOP, top_files=("golrin.spice", "golrin_macro.spice"), macro=MACRO,
+    analog=ANALOG, analog_file="golrin_analog.spice", coil_cell="golrin_coil",
+    pins={role: role for role in ("rfin", "rfout", *COIL_PINS)}, bypass=True)
+
+# The 5.8 GHz channel's top level holds golrin_analog_58 itself, and its coils sit in series with
+# the wiring inductance of the block's emitter, return and base paths. At 5.80 GHz the
+# terminations surround the core's Zopt and the source that L1 presents to the base.
+CHANNEL_58 = Channel(
+    band="5.8", frequency=5.80e9, sweep=(5.6e9, 6.0e9, 17),
+    terminations=(
+        (50.0, 1e-12, 1e-6),
+        (25.0, 1.5e-9, 1e-6),
+        (60.0, 1.5e-9, 1e-6),
+        (30.0, 0.6e-9, 1e-6),
+        (30.0, 2.5e-9, 1e-6),
+        (20.0, 1e-12, 2e-12),
+    ),
+    top="golrin_58", top_files=("golrin_58.spice",), macro=None,
+    analog="golrin_analog_58", analog_file="golrin_analog_58.spice", coil_cell="golrin_coil_58",
+    pins={role: f"{role}_58" for role in ("rfin", "rfout", *COIL_PINS)}, bypass=False,
+    ties=("xbyp_rc byp_rc vdd 0 sg13g2_tielo",))
+
+CHANNELS = {channel.band: channel for channel in (CHANNEL_24, CHANNEL_58)}
 
 
 class BenchError(Exception):
@@ -171,13 +236,26 @@ def spice_number(text, name):
 
 @dataclass(frozen=True)
 class Coil:
+    """A coil and the wiring inductors in series with it, each node named as an analog pin or, between
+    elements, after the coil."""
     name: str
     pins: tuple
     inductance: float
+    cell: str = "golrin_coil"
+    wiring: tuple = ()
+
+    @property
+    def ends(self):
+        """The analog pins at the two ends of the coil and its wiring."""
+        nodes = list(self.pins) + [node for _, wire_nodes, _ in self.wiring for node in wire_nodes]
+        return tuple(sorted(node for node in nodes if nodes.count(node) == 1))
 
     def line(self, nets=None):
         nets = nets or {}
-        return f"{self.name} {' '.join(nets.get(pin, pin) for pin in self.pins)} golrin_coil l={self.inductance:.12g}"
+        lines = [f"{self.name} {' '.join(nets.get(pin, pin) for pin in self.pins)} {self.cell} l={self.inductance:.12g}"]
+        for name, wire_nodes, inductance in self.wiring:
+            lines.append(f"{name} {' '.join(nets.get(node, node) for node in wire_nodes)} {inductance:.12g}")
+        return "\n".join(lines)
 
 
 def single_instance(body, cell, parent):
@@ -187,43 +265,92 @@ def single_instance(body, cell, parent):
     return element_nodes(lines[0])[0]
 
 
-def top_coils(top, analog_ports):
-    """L1, L2 and L3 of the top level, their ends named as golrin_analog's pins.
-
-    top holds the top level and golrin_macro. Each coil must be a golrin_coil between the nets that
-    COILS gives, traced through golrin_macro to golrin_analog, and carry its own l.
-    """
-    ports, body = subcircuit(top, TOP)
+def analog_pin_nets(top, analog_ports, channel):
+    """The top level's ports and body, and its nets that are the analog block's coil pins or a supply."""
+    ports, body = subcircuit(top, channel.top)
     for supply in ("vdd", "vss"):
         if supply not in ports:
-            raise ValueError(f"{TOP} has no port {supply}")
-    macro_ports, macro_body = subcircuit(top, MACRO)
-    macro_nodes = single_instance(body, MACRO, TOP)
-    if len(macro_nodes) != len(macro_ports):
-        raise ValueError(f"{MACRO} has {len(macro_ports)} ports, and {TOP} joins {len(macro_nodes)} nets to it")
-    analog_nodes = single_instance(macro_body, ANALOG, MACRO)
+            raise ValueError(f"{channel.top} has no port {supply}")
+    parent, parent_body = channel.top, body
+    if channel.macro:
+        macro_ports, macro_body = subcircuit(top, channel.macro)
+        macro_nodes = single_instance(body, channel.macro, channel.top)
+        if len(macro_nodes) != len(macro_ports):
+            raise ValueError(f"{channel.macro} has {len(macro_ports)} ports, and {channel.top} joins "
+                             f"{len(macro_nodes)} nets to it")
+        parent, parent_body = channel.macro, macro_body
+    analog_nodes = single_instance(parent_body, channel.analog, parent)
     if len(analog_nodes) != len(analog_ports):
-        raise ValueError(f"{ANALOG} has {len(analog_ports)} ports, and {MACRO} joins {len(analog_nodes)} nets to it")
+        raise ValueError(f"{channel.analog} has {len(analog_ports)} ports, and {parent} joins "
+                         f"{len(analog_nodes)} nets to it")
 
-    # coil pins of golrin_analog, as nets of the macro and then of the top level
-    analog_pin = {net: port for port, net in zip(analog_ports, analog_nodes) if port in COIL_PINS}
+    # coil pins of the analog block, as nets of the macro, if there is one, and then of the top level
+    analog_pin = {net: port for port, net in zip(analog_ports, analog_nodes) if port in channel.coil_pins}
     pin_of = {"vdd": "vdd", "vss": "vss"}
-    for port, net in zip(macro_ports, macro_nodes):
-        if port in analog_pin:
-            pin_of[net] = analog_pin[port]
+    if channel.macro:
+        for port, net in zip(macro_ports, macro_nodes):
+            if port in analog_pin:
+                pin_of[net] = analog_pin[port]
+    else:
+        pin_of.update(analog_pin)
+    return ports, body, pin_of
+
+
+def wiring_chain(name, net, body, ports, pin_of):
+    """The inductors in series from a coil's net to an analog pin, and that pin.
+
+    A net between them must join exactly two elements and be no port of the top level.
+    """
+    wires, previous = [], name
+    while net not in pin_of:
+        if net in ports:
+            raise ValueError(f"{name} reaches the top level's port {net}, which is no coil pin of the analog block")
+        users = [line for line in body if line[0].lower() in "xrcl" and line.split()[0].lower() != previous
+                 and net in element_nodes(line)[0]]
+        if len(users) != 1 or users[0][0].lower() != "l":
+            raise ValueError(f"{name} reaches net {net}, which joins no analog pin through one series inductor")
+        tokens = users[0].split()
+        if len(tokens) != 4 or net not in tokens[1:3] or tokens[1] == tokens[2]:
+            raise ValueError(f"the wiring inductor can't be read: {users[0]}")
+        other = tokens[2] if tokens[1] == net else tokens[1]
+        wires.append((tokens[0].lower(), tokens[1:3], spice_number(tokens[3], f"{tokens[0]} inductance")))
+        previous, net = tokens[0].lower(), other
+    return wires, pin_of[net]
+
+
+def top_coils(top, analog_ports, channel=None):
+    """L1, L2 and L3 of the top level, their ends named as the analog block's pins.
+
+    top holds the top level and its macro, if the channel has one. Each coil must be the channel's
+    coil cell, carry its own l, and join the pins that COILS gives, directly or through inductors in
+    series (the wiring of the analog block's paths), traced through the macro to the analog block.
+    """
+    channel = channel or CHANNEL_24
+    ports, body, pin_of = analog_pin_nets(top, analog_ports, channel)
 
     coils = {}
-    for name, expected in COILS.items():
+    for name, expected in channel.coils.items():
         lines = [line for line in body if line.split()[0].lower() == name]
         if len(lines) != 1:
-            raise ValueError(f"{TOP} holds {len(lines)} lines named {name}, not one")
+            raise ValueError(f"{channel.top} holds {len(lines)} lines named {name}, not one")
         line = lines[0]
         nets, cell = element_nodes(line)
-        if cell != "golrin_coil":
-            raise ValueError(f"{name} is a {cell}, not a golrin_coil")
-        pins = tuple(pin_of.get(net) for net in nets)
-        if len(pins) != 2 or sorted(pins, key=str) != sorted(expected):
-            raise ValueError(f"{name} joins {' '.join(nets)}, not {ANALOG}'s {' and '.join(expected)}")
+        if cell != channel.coil_cell:
+            raise ValueError(f"{name} is a {cell}, not a {channel.coil_cell}")
+        if len(nets) != 2:
+            raise ValueError(f"{name} joins {len(nets)} nets, not two")
+        wiring, ends = [], []
+        for net in nets:
+            wires, end = wiring_chain(name, net, body, ports, pin_of)
+            wiring += wires
+            ends.append(end)
+        if sorted(ends) != sorted(expected):
+            raise ValueError(f"{name} joins {' '.join(nets)}, not {channel.analog}'s {' and '.join(expected)}")
+
+        # nets between the coil and its wiring take the coil's name, so that runs can't join them
+        def node(net):
+            return pin_of.get(net, f"{name}_{net}")
+
         parameters = {}
         for token in line.split()[len(nets) + 2:]:
             key, equals, value = token.partition("=")
@@ -232,7 +359,10 @@ def top_coils(top, analog_ports):
             parameters[key.lower()] = value
         if set(parameters) != {"l"}:
             raise ValueError(f"{name} sets {', '.join(sorted(parameters)) or 'nothing'}, not l alone")
-        coils[name] = Coil(name, pins, spice_number(parameters["l"], f"{name} l"))
+        coils[name] = Coil(name, tuple(node(net) for net in nets), spice_number(parameters["l"], f"{name} l"),
+                           channel.coil_cell,
+                           tuple((wire, tuple(node(net) for net in wire_nets), value)
+                                 for wire, wire_nets, value in wiring))
     return coils
 
 
@@ -241,14 +371,15 @@ def instance(name, cell, ports, nets):
     return f"{name} {' '.join(nets.get(port, port) for port in ports)} {cell}"
 
 
-def check_analog_ports(analog_ports, drive_ports):
-    """golrin_analog's pins are its RF, supply and coil pins and controls that the drive has."""
-    missing = [pin for pin in ANALOG_PINS if pin not in analog_ports]
+def check_analog_ports(analog_ports, drive_ports, channel=None):
+    """The analog block's pins are its RF, supply and coil pins and controls that the drive has."""
+    channel = channel or CHANNEL_24
+    missing = [pin for pin in channel.analog_pins if pin not in analog_ports]
     if missing:
-        raise ValueError(f"{ANALOG} has no pin {', '.join(missing)}")
-    undriven = [pin for pin in analog_ports if pin not in ANALOG_PINS and pin not in drive_ports]
+        raise ValueError(f"{channel.analog} has no pin {', '.join(missing)}")
+    undriven = [pin for pin in analog_ports if pin not in channel.analog_pins and pin not in drive_ports]
     if undriven:
-        raise ValueError(f"{ANALOG}'s pins {', '.join(undriven)} are not pins of golrin_drive")
+        raise ValueError(f"{channel.analog}'s pins {', '.join(undriven)} are not pins of golrin_drive")
 
 
 def kit_cells(deck_text, netlist):
@@ -285,9 +416,21 @@ def cell_file(name, drop_includes=False):
     return "\n".join(lines)
 
 
-def top_level():
-    """The top level and golrin_macro, the two levels between the bench and golrin_analog."""
-    return "\n".join([cell_file("golrin.spice"), cell_file("golrin_macro.spice")])
+def top_level(channel=None):
+    """The levels between the bench and the analog block: the top level and its macro, if any."""
+    channel = channel or CHANNEL_24
+    return "\n".join(cell_file(name) for name in channel.top_files)
+
+
+def analog_level(netlist, channel):
+    """The analog block's own level, where the netlist holds only its blocks (its schematic)."""
+    if channel.analog in defined_subcircuits(netlist):
+        return ""
+    return cell_file(channel.analog_file, drop_includes=True)
+
+
+def with_analog(netlist, channel):
+    return "\n".join([netlist, analog_level(netlist, channel)])
 
 
 # Decks
@@ -314,7 +457,7 @@ GROUND = {"vss": "0"}
 DRIVE_PINS = ("vdd", "vss", "clk", "en", "gain", "ready")
 TIED_PINS = ("vdd", "vss", "fc_cycles3", "fc_cycles2", "fc_cycles1", "fc_cycles0")
 
-SWEEP_ARGUMENTS = f"lin {SWEEP[2]} {SWEEP[0]:g} {SWEEP[1]:g}"
+SWEEP_ARGUMENTS = CHANNEL_24.sweep_arguments
 SAVE = "set wr_singlescale\nset wr_vecnames"
 
 
@@ -322,9 +465,12 @@ def deck(title, header, netlist_path, body):
     return f"* golrin model: {title}\n.include {header}\n.include {netlist_path}\n{body}\n.end\n"
 
 
-def support(netlist, text):
-    """Released sequencer, bench reference and kit cells around a bench body."""
-    combined = "\n".join([cell_file("golrin_seq_released.spice"), (ROOT / "bench" / "iref.spice").read_text(), text])
+def support(netlist, text, channel=None):
+    """Released sequencer, bench reference, the analog block's level if the netlist lacks it, and kit
+    cells around a bench body."""
+    channel = channel or CHANNEL_24
+    combined = "\n".join([cell_file("golrin_seq_released.spice"), (ROOT / "bench" / "iref.spice").read_text(),
+                          analog_level(netlist, channel), text])
     return "\n".join([combined, kit_cells(combined, netlist)])
 
 
@@ -343,32 +489,36 @@ def control_lines(drive_ports, sequencer_ports, gain):
     ]
 
 
-def block_lines(netlist, coils):
-    """golrin_analog with L2 and L3 at its pins and its controls as in the AC benches, in high gain."""
-    analog_ports = ports_of(netlist, ANALOG)
+def block_lines(netlist, coils, channel=None):
+    """The analog block with L2 and L3 at its pins and its controls as in the AC benches, in high gain."""
+    channel = channel or CHANNEL_24
+    netlist = with_analog(netlist, channel)
+    analog_ports = ports_of(netlist, channel.analog)
     drive_ports = ports_of(netlist, "golrin_drive")
-    check_analog_ports(analog_ports, drive_ports)
+    check_analog_ports(analog_ports, drive_ports, channel)
     sequencer_ports = ports_of(cell_file("golrin_seq_released.spice"), "golrin_seq")
     return [
         BIAS,
-        "* golrin_analog with L2 and L3, controls as in the AC benches, high gain",
-        instance("xanalog", ANALOG, analog_ports, GROUND),
+        f"* {channel.analog} with L2 and L3, controls as in the AC benches, high gain",
+        instance("xanalog", channel.analog, analog_ports, GROUND),
         coils["xl2"].line(GROUND),
         coils["xl3"].line(GROUND),
         *control_lines(drive_ports, sequencer_ports, "gain_high"),
+        *channel.ties,
     ]
 
 
-def noise_runs(prefix, settings):
+def noise_runs(prefix, settings, channel=None):
     """One .noise sweep for each list of alter lines, each written to PREFIX_N.txt.
 
     A noise sweep of more than one point makes two plots, the spectra first, so run n reads
     noise(2n-1). A run at one point makes only the first.
     """
+    channel = channel or CHANNEL_24
     lines = []
     for run, alters in enumerate(settings, start=1):
         lines += alters
-        lines.append(f"noise v(rfout) vport1 {SWEEP_ARGUMENTS}")
+        lines.append(f"noise v({channel.pins['rfout']}) vport1 {channel.sweep_arguments}")
         lines.append(f"setplot noise{2 * run - 1}")
         lines.append(f"wrdata {prefix}_{run}.txt inoise_spectrum")
     return lines
@@ -379,103 +529,117 @@ def termination_alters(termination):
     return [f"alter vport1 z0={resistance:g}", f"alter lsource = {inductance:g}", f"alter cseries = {capacitance:g}"]
 
 
-def fit_ports():
+def fit_ports(channel=None):
     """Port 1 drives the base through a termination whose resistance and reactance are noiseless."""
-    _, inductance, capacitance = TERMINATIONS[0]
+    channel = channel or CHANNEL_24
+    _, inductance, capacitance = channel.terminations[0]
     return [
         "vport1 port1 0 dc 0 ac 1 portnum=1 z0=50",
         f"rsource port1 source_l {SP_RESISTANCE:g} noisy=0",
         f"lsource source_l source_c {inductance:g}",
-        f"cseries source_c base {capacitance:g}",
-        "vport2 rfout 0 dc 0 ac 0 portnum=2 z0=50",
+        f"cseries source_c {channel.pins['base']} {capacitance:g}",
+        f"vport2 {channel.pins['rfout']} 0 dc 0 ac 0 portnum=2 z0=50",
     ]
 
 
-def fit_control(probes=()):
+def fit_control(probes=(), channel=None):
     """S-parameters from base to rfout, then one .noise sweep for each termination."""
+    channel = channel or CHANNEL_24
     return [
         ".control", SAVE, "op", *probes,
-        f"sp {SWEEP_ARGUMENTS}",
+        f"sp {channel.sweep_arguments}",
         "wrdata core_s.txt s_1_1 s_1_2 s_2_1 s_2_2",
-        *noise_runs("core_noise", [termination_alters(t) for t in TERMINATIONS]),
+        *noise_runs("core_noise", [termination_alters(t) for t in channel.terminations], channel),
         ".endc",
     ]
 
 
-def core_deck(header, netlist_path, netlist, coils):
+def core_deck(header, netlist_path, netlist, coils, channel=None):
+    channel = channel or CHANNEL_24
     body = "\n".join([
-        *block_lines(netlist, coils),
+        *block_lines(netlist, coils, channel),
         "",
         "* rfin ends in the source's noiseless 50 ohm, and tap, open without L1, gets a DC path",
-        "rrfin rfin 0 50 noisy=0",
-        "rtap tap 0 1g noisy=0",
+        f"rrfin {channel.pins['rfin']} 0 50 noisy=0",
+        f"rtap {channel.pins['tap']} 0 1g noisy=0",
         "",
         "* ports",
-        *fit_ports(),
+        *fit_ports(channel),
     ])
     probes = ["let ic_ma = 1000*i(l.xl3.l1)", 'echo "ic_fit_ma = $&ic_ma"']
-    return deck("golrin_analog fitted at its base", header, netlist_path,
-                support(netlist, body) + "\n\n" + "\n".join(fit_control(probes)))
+    return deck(f"{channel.analog} fitted at its base", header, netlist_path,
+                support(netlist, body, channel) + "\n\n" + "\n".join(fit_control(probes, channel)))
 
 
-def input_deck(header, netlist_path, netlist, coils):
-    """S-parameters of golrin_analog from rfin to tap, the core biased and terminated as in the fit."""
-    _, inductance, capacitance = TERMINATIONS[0]
+def input_deck(header, netlist_path, netlist, coils, channel=None):
+    """S-parameters of the analog block from rfin to tap, the core biased and terminated as in the fit."""
+    channel = channel or CHANNEL_24
+    pins = channel.pins
+    _, inductance, capacitance = channel.terminations[0]
     body = "\n".join([
-        *block_lines(netlist, coils),
+        *block_lines(netlist, coils, channel),
         "",
         "* base in the fit's S-parameter termination, rfout in 50 ohm",
         "rbase base_term 0 50 noisy=0",
         f"lbase base_l base_term {inductance:g}",
-        f"cbase base base_l {capacitance:g}",
-        "rload rfout 0 50 noisy=0",
+        f"cbase {pins['base']} base_l {capacitance:g}",
+        f"rload {pins['rfout']} 0 50 noisy=0",
         "",
         "* ports",
-        "vport1 rfin 0 dc 0 ac 1 portnum=1 z0=50",
-        "vport2 tap 0 dc 0 ac 0 portnum=2 z0=50",
+        f"vport1 {pins['rfin']} 0 dc 0 ac 1 portnum=1 z0=50",
+        f"vport2 {pins['tap']} 0 dc 0 ac 0 portnum=2 z0=50",
     ])
-    control = [".control", SAVE, f"sp {SWEEP_ARGUMENTS}", "wrdata input_s.txt s_1_1 s_1_2 s_2_1 s_2_2", ".endc"]
-    return deck("golrin_analog from rfin to tap", header, netlist_path,
-                support(netlist, body) + "\n\n" + "\n".join(control))
+    control = [".control", SAVE, f"sp {channel.sweep_arguments}", "wrdata input_s.txt s_1_1 s_1_2 s_2_1 s_2_2",
+               ".endc"]
+    return deck(f"{channel.analog} from rfin to tap", header, netlist_path,
+                support(netlist, body, channel) + "\n\n" + "\n".join(control))
 
 
-def coil_deck(header, netlist_path, coil):
+def coil_deck(header, netlist_path, coil, channel=None):
+    """S-parameters of L1 from tap to base, with the base path's wiring where the top level has it."""
+    channel = channel or CHANNEL_24
+    tap, base = channel.coils["xl1"]
     body = "\n".join([
         coil.line(),
-        f"vport1 {COILS['xl1'][0]} 0 dc 0 ac 1 portnum=1 z0=50",
-        f"vport2 {COILS['xl1'][1]} 0 dc 0 ac 0 portnum=2 z0=50",
+        f"vport1 {tap} 0 dc 0 ac 1 portnum=1 z0=50",
+        f"vport2 {base} 0 dc 0 ac 0 portnum=2 z0=50",
         ".control", SAVE,
-        f"sp {SWEEP_ARGUMENTS}",
+        f"sp {channel.sweep_arguments}",
         "wrdata coil_s.txt s_1_1 s_1_2 s_2_1 s_2_2",
         ".endc",
     ])
     return deck("L1 from tap to base", header, netlist_path, body)
 
 
-def macro_deck(header, netlist_path, netlist, sources, gain="gain_high", prefix="macro"):
+def macro_deck(header, netlist_path, netlist, sources, gain="gain_high", prefix="macro", channel=None):
+    """The channel's whole top level as its rf bench has it, in high gain or, for the 2.4 GHz
+    channel, in bypass."""
+    channel = channel or CHANNEL_24
+    top = "\n".join(cell_file(name, drop_includes=True) for name in channel.top_files)
+    top_ports = ports_of(top, channel.top)
+    pins = channel.pins
     body = "\n".join([
-        cell_file("golrin.spice", drop_includes=True),
-        cell_file("golrin_macro.spice", drop_includes=True),
+        top,
         cell_file("golrin_ctrl.spice", drop_includes=True),
         BIAS,
-        f"xdut vdd 0 rfin rfout ibias en {gain} clk fc_cycles3 fc_cycles2 fc_cycles1 fc_cycles0 ready golrin",
+        instance("xdut", channel.top, top_ports, {**GROUND, "gain": gain}),
         "xready_load ready_buffered ready vdd 0 sg13g2_inv_1",
         "",
         "* ports as the rf bench has them, whose 50 ohm is noiseless and serves .noise as well",
-        "vport1 rfin 0 dc 0 ac 1 portnum=1 z0=50",
-        "vport2 rfout 0 dc 0 ac 0 portnum=2 z0=50",
+        f"vport1 {pins['rfin']} 0 dc 0 ac 1 portnum=1 z0=50",
+        f"vport2 {pins['rfout']} 0 dc 0 ac 0 portnum=2 z0=50",
     ])
     control = [
         ".control", SAVE, "op",
         "let ic_ma = 1000*i(l.xdut.xl3.l1)",
         'echo "ic_ma = $&ic_ma"',
-        f"sp {SWEEP_ARGUMENTS}",
+        f"sp {channel.sweep_arguments}",
         f"wrdata {prefix}_s.txt s_1_1 s_1_2 s_2_1 s_2_2",
-        *noise_runs(f"{prefix}_noise", [[f"alter vport1 z0={resistance:g}"] for resistance in sources]),
+        *noise_runs(f"{prefix}_noise", [[f"alter vport1 z0={resistance:g}"] for resistance in sources], channel),
         ".endc",
     ]
-    title = "whole macro, as the rf bench" if gain == "gain_high" else "whole macro in bypass"
-    return deck(title, header, netlist_path, support(netlist, body) + "\n\n" + "\n".join(control))
+    title = "whole top level, as the rf bench" if gain == "gain_high" else "whole macro in bypass"
+    return deck(title, header, netlist_path, support(netlist, body, channel) + "\n\n" + "\n".join(control))
 
 
 # ngspice
@@ -595,26 +759,29 @@ def spot_index(frequencies, frequency=FREQUENCY):
     return int(matches[0])
 
 
-def analyse(folder, temperature, frequencies, sources):
+def analyse(folder, temperature, frequencies, sources, channel=None):
+    channel = channel or CHANNEL_24
+    terminations = channel.terminations
     core_s = read_s(folder / "core_s.txt", frequencies)
-    series = [termination_impedance((SP_RESISTANCE, *TERMINATIONS[0][1:]), frequency) for frequency in frequencies]
+    series = [termination_impedance((SP_RESISTANCE, *terminations[0][1:]), frequency) for frequency in frequencies]
     input_s = read_s(folder / "input_s.txt", frequencies)
     coil_s = read_s(folder / "coil_s.txt", frequencies)
     macro_s = read_s(folder / "macro_s.txt", frequencies)
-    core_vn = [read_noise(folder / f"core_noise_{run}.txt", frequencies) for run in range(1, len(TERMINATIONS) + 1)]
+    core_vn = [read_noise(folder / f"core_noise_{run}.txt", frequencies) for run in range(1, len(terminations) + 1)]
     macro_vn = [read_noise(folder / f"macro_noise_{run}.txt", frequencies) for run in range(1, len(sources) + 1)]
-    bypass_s = read_s(folder / "bypass_s.txt", frequencies)
-    bypass_vn = read_noise(folder / "bypass_noise_1.txt", frequencies)
+    if channel.bypass:
+        bypass_s = read_s(folder / "bypass_s.txt", frequencies)
+        bypass_vn = read_noise(folder / "bypass_noise_1.txt", frequencies)
 
     rows = []
     for index, frequency in enumerate(frequencies):
-        zs = np.array([termination_impedance(termination, frequency) for termination in TERMINATIONS])
+        zs = np.array([termination_impedance(termination, frequency) for termination in terminations])
         factors = noise_factor(np.array([vn[index] for vn in core_vn]), zs)
         core, residual = model.fitted_core(core_s[index], zs, factors, series[index])
         input_network = model.passive_network(input_s[index], temperature).then(
             model.passive_network(coil_s[index], temperature))
         transistor = {source: model.to_db(noise_factor(vn[index], source)) for source, vn in zip(sources, macro_vn)}
-        rows.append({
+        row = {
             "frequency": frequency,
             "core": core,
             "input": input_network,
@@ -622,25 +789,32 @@ def analyse(folder, temperature, frequencies, sources):
             "prediction": model.predict(input_network, core, SOURCE),
             "nf_transistor_db": transistor,
             "s21_transistor_db": 20 * np.log10(abs(macro_s[index, 1, 0])),
-            "bypass": model.passive_network(bypass_s[index], temperature),
-            "nf_bypass_transistor_db": model.to_db(noise_factor(bypass_vn[index], SOURCE)),
-        })
+        }
+        if channel.bypass:
+            row["bypass"] = model.passive_network(bypass_s[index], temperature)
+            row["nf_bypass_transistor_db"] = model.to_db(noise_factor(bypass_vn[index], SOURCE))
+        rows.append(row)
     return rows
 
 
-def spot_figures(rows, ic):
-    row = rows[spot_index(np.array([row["frequency"] for row in rows]))]
+def spot_figures(rows, ic, channel=None):
+    channel = channel or CHANNEL_24
+    row = rows[spot_index(np.array([row["frequency"] for row in rows]), channel.frequency)]
     prediction = row["prediction"]
     nf_transistor = row["nf_transistor_db"][SOURCE]
     if row["residual"] > MAX_FIT_RESIDUAL:
-        raise ValueError(f"the noise fit misses F by {100 * row['residual']:.2g}% at 2.44 GHz")
-    nf_bypass_model = model.to_db(row["bypass"].noise_factor(SOURCE))
+        raise ValueError(f"the noise fit misses F by {100 * row['residual']:.2g}% at {channel.frequency / 1e9:g} GHz")
+    spot = {"nf_err_db": abs(prediction.nf_db - nf_transistor)}
+    if channel.bypass:
+        nf_bypass_model = model.to_db(row["bypass"].noise_factor(SOURCE))
+        spot.update({
+            "nf_bypass_err_db": abs(nf_bypass_model - row["nf_bypass_transistor_db"]),
+            "nf_bypass_model_db": nf_bypass_model,
+            "nf_bypass_transistor_db": row["nf_bypass_transistor_db"],
+            "s21_bypass_model_db": row["bypass"].s21_db(),
+        })
     return {
-        "nf_err_db": abs(prediction.nf_db - nf_transistor),
-        "nf_bypass_err_db": abs(nf_bypass_model - row["nf_bypass_transistor_db"]),
-        "nf_bypass_model_db": nf_bypass_model,
-        "nf_bypass_transistor_db": row["nf_bypass_transistor_db"],
-        "s21_bypass_model_db": row["bypass"].s21_db(),
+        **spot,
         "nf_model_db": prediction.nf_db,
         "nf_transistor_db": nf_transistor,
         "te_model_k": prediction.te_k,
@@ -659,8 +833,9 @@ def spot_figures(rows, ic):
     }
 
 
-def write_curves(path, rows):
-    spot = rows[spot_index(np.array([row["frequency"] for row in rows]))]
+def write_curves(path, rows, channel=None):
+    channel = channel or CHANNEL_24
+    spot = rows[spot_index(np.array([row["frequency"] for row in rows]), channel.frequency)]
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["curve", "frequency_ghz", "source_re_ohm", "source_im_ohm",
@@ -673,18 +848,21 @@ def write_curves(path, rows):
         for resistance in sorted(set(CURVE_GRID_RE) | set(spot["nf_transistor_db"])):
             for reactance in CURVE_GRID_IM:
                 simulated = spot["nf_transistor_db"].get(resistance) if reactance == 0 else None
-                writer.writerow(["source", f"{FREQUENCY / 1e9:.4f}", f"{resistance:g}", f"{reactance:g}",
+                writer.writerow(["source", f"{channel.frequency / 1e9:.4f}", f"{resistance:g}", f"{reactance:g}",
                                  f"{macro.noise_figure_db(complex(resistance, reactance)):.4f}",
                                  "" if simulated is None else f"{simulated:.4f}", "", ""])
 
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--band", choices=sorted(CHANNELS), default=CHANNEL_24.band,
+                        help="the channel, 2.4 (golrin) or 5.8 (golrin_58) GHz")
     parser.add_argument("--curves", type=Path,
                         help="CSV of NF against frequency and source impedance, for the datasheet (default "
                              "model_curves.csv in the run folder); by hand, set the SIGNOFF_ variables and "
                              "SPICE_USERINIT_DIR as an earlier signoff sim of the bench had them")
     arguments = parser.parse_args(argv)
+    channel = CHANNELS[arguments.band]
 
     folder = Path(environment("SIGNOFF_DIR"))
     header = environment("SIGNOFF_HEADER")
@@ -693,25 +871,26 @@ def main(argv):
         raise BenchError("the run folder, header or netlist from signoff is missing")
     temperature = corner_kelvin()
     netlist = netlist_path.read_text()
-    coils = top_coils(top_level(), ports_of(netlist, ANALOG))
+    coils = top_coils(top_level(channel), ports_of(with_analog(netlist, channel), channel.analog), channel)
     sources = [SOURCE] + CURVE_SOURCES
 
     decks = {
-        "model_core": core_deck(header, netlist_path, netlist, coils),
-        "model_macro": macro_deck(header, netlist_path, netlist, sources),
-        "model_input": input_deck(header, netlist_path, netlist, coils),
-        "model_coil": coil_deck(header, netlist_path, coils["xl1"]),
-        "model_bypass": macro_deck(header, netlist_path, netlist, [SOURCE], gain="gain_low", prefix="bypass"),
+        "model_core": core_deck(header, netlist_path, netlist, coils, channel),
+        "model_macro": macro_deck(header, netlist_path, netlist, sources, channel=channel),
+        "model_input": input_deck(header, netlist_path, netlist, coils, channel),
+        "model_coil": coil_deck(header, netlist_path, coils["xl1"], channel),
     }
+    if channel.bypass:
+        decks["model_bypass"] = macro_deck(header, netlist_path, netlist, [SOURCE], gain="gain_low", prefix="bypass")
     # two ngspice runs at once, one thread each
     with ThreadPoolExecutor(max_workers=2) as pool:
         logs = dict(zip(decks, pool.map(lambda item: run_ngspice(folder, *item), decks.items())))
 
     ic = {**figures(logs["model_macro"], ["ic_ma"]), **figures(logs["model_core"], ["ic_fit_ma"])}
-    rows = analyse(folder, temperature, FREQUENCIES, sources)
-    for name, value in spot_figures(rows, ic).items():
+    rows = analyse(folder, temperature, channel.frequencies, sources, channel)
+    for name, value in spot_figures(rows, ic, channel).items():
         print(f"{name} = {value:.6g}")
-    write_curves(arguments.curves or folder / "model_curves.csv", rows)
+    write_curves(arguments.curves or folder / "model_curves.csv", rows, channel)
 
 
 if __name__ == "__main__":

@@ -49,13 +49,13 @@ def uneven_grid(stop, step=10e-12, seed=1):
     return np.append(time, stop)
 
 
-def run_post(script, folder, vdd=None, timeout=120):
+def run_post(script, folder, vdd=None, timeout=120, arguments=()):
     """A bench's post script on a run folder, with SIGNOFF_VDD set only when vdd is given."""
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     environment.pop("SIGNOFF_VDD", None)
     if vdd is not None:
         environment["SIGNOFF_VDD"] = str(vdd)
-    return subprocess.run([sys.executable, str(script)], cwd=ROOT, env=environment,
+    return subprocess.run([sys.executable, str(script), *arguments], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=timeout)
 
 

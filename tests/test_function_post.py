@@ -17,8 +17,8 @@ EDGE = 100e-12
 TIME = uneven_grid(STOP)
 
 
-def run_post(folder, vdd=VDD):
-    return conftest.run_post(SCRIPT, folder, vdd)
+def run_post(folder, vdd=VDD, arguments=()):
+    return conftest.run_post(SCRIPT, folder, vdd, arguments=arguments)
 
 
 def figures(result):
@@ -29,9 +29,10 @@ def step(time, at):
     return VDD * np.clip((time - at) / EDGE, 0, 1)
 
 
-def function_table(folder, gain_db=17.0, en_at=20e-9, ready_at=320e-9, columns=None, time=TIME):
+def function_table(folder, gain_db=17.0, en_at=20e-9, ready_at=320e-9, columns=None, time=TIME,
+                   frequency=FREQUENCY):
     """The function bench's table; the output has a tenth of its gain, out of phase, until ready."""
-    omega = 2 * math.pi * FREQUENCY
+    omega = 2 * math.pi * frequency
     amplitude = SOURCE / 2 * 10 ** (gain_db / 20)
     output = np.where(time >= ready_at, amplitude, -0.1 * amplitude) * np.sin(omega * time - 2.0)
     table = {"time": time,
@@ -123,3 +124,16 @@ def test_garbled_file_fails(tmp_path):
     lines[len(lines) // 2] = lines[len(lines) // 2][:30] + "\n"
     path.write_text("".join(lines))
     assert_fails(run_post(tmp_path))
+
+
+def test_gain_at_the_given_frequency(tmp_path):
+    function_table(tmp_path, gain_db=15.0, frequency=5.80e9)
+    values = figures(run_post(tmp_path, arguments=["--frequency", "5.8"]))
+    assert values["gain_db"] == pytest.approx(15.0, abs=0.05)
+
+
+@pytest.mark.parametrize("arguments", [["--frequency"], ["--frequency", "fast"], ["--frequency", "5.8,5.9"],
+                                       ["--frequency", "0"]])
+def test_bad_frequency_fails(tmp_path, arguments):
+    function_table(tmp_path)
+    assert_fails(run_post(tmp_path, arguments=arguments))

@@ -16,8 +16,8 @@ STOP = 220e-9
 TIME = uneven_grid(STOP)
 
 
-def run_post(folder):
-    return conftest.run_post(SCRIPT, folder)
+def run_post(folder, arguments=()):
+    return conftest.run_post(SCRIPT, folder, arguments=arguments)
 
 
 def figures(result):
@@ -39,9 +39,10 @@ def cubic(gain_db, iip3_dbm, sign):
     return a1, sign * 4 / 3 * a1 / amplitude(iip3_dbm) ** 2
 
 
-def write_level(path, dbm, gain_db=15.0, iip3_dbm=-5.0, sign=-1, lines=(), time=TIME):
+def write_level(path, dbm, gain_db=15.0, iip3_dbm=-5.0, sign=-1, lines=(), time=TIME, tones=(LOW, HIGH)):
     """Two tones through the cubic, with a second-order term, an offset and extra output lines."""
-    source = amplitude(dbm) * (np.sin(2 * math.pi * LOW * time) + np.sin(2 * math.pi * HIGH * time + 1.0))
+    low, high = tones
+    source = amplitude(dbm) * (np.sin(2 * math.pi * low * time) + np.sin(2 * math.pi * high * time + 1.0))
     a1, a3 = cubic(gain_db, iip3_dbm, sign)
     output = 0.4 + a1 * source + 0.2 * a1 * source ** 2 + a3 * source ** 3
     for frequency, relative in lines:
@@ -147,3 +148,18 @@ def test_garbled_level_fails(tmp_path):
     lines[-100] = " 2.1e-07  ngspice stopped\n"
     path.write_text("".join(lines))
     assert_fails(run_post(tmp_path))
+
+
+def test_intercept_at_the_given_tones(tmp_path):
+    tones = (5.79e9, 5.81e9)
+    write_levels(tmp_path, (-35, -30), tones=tones)
+    values = figures(run_post(tmp_path, ["--tones", "5.79,5.81"]))
+    assert values["gain_db"] == pytest.approx(15.0, abs=0.05)
+    assert values["iip3_dbm"] == pytest.approx(-5.0, abs=0.05)
+    assert values["im3_slope"] == pytest.approx(3.0, abs=0.02)
+
+
+@pytest.mark.parametrize("tones", ["5.81,5.79", "5.79", "5.79,x"])
+def test_bad_tones_fail(tmp_path, tones):
+    write_levels(tmp_path, (-35, -30), tones=(5.79e9, 5.81e9))
+    assert_fails(run_post(tmp_path, ["--tones", tones]))

@@ -305,3 +305,18 @@ def test_spectrum_lines_refuses_lines_off_the_bins():
             measure.spectrum_lines(time, signal, frequencies, 10e-9, duration)
     with pytest.raises(MeasureError):
         measure.spectrum_lines(time, signal, [2.43e9], 30e-9, 100e-9)
+
+
+def test_frequency_option_default_and_given():
+    assert measure.frequency_option(["post.py", "folder"], "--frequency", 2.44) == (["post.py", "folder"], [2.44e9])
+    argv, values = measure.frequency_option(["post.py", "--frequency", "5.8", "folder"], "--frequency", 2.44)
+    assert argv == ["post.py", "folder"] and values == pytest.approx([5.8e9])
+    argv, values = measure.frequency_option(["post.py", "--tones", "5.79,5.81"], "--tones", (2.43, 2.45))
+    assert values == pytest.approx([5.79e9, 5.81e9])
+
+
+@pytest.mark.parametrize("argv", [["--frequency"], ["--frequency", "five"], ["--frequency", "25"],
+                                  ["--frequency", "-5.8"], ["--frequency", "5.8,5.9"]])
+def test_frequency_option_refuses(argv):
+    with pytest.raises(measure.MeasureError):
+        measure.frequency_option(["post.py", *argv], "--frequency", 2.44)

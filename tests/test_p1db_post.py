@@ -14,8 +14,8 @@ LEVELS = [-40, -36, -28, -24, -22, -20, -18, -16]
 DWELL = 40e-9
 
 
-def run_post(folder):
-    return conftest.run_post(SCRIPT, folder)
+def run_post(folder, arguments=()):
+    return conftest.run_post(SCRIPT, folder, arguments=arguments)
 
 
 def figures(result):
@@ -31,7 +31,7 @@ def amplitude(power):
     return math.sqrt(8 * 50 * 1e-3 * 10 ** (power / 10))
 
 
-def write_staircase(path, levels=LEVELS, dwells=None, **curve):
+def write_staircase(path, levels=LEVELS, dwells=None, frequency=FREQUENCY, step=10e-12, **curve):
     """The bench's table: a flat stretch of the envelope for each level, with 10 ps steps between.
 
     Each level starts with 3 dB more gain and settles 10.2 ns before its end, so only a reading
@@ -42,12 +42,12 @@ def write_staircase(path, levels=LEVELS, dwells=None, **curve):
     heights = [amplitude(level) for level in levels]
     knots = [0.0] + [time for stop in stops[:-1] for time in (stop, stop + 10e-12)] + [stops[-1]]
     values = [height for height in heights for _ in range(2)]
-    time = np.unique(np.concatenate([uneven_grid(stops[-1]), knots]))
+    time = np.unique(np.concatenate([uneven_grid(stops[-1], step), knots]))
     envelope = np.interp(time, knots, values)
     index = np.minimum(np.searchsorted(stops, time), len(levels) - 1)
     gain = np.array([gain_curve(level, **curve) for level in levels])[index]
     settled = time >= stops[index] - 10.2e-9
-    omega = 2 * math.pi * FREQUENCY
+    omega = 2 * math.pi * frequency
     output = envelope / 2 * 10 ** (gain / 20) * np.where(settled, 1.0, math.sqrt(2))
     table = {"time": time, "v(envelope)": envelope, "v(source)": envelope * np.sin(omega * time),
              "v(rfout)": 0.5 + output * np.sin(omega * time + 2.5)}
@@ -122,3 +122,17 @@ def test_garbled_table_fails(tmp_path):
     lines[-100] = " 3.1e-07  ngspice stopped\n"
     path.write_text("".join(lines))
     assert_fails(run_post(tmp_path))
+
+
+def test_staircase_at_the_given_frequency(tmp_path):
+    # knee at -25 dBm and 0.25 dB lost a dB: 1 dB down at -21 dBm, read at the tone's own 5.80 GHz
+    # from steps of up to 6 ps, as the bench's 8 ps steps hold the tone
+    write_staircase(tmp_path / "p1db.txt", frequency=5.80e9, step=4e-12)
+    values = figures(run_post(tmp_path, ["--frequency", "5.8"]))
+    assert values["gain_ss_db"] == pytest.approx(17.0, abs=0.05)
+    assert values["ip1db_dbm"] == pytest.approx(-21.0, abs=0.1)
+
+
+def test_garbled_frequency_fails(tmp_path):
+    write_staircase(tmp_path / "p1db.txt", frequency=5.80e9)
+    assert_fails(run_post(tmp_path, ["--frequency", "fast"]))
