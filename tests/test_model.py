@@ -553,6 +553,83 @@ def test_garbled_top_fails(old, new):
         model_bench.top_coils(text, CASE_PORTS)
 
 
+TOP_CASE_58 = CASES.joinpath("golrin_top_58.spice").read_text()
+CASE_PORTS_58 = ["vdd", "vss", "rfin_58", "rfout_58", "ibias", "tap_58", "base_58", "emit_58", "drain_58", "bias_on"]
+
+
+def test_coils_and_wiring_of_a_known_58_top():
+    coils = model_bench.top_coils(TOP_CASE_58, CASE_PORTS_58, model_bench.CHANNEL_58)
+    assert {name: coil.ends for name, coil in coils.items()} == {
+        "xl1": ("base_58", "tap_58"), "xl2": ("emit_58", "vss"), "xl3": ("drain_58", "vdd")}
+    assert coils["xl1"].inductance == pytest.approx(0.9e-9, rel=1e-12)
+    assert coils["xl2"].line({"vss": "0"}).splitlines() == [
+        "xl2 xl2_emit_coil xl2_emit_return golrin_coil_58 l=1.2e-10",
+        "lw_emit emit_58 xl2_emit_coil 4e-11",
+        "lw_return xl2_emit_return 0 1.5e-11"]
+    assert coils["xl1"].line().splitlines() == ["xl1 tap_58 xl1_base_wire golrin_coil_58 l=9e-10",
+                                                "lw_base xl1_base_wire base_58 2.5e-11"]
+    assert coils["xl3"].wiring == ()
+
+
+def test_coils_of_the_58_design():
+    channel = model_bench.CHANNEL_58
+    analog = model_bench.ports_of(cells_netlist("golrin_analog_58.spice"), "golrin_analog_58")
+    coils = model_bench.top_coils(model_bench.top_level(channel), analog, channel)
+    assert {name: set(coil.ends) for name, coil in coils.items()} == \
+        {"xl1": {"tap_58", "base_58"}, "xl2": {"emit_58", "vss"}, "xl3": {"vdd", "drain_58"}}
+    assert len(coils["xl1"].wiring) == 1 and len(coils["xl2"].wiring) == 2
+    assert all(value > 0 for coil in coils.values() for _, _, value in coil.wiring)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("lw_base base_wire pin_base 25p", "lw_base base_wire pin_emit 25p"),
+    ("lw_base base_wire pin_base 25p", "rw_base base_wire pin_base 25m"),
+    ("lw_base base_wire pin_base 25p", "lw_base base_wire pin_base 25p\ncw_base base_wire vss 10f"),
+    ("lw_base base_wire pin_base 25p", "lw_base base_wire pin_base -25p"),
+    ("lw_base base_wire pin_base 25p", "lw_base base_wire pin_base"),
+    ("lw_return emit_return vss 15p", "lw_return emit_return en 15p"),
+    ("lw_return emit_return vss 15p", ""),
+    ("xl2 emit_coil emit_return golrin_coil_58", "xl2 emit_coil emit_return golrin_coil"),
+    ("xl3 vdd pin_drain golrin_coil_58", "xl3 vdd base_wire golrin_coil_58"),
+    ("xanalog", "*xanalog"),
+])
+def test_garbled_58_top_fails(old, new):
+    text = TOP_CASE_58.replace(old, new, 1)
+    assert text != TOP_CASE_58
+    with pytest.raises(ValueError):
+        model_bench.top_coils(text, CASE_PORTS_58, model_bench.CHANNEL_58)
+
+
+def test_58_block_ties_the_bypass_delay_and_keeps_l1_out():
+    channel = model_bench.CHANNEL_58
+    netlist = cells_netlist("golrin_core_58.spice", "golrin_input_58.spice", "golrin_load_58.spice",
+                            "golrin_drive.spice")
+    analog = model_bench.ports_of(model_bench.with_analog(netlist, channel), channel.analog)
+    coils = model_bench.top_coils(model_bench.top_level(channel), analog, channel)
+    lines = model_bench.block_lines(netlist, coils, channel)
+    text = "\n".join(lines)
+    assert "xbyp_rc byp_rc vdd 0 sg13g2_tielo" in lines
+    assert "lw_return xl2_emit_return 0" in text and "lw_emit emit_58 xl2_emit_coil" in text
+    assert not any(line.startswith(("xl1 ", "lw_base ")) for line in lines)
+
+
+def test_coil_deck_adds_the_base_wiring(tmp_path):
+    # golrin_coil_58 of 0.9 nH at Q 10 is 3.28 ohm in series at 5.80 GHz, and 25 pH of wiring adds its
+    # reactance and no loss.
+    channel = model_bench.CHANNEL_58
+    header = write(tmp_path / "header.spice", ".temp 16.85\n")
+    coils = model_bench.top_coils(TOP_CASE_58, CASE_PORTS_58, channel)
+    run_ngspice(model_bench.coil_deck(header, ROOT / "cells" / "golrin_coil_58.spice", coils["xl1"], channel),
+                tmp_path)
+    frequencies = channel.frequencies
+    s = model_bench.read_s(tmp_path / "coil_s.txt", frequencies)[model_bench.spot_index(frequencies, 5.8e9)]
+    network = model.passive_network(s, T0)
+    omega = 2 * math.pi * 5.8e9
+    resistance = omega * 0.9e-9 / 10
+    assert network.abcd[0, 1] == pytest.approx(complex(resistance, omega * 0.925e-9), rel=1e-6)
+    assert network.noise_factor(50.0) == pytest.approx(1 + resistance / 50, rel=1e-6)
+
+
 @pytest.mark.parametrize("text, value", [("3.4n", 3.4e-9), ("0.34NH", 0.34e-9), ("450p", 4.5e-10), ("1e-9", 1e-9),
                                          ("2m", 2e-3), ("1meg", 1e6), ("5", 5.0)])
 def test_spice_number(text, value):
