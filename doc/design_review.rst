@@ -720,3 +720,82 @@ held.
        its own. LU.b is 17.6 um (in golrin_analog, as before) and the least
        wide-line margin 0 um, in the logic's standard cells.
      - ``latchup_tie_distance_macro`` and ``wide_line_space_macro`` (CI).
+
+The 5.8 GHz channel on transistors
+----------------------------------
+
+The plan's second channel is built first on transistors, as its own top
+level golrin_58: golrin_analog_58 (core, input network with its ESD
+diodes, load) as schematics with estimated wire loads, its three coils of
+Q 10 at 5.80 GHz, an estimate of the wiring inductance in series with L1
+and L2, and today's golrin_ctrl with ``gain`` tied high. The design follows
+the plan's topology and its review, so no new review was held. The findings
+F1 to F5 are restated here in our terms, each with the run that covers it
+or the later step that will. The figures are from ``signoff sim
+signoff/golrin.toml BENCH --corner CORNER`` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - A 5.8 GHz tone read with 20 ps trapezoidal steps is 0.9 dB low, and
+       finer steps everywhere would break CI's time.
+     - high
+     - Every 5.8 GHz transient holds its step at 8 ps or less while its
+       tone runs, and only then. function58 starts its tone 20 ns before
+       ``ready`` (298 ns, ``ready`` near 318 ns at tt), and an unloaded
+       pulse holds the steps to 8 ps from there. It reads 16.26 dB at tt,
+       the same as rf58's S21 at 5.80 GHz within 0.01 dB. p1db58 runs at
+       8 ps. ip3_58 runs at 4 ps, because 8 ps left a spurious floor under
+       the third-order products (-65 dBc and a slope of 2.48, against
+       -70.5 dBc and 3.13 at 4 ps). wake58 has no tone and runs only the
+       two bounding settings. Each bench got a CPU budget before its rows
+       were written, recorded in the README with its measured time.
+     - ``function_58``, ``ip1db_58``, ``ip3_slope_58`` and the wake58 rows
+       (CI), and CI's CPU time line.
+   * - F2
+     - With ``band`` high, ``gain`` low and a reference gated with ``gain``,
+       ``ready`` would rise over an unbiased Q1.
+     - medium
+     - Not built yet. golrin_58 ties ``gain`` high and its benches gate
+       the reference with ``en``. The port rule and its rows come with the
+       ``band`` pin in the dual-band macro.
+     - ``signoff/pending`` line ``wake-band``.
+   * - F3
+     - L2 of the 5.8 GHz channel is the size of the wiring inductance that
+       Magic does not extract.
+     - medium
+     - Until the block is drawn, golrin_58 holds an estimate from a straight
+       bar's partial self-inductance on TopMetal2: 30 pH on the base path,
+       30 pH on the emitter bus and 20 pH on L2's return, in series with L1
+       and L2, and the coils are sized as the remainder (L1 1.0 nH, L2
+       0.16 nH). With the estimate left out the worst S11 is -12.8 dB and
+       the least S21 15.0 dB, and with it doubled -17.3 dB and 13.8 dB
+       (rf58 at the four corners on copies with the wiring set to 1 fH and
+       to twice the estimate), so the rows hold over that range. The
+       inductance from the drawing comes with golrin_analog_58's layout.
+     - ``s11_58`` and ``s21_58`` (CI), and ``signoff/pending`` line
+       ``analog58-layout``.
+   * - F4
+     - At 4 mA with the 2.4 GHz channel's load, S21 falls under 12 dB at
+       slow_hot.
+     - medium
+     - The operating point was set by hand before sizing and is written in
+       the head of ``cells/golrin_core_58.spice``: 6.0 mA on 48 emitters,
+       Cex of 0.1 pF, L3 of 1.1 nH with Rp near 400 ohm. S21 is 16.26 dB
+       at tt and 14.42 dB at slow_hot, against the plan's aims of 15 and
+       13 dB, and the input P1dB is -17.41 dBm at tt, 0.4 dB short of the
+       plan's aim of -17 dBm and 0.6 dB above the row's -18 dBm.
+     - ``s21_58`` at every corner and ``ip1db_58`` at tt (CI).
+   * - F5
+     - The empty south-east corner of today's macro cannot hold the new
+       block.
+     - medium
+     - Not built yet. The floorplan of the dual-band macro comes with it.
+     - ``signoff/pending`` line ``macro-dual``.

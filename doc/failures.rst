@@ -604,3 +604,46 @@ Fix
    20 ps from the tone's start, so the steps stay at 20 ps while the tone
    runs and only the wake-up before it takes longer ones. The gain then read
    15.79 dB again, and the run took 717 s against 1,210 s.
+
+The 5.8 GHz channel's first cut was matched too low
+---------------------------------------------------
+
+What failed
+   The first golrin_58, with the plan's Cex of 0.36 pF, L1 of 1.1 nH and
+   L2 of 0.08 nH beside 50 pH of estimated emitter wiring, gave a worst S11
+   of -9.1 dB from 5.725 to 5.875 GHz at tt, 1.1 dB inside the row, with
+   S21 at 15.9 dB (rf58 at tt on the schematic, through a scratch script that
+   wrote the cells' values into copies).
+
+Cause
+   Re(Zin) at 5.80 GHz was 33 ohm. With Cex that large most of Cin is the
+   capacitor, so gm/Cin and with it the real part that L2 makes is low,
+   and Cex also adds to Q1's noise at the input.
+
+Fix
+   Cex was cut to 0.1 pF, about 2 fF per emitter, and L2 raised to
+   0.16 nH. A sweep of Cex at 1, 50, 100 and 200 fF over the corners showed
+   that a Cex of 0.1 pF holds the match's reactance within -9 to +4 ohm,
+   where none left -14 to +1 ohm. The tap was then retuned (C3 0.85 pF, C4
+   1.3 pF) from an output impedance of 35 ohm. The worst S11 is now -16.2
+   dB at fast_hot, S21 16.26 dB at tt and NF 1.05 dB.
+
+The 5.8 GHz two-tone products sat on the integrator's floor
+----------------------------------------------------------
+
+What failed
+   ip3_58 with trapezoidal steps of 8 ps, the step that holds a 5.8 GHz
+   tank's tune, gave a slope of the third-order products of 2.48 at tt,
+   under the row's 2.5 (``signoff sim signoff/golrin.toml ip3_58 --corner
+   tt``).
+
+Cause
+   At 8 ps the integration error puts a spurious floor near the products
+   at -40 dBm per tone, so the lower level read -65 dBc and flattened the
+   slope. At 4 ps the lower level reads -70.5 dBc.
+
+Fix
+   ip3_58 runs at 4 ps, where the slope is 3.14 and IIP3 -4.7 dBm. The
+   doubled cost was taken back by a shorter run: the products read over
+   100 ns from 20 ns after the tones' start lie within 0.04 dB of those
+   read from 120 ns, so each level runs 120 ns in place of 220 ns.
