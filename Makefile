@@ -5,7 +5,8 @@ BUILD    := build
 VENV     := .venv
 COSIM    := $(BUILD)/cosim
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := rf bypass stab wake mode pd function p1db ip3 model seq flow rules rules_analog
+BENCHES  := rf bypass stab wake mode pd function p1db ip3 model seq flow rules rules_analog \
+            rf58 stab58 wake58 function58 p1db58 ip3_58 model58
 
 .PHONY: all cosim gds macro rules plot venv table test clean datasheet datasheet-table bypass-sweep
 

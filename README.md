@@ -216,6 +216,80 @@ A pulse of `gain` shorter than the bypass ready's delay must not leave `ready` i
 
 During the low pulse the bypass switches pull the base from its 0.74 to 0.87 V down to between 22 and 127 mV over the corners (mode bench on the schematic, before the drawing), and the wake-up that follows restores it through fast charge as from power-down. The high pulse biases the LNA for 5 ns only, and the RC delay restarts from zero when the bypass returns, so `ready` follows the switches as after any fall of `gain`. The bench's reference follows `gain` 20 ns late, as late as the port table allows, so it never comes on during the high pulse. A reference that follows `gain` at once was not simulated.
 
+## 5.8 GHz channel
+
+The specification's second channel, for the 5.8 GHz band (5.725 to 5.875 GHz, centre 5.80 GHz), is a second amplifier of the same topology with its own RF and coil pins. It is built first on transistors as its own top level, `golrin_58` (`cells/golrin_58.spice`), which holds golrin_analog_58, its three coils and today's golrin_ctrl with `gain` tied high, its bypass outputs left open and its bypass delay input tied low. golrin_analog_58 is not drawn yet, so its blocks are schematics with estimated wire loads, and nothing of the 2.4 GHz channel has changed. The drawing and the dual-band macro, where `band` selects the channel, come next (`signoff/pending`).
+
+```
+                         vdd
+                          │
+                          L3 1.1 nH (Q 10 at 5.80 GHz, off the block)     Cdec
+                          │ drain_58
+                          ├──── C3 ──┬──── Rout ──┬── rfout_58 (50 Ω)
+               vcas ─── M1            C4           Rsh
+                          │           │            │
+  rfin_58 ── ESD ── C1 ── tap_58 ── L1 1.0 nH ── 30 pH ── base_58 ── Q1 (48 emitters), Cex 0.1 pF
+                                                 │         │
+                                                 Rf        emit_58 ── 30 pH ── L2 0.16 nH ── 20 pH ── vss
+                                                 │
+                                             bias line ── Rc ── Qb (diode, 2 emitters, mirror 1:24) ── vss
+                                                 ├── Cf, power-down switch ── ibias
+                                             fast-charge switches across Rf and Rc
+```
+
+| Block | File | Contents |
+|---|---|---|
+| golrin_core_58 | `cells/golrin_core_58.spice` | Q1 (48 npn13G2), Cex, cascode M1, vcas switches, reference switch, mirror Qb (1:24), Rf, Rc (24 units), Cf, Cc, fast-charge switches, base clamp |
+| golrin_input_58 | `cells/golrin_input_58.spice` | the kit's diodevdd_2kv and diodevss_2kv on rfin_58, and C1 (6 pF) |
+| golrin_load_58 | `cells/golrin_load_58.spice` | tap C3 (0.85 pF) and C4 (1.3 pF), Rout, Rsh, Cdec |
+| golrin_analog_58 | `cells/golrin_analog_58.spice` | the three above |
+| golrin_coil_58 | `cells/golrin_coil_58.spice` | lumped coil, series R for Q 10 at 5.80 GHz, a subcircuit of its own so that no coil keeps the other channel's loss |
+| golrin_58 | `cells/golrin_58.spice` | golrin_analog_58, golrin_ctrl, the coils and the estimated wiring inductance |
+
+| Port of golrin_58 | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.14 to 1.26 V, 0 V | as the 2.4 GHz channel's |
+| rfin_58 | input | RF, 50 Ω | DC-blocked inside, with ESD diodes to both rails |
+| rfout_58 | output | RF, 50 Ω | held at 0 V by Rsh |
+| ibias | input | 250 µA ±10% | reference from the SoC, gated with `en`, within 1% 20 ns after `en` rises |
+| en, clk, fc_cycles[3:0], ready | | CMOS | as the 2.4 GHz channel's, through the same golrin_ctrl |
+
+The operating point was set by hand before any sizing (review finding F4, `doc/design_review.rst`). At the 2.4 GHz channel's 4 mA and load, fT,eff = gm/(2πCin) would be only about 9 times the carrier and S21 would fall under 12 dB at slow_hot. Q1 therefore runs 6.0 mA on 48 emitters, the 2.4 GHz core's current density, with a Cex of only 0.1 pF, so Cin is near 0.37 pF and fT,eff near 14 times the carrier. L3 of 1.1 nH at Q 10 gives a parallel loss of about 400 Ω, against 175 Ω in the 2.4 GHz channel, and the tap brings the 50 Ω port up to it. The higher load costs compression, because the drain's swing at compression is about the same, so the input P1dB is near −17 dBm. The chosen figures and what they predicted are in the head of `cells/golrin_core_58.spice`. The 2.4 GHz channel's emitter and coil sizes came from correlated `.noise` sweeps at 2.44 GHz, and the sizing table at 5.80 GHz is `sizing/npn13g2_5p80ghz.csv`.
+
+| Budget at tt | Figure | Run |
+|---|---|---|
+| Q1, M1, the reference and mirror | 7.52 mW of 10 mW (6.01 mA in Q1) | wake58, schematic |
+| NF at 5.80 GHz | 1.05 dB: Fmin of the core 0.69 dB, the input network and L1 0.33 dB, noise mismatch 0.02 dB | model58, schematic |
+| S21 at 5.80 GHz | 16.26 dB (plan's aim 15 dB), 14.42 dB at slow_hot (aim 13 dB) | rf58, schematic |
+| input P1dB | −17.41 dBm (plan's aim −17 dBm, row −18 dBm) | p1db58, schematic |
+
+The model's device terms of section 1.5.2 of *Noise in Integrated Circuits*, Chapter 1 (uncorrelated veq and ieq at low frequency), give for Q1 at 6 mA, β 800 and rb = rbx + rbi of the kit's card over 48 emitters (2.25 Ω) an Ropt of 170 Ω and an Fmin of 0.22 dB (`bipolar_noise` of `model/golrin_model.py`). The fit to the transistors at 5.80 GHz gives Zopt = 50.9 + j40.0 Ω and Fmin = 0.69 dB at tt (model58, schematic). The low-frequency terms leave out the collector noise that Cin carries to the input, which pulls Ropt down and raises Fmin at this frequency, as finding R7 found at 2.44 GHz. These device terms were worked out after the channel's first transistor runs, not before them.
+
+Magic extracts no inductance, and L2 is the size of the wiring in Q1's emitter path (finding F3). Until the block is drawn, golrin_58 holds an estimate from a straight bar's partial self-inductance, L = 0.2 l (ln(2l/(w + t)) + 0.5) nH with l in mm, for TopMetal2 straps 10 µm wide and 3 µm thick: 30 pH for 60 µm of base strap, 30 pH for 60 µm of emitter bus to the pin, and 20 pH for L2's return beside the pin. The coils are sized as the remainder. With the estimate left out or doubled, the rows still hold (`signoff sim signoff/golrin.toml rf58 --corner tt,slow_cold,slow_hot,fast_hot --samples 0` on copies of the tree with the three inductors set to 1 fH and to twice the estimate):
+
+| Wiring inductance | Worst S11 | Corner | Least S21 | Corner | Greatest NF |
+|---|---|---|---|---|---|
+| none | −12.75 dB | fast_hot | 15.03 dB | slow_hot | 1.49 dB |
+| estimate (80 pH in all) | −16.21 dB | fast_hot | 14.42 dB | slow_hot | 1.49 dB |
+| twice the estimate | −17.34 dB | fast_hot | 13.84 dB | slow_hot | 1.49 dB |
+
+The channel's benches are decks of their own (`bench/*58.sp`), with the post scripts of the 2.4 GHz benches given the frequency. Every 5.8 GHz transient holds its step at 8 ps or less while its tone runs (finding F1): the function58 tone starts 20 ns before `ready` and an unloaded pulse holds the steps to 8 ps from there, p1db58 runs at 8 ps, and ip3_58 at 4 ps, because 8 ps left a spurious floor under the third-order products (see `doc/failures.rst`). The wake rows run at two settings only, code 15 with `en` just after a clk edge for the slowest `ready` and code 3 with `en` 1 ns before one for the fastest release, where the bias has the least time to settle. The 2.4 GHz rows cover the sequencer's other settings. The planted fault `coil_copy_58` types the 5.8 GHz channel's L1 as the 2.4 GHz channel's 3.4 nH in `cells/golrin_58.spice`, and the s11_58 row must catch it.
+
+Each bench of the channel has a CPU budget, its share of the room that CI's limit of 180 CPU minutes leaves, and was timed at tt by `/usr/bin/time` around `signoff sim signoff/golrin.toml BENCH --corner tt --samples 0` (user time, signoff's own netlisting included, on the schematic, while other runs shared the machine). The row sets that signoff runs give the count of runs in CI.
+
+| Bench | Runs in CI | Budget | CPU a run at tt | In CI |
+|---|---|---|---|---|
+| rf58 | 4 corners, 16 samples at tt, 64 at slow_hot, and 4 for `coil_copy_58` | 8 CPU min | 5.1 s | 7.5 CPU min |
+| stab58 | 4 corners | 0.5 CPU min | 5.4 s | 0.4 CPU min |
+| model58 | 4 corners | 2 CPU min | 15.7 s | 1.0 CPU min |
+| wake58 | 2 settings at 4 corners | 10 CPU min | 61 s | 8.1 CPU min |
+| function58 | tt | 3 CPU min | 122 s | 2.0 CPU min |
+| p1db58 | tt | 6 CPU min | 268 s | 4.5 CPU min |
+| ip3_58 | tt | 6 CPU min | 317 s | 5.3 CPU min |
+| all | | 35.5 CPU min | | 28.8 CPU min |
+
+RESULTS58
+
 ## Layout
 
 ![golrin_macro layout](doc/golrin_macro_layout.png)
@@ -364,6 +438,12 @@ Other targets:
 | seq | command: Verilator bench and Icarus reset test | failures, unknown_outputs |
 | flow | command: reports of `make flow` on golrin_ctrl | setup_slack_ns, hold_slack_ns, violations |
 | pins | command: Icarus bench of the pin model (`verif/pins.sh`) | failures |
+| rf58, stab58 | as rf and stab, on golrin_58 at 5.80 GHz (`.sp` from 5.6 to 6.0 GHz, S11 worst from 5.725 to 5.875 GHz) | s21_db, s11_db, s22_db, nf_db, ic_ma; mu_min, mu at 0.1, 5.8 and 20 GHz |
+| wake58 | as wake, on golrin_58, `en` waking it with the reference gated by `en` | ready_ns, errors from 400 ns and from `ready`, power_mw, ibias_v, iref_vds_v |
+| function58 | transient, `en` to `ready` to a −40 dBm tone at 5.80 GHz from 20 ns before `ready`, 8 ps steps while it runs, sequencer in d_cosim | gain_db from `ready`, ready_ns |
+| p1db58 | power staircase at 5.80 GHz in one run, 8 ps steps | gain_ss_db, ip1db_dbm |
+| ip3_58 | two tones at 5.79 and 5.81 GHz, 4 ps steps, FFT | tone_dbm, gain_db, im3_dbc, iip3_dbm, im3_slope |
+| model58 | command: `model/model_bench.py --band 5.8`, the fit of golrin_analog_58 at its base with the wiring inductance in series with L1 and L2, against golrin_58's `.noise` | as model, without the bypass figures |
 
 The AC benches hold the sequencer's outputs at their released levels through sg13g2 tie cells, so Q1 runs at its working current, and set `gain` with a tie cell too (high unless a row sets `gain=0`). The wake bench takes `fc_code`, `en_offset`, `ref_current` and `wake_by` as parameters. The project's own rows run it at codes 0, 3 and 15, with `en` 1 ns before a clk edge (fastest release) and 30 ps after one (slowest `ready`), at codes 3 and 5 for the base error at release, and once with ibias 10% low. With `wake_by=1`, `en` is high from 2 ns on and `gain` rises in its place, at code 15 with the slowest phase for the time and at code 0 with the fastest for the errors. The wake bench also counts gated clock edges from `ready` to the end of its run. The mode bench takes `gain_fall` and `clk_stop`: by default `gain` falls about 60 ns after `ready` with clk stopped, and the hold rows let it fall at 135 ns, inside the fast-charge hold. With `gain_pulse=1` it pulses `gain` low for 5 ns after `ready` in high gain and runs 1.5 µs past the pulse, and with `gain_pulse=2` it pulses `gain` high for 5 ns after the bypass's `ready`, with the tone from 10 ns before the pulse ends.
 
