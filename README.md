@@ -288,7 +288,16 @@ Each bench of the channel has a CPU budget, its share of the room that CI's limi
 | ip3_58 | tt | 6 CPU min | 317 s | 5.3 CPU min |
 | all | | 35.5 CPU min | | 28.8 CPU min |
 
-RESULTS58
+At the four corners on the schematic, from `signoff sim signoff/golrin.toml rf58 stab58 model58 --corner tt,slow_cold,slow_hot,fast_hot --samples 0` and the same for wake58 with `--at fc_code=3,15 --at en_offset=-1n,30p`, before CI's run (the sign-off's results table above holds the rows of the CI run):
+
+| Corner | S21 | NF | worst S11 | least mu | Q1 | `ready`, code 15, `en` after an edge | current and base errors from `ready`, code 3, `en` before an edge |
+|---|---|---|---|---|---|---|---|
+| tt | 16.26 dB | 1.05 dB | −21.8 dB | 1.24 | 6.01 mA | 375.5 ns | 0.014%, 0.002 mV |
+| slow_cold | 16.18 dB | 0.87 dB | −31.5 dB | 1.22 | 5.80 mA | 375.6 ns | 0.007%, 0.005 mV |
+| slow_hot | 14.42 dB | 1.49 dB | −19.6 dB | 1.22 | 5.67 mA | 375.6 ns | 0.014%, 0.002 mV |
+| fast_hot | 15.92 dB | 1.18 dB | −16.2 dB | 1.27 | 6.29 mA | 375.4 ns | 0.014%, 0.001 mV |
+
+The least mu lies at 0.1 GHz at every corner, where the amplifier is unilateral and Rsh damps the output. The model's NF agrees with the transistors' within 2e-7 dB at every corner, because on the schematic the cascade of the fitted core and the input network is the same circuit. At tt, function58 reads a transient gain of 16.26 dB after `ready`, p1db58 an input P1dB of −17.41 dBm, and ip3_58 an IIP3 of −4.7 dBm with a slope of 3.14 (`signoff sim signoff/golrin.toml function58 p1db58 ip3_58 --corner tt`). Over mismatch at slow_hot the 64 samples give S21 of 14.27 to 14.60 dB, NF of 1.47 to 1.50 dB and a worst S11 of −19.0 dB (`signoff sim signoff/golrin.toml rf58 --corner slow_hot --samples 64`).
 
 ## Layout
 
