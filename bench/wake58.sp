@@ -4,9 +4,9 @@
 .include ../cells/golrin_seq_cosim.spice
 .include iref.spice
 
-* KLU runs this transient about a third faster than Sparse. It breaks .noise, so the AC
-* benches keep the default.
-.options klu
+* This bench keeps the default solver. With KLU the operating point in power-down failed at
+* ff_wcs_hot with code 3 and en before a clk edge (gmin and source stepping both gave up), and
+* the default solver takes 67 s against 52 s with KLU at tt.
 
 * By default en reaches its pin 1 ns before a clk edge, inside the clock gate's setup
 * time (the fastest phase). en_offset = 30p puts it just after the edge, so the

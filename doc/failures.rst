@@ -647,3 +647,25 @@ Fix
    doubled cost was taken back by a shorter run: the products read over
    100 ns from 20 ns after the tones' start lie within 0.04 dB of those
    read from 120 ns, so each level runs 120 ns in place of 220 ns.
+
+The 5.8 GHz wake bench lost its operating point at a crossing
+-------------------------------------------------------------
+
+What failed
+   At the crossing ff_wcs_hot (ff transistors, wcs passives, 1.26 V,
+   85 C), wake58 with code 3 and ``en`` 1 ns before a clk edge found no
+   operating point in power-down: dynamic and true gmin stepping and source
+   stepping all failed, and ngspice stopped with "timestep too small"
+   (``signoff sim crossings/golrin_crossings.toml rf58 stab58 wake58`` at
+   the seven crossings). The same deck at code 15 converged.
+
+Cause
+   With the bias off, Qb's collector and the Rc chain hang on the base clamp
+   alone, and the KLU solver gave up on the nearly singular matrix. The
+   circuit is the same at both codes, so the failure was numerical.
+
+Fix
+   wake58 keeps ngspice's default solver, which found the operating point
+   at that crossing, with ``ready`` at 282.7 ns and the errors at ``ready``
+   0.015% and 0.001 mV, as with gmin raised to 1e-10 or a 1 Tohm shunt on
+   every node under KLU. The run takes 67 s at tt against 52 s with KLU.
