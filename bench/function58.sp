@@ -55,6 +55,9 @@ xdut vdd 0 rfin rfout ibias en clk code3 code2 code1 code0 ready golrin_58
 xready_load ready_soc ready vdd_bench 0 sg13g2_buf_1
 
 .control
+* ngspice lowers trtol from 7 to 1 for the whole circuit once it holds an XSPICE device, so
+* every clk edge takes many small steps. We set it back to 7.
+set xtrtol=7
 option method=trap
 save v(en) v(ready) v(source) v(rfout)
 tran 100p 342n 0 100p

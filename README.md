@@ -275,18 +275,18 @@ Magic extracts no inductance, and L2 is the size of the wiring in Q1's emitter p
 
 The channel's benches are decks of their own (`bench/*58.sp`), with the post scripts of the 2.4 GHz benches given the frequency. Every 5.8 GHz transient holds its step at 8 ps or less while its tone runs (finding F1): the function58 tone starts 20 ns before `ready` and an unloaded pulse holds the steps to 8 ps from there, p1db58 runs at 8 ps, and ip3_58 at 4 ps, because 8 ps left a spurious floor under the third-order products (see `doc/failures.rst`). The wake rows run at two settings only, code 15 with `en` just after a clk edge for the slowest `ready` and code 3 with `en` 1 ns before one for the fastest release, where the bias has the least time to settle. The 2.4 GHz rows cover the sequencer's other settings. The planted fault `coil_copy_58` types the 5.8 GHz channel's L1 as the 2.4 GHz channel's 3.4 nH in `cells/golrin_58.spice`, and the s11_58 row must catch it.
 
-Each bench of the channel has a CPU budget, its share of the room that CI's limit of 180 CPU minutes leaves, and was timed at tt by `/usr/bin/time` around `signoff sim signoff/golrin.toml BENCH --corner tt --samples 0` (user time, signoff's own netlisting included, on the schematic, while other runs shared the machine). wake58 was timed with KLU at 61 s and then by ngspice alone in its run folder at 52 s with KLU and 67 s with the default solver, which it now keeps (see `doc/failures.rst`). The row sets that signoff runs give the count of runs in CI.
+Each bench of the channel has a CPU budget, its share of the room that CI's limit of 180 CPU minutes leaves, and was timed at tt by `/usr/bin/time` around `signoff sim signoff/golrin.toml BENCH --corner tt --samples 0` (user time, signoff's own netlisting included, on the schematic, while other runs shared the machine). wake58 was timed with KLU at 61 s, and then by ngspice alone in its run folder at 52 s with KLU and 67 s with the default solver, which it keeps (see `doc/failures.rst`). Both transients with the sequencer in d_cosim set `xtrtol` back to 7, because ngspice lowers trtol to 1 for the whole circuit once it holds an XSPICE device, and wake58 takes steps of up to 4 ns between edges. That took wake58 to 38 s (ngspice alone, `ready` 0.013 ns later and the errors within 0.0002 mV and 0.002%) and function58 from 122 s to 60 s (`signoff sim`, gain 16.252 dB against 16.256 dB). The row sets that signoff runs give the count of runs in CI.
 
 | Bench | Runs in CI | Budget | CPU a run at tt | In CI |
 |---|---|---|---|---|
 | rf58 | 4 corners, 16 samples at tt, 64 at slow_hot, and 4 for `coil_copy_58` | 8 CPU min | 5.1 s | 7.5 CPU min |
 | stab58 | 4 corners | 0.5 CPU min | 5.4 s | 0.4 CPU min |
 | model58 | 4 corners | 2 CPU min | 15.7 s | 1.0 CPU min |
-| wake58 | 2 settings at 4 corners | 10 CPU min | 67 s | 8.9 CPU min |
-| function58 | tt | 3 CPU min | 122 s | 2.0 CPU min |
+| wake58 | 2 settings at 4 corners | 10 CPU min | 38 s | 5.1 CPU min |
+| function58 | tt | 3 CPU min | 60 s | 1.0 CPU min |
 | p1db58 | tt | 6 CPU min | 268 s | 4.5 CPU min |
 | ip3_58 | tt | 6 CPU min | 317 s | 5.3 CPU min |
-| all | | 35.5 CPU min | | 29.6 CPU min |
+| all | | 35.5 CPU min | | 24.8 CPU min |
 
 At the four corners on the schematic, from `signoff sim signoff/golrin.toml rf58 stab58 model58 --corner tt,slow_cold,slow_hot,fast_hot --samples 0` and the same for wake58 with `--at fc_code=3,15 --at en_offset=-1n,30p`, before CI's run (the sign-off's results table above holds the rows of the CI run):
 
