@@ -2,7 +2,7 @@
 
 Golrin is a 2.4 GHz low-noise amplifier hard macro for the receive path of a low-power radio SoC on IHP SG13G2. It takes the antenna signal from a 50 Ω source and amplifies it by about 16 dB into a 50 Ω port. The noise figure at 2.44 GHz stays under 3.5 dB over 1.14 to 1.26 V and −40 to 85 °C. The radio duty-cycles its receiver, so the macro powers down while `en` is low, wakes in under 400 ns and then asserts `ready`. For strong signals the SoC can pull the static pin `gain` low. The amplifier is then biased off and a switch path carries the signal to the output at about −3 dB, with its input 1 dB compression point near +10 dBm at typical.
 
-The signal path is a common-emitter npn13G2 stage (Q1) with inductive emitter degeneration and an sg13_lv NMOS cascode (M1). Its tuned load drives the 50 Ω port from a cap_cmim tap through an output switch (S4). Q1 is biased by a diode-connected npn13G2 mirror (Qb) that the SoC's reference current feeds through an rppd filter. At wake-up a small sequencer shorts the filter resistors for a few clock cycles, so the bias settles well inside the wake-up time, and then stops its own clock. In bypass, S1 and S2 join Q1's base to rfout, S4 opens the tuned load from rfout, and C1 and L1 match the source into the path. The three coils (L1, L2 and L3, lumped models with Q 10) sit outside the macro on its pins `tap`, `base`, `emit` and `drain`, and everything else in the analog path is drawn as one block, golrin_analog. The sequencer and the drive logic are routed as one block of kit cells, golrin_ctrl, and the two blocks are joined as the hard macro golrin_macro, which is delivered as GDS, a LEF abstract and the netlist that LVS matched.
+The signal path is a common-emitter npn13G2 stage (Q1) with inductive emitter degeneration and an sg13_lv NMOS cascode (M1). Its tuned load drives the 50 Ω port from a cap_cmim tap through an output switch (S4). Q1 is biased by a diode-connected npn13G2 mirror (Qb) that the SoC's reference current feeds through an rppd filter. At wake-up a small sequencer shorts the filter resistors for a few clock cycles, so the bias settles well inside the wake-up time, and then stops its own clock. In bypass, S1 and S2 join Q1's base to rfout, S4 opens the tuned load from rfout, and C1 and L1 match the source into the path. The three coils (L1, L2 and L3, lumped models with Q 10) sit outside the macro on its pins `tap`, `base`, `emit` and `drain`, and everything else in the analog path is drawn as one block, golrin_analog. The sequencer and the drive logic are routed as one block of kit cells, golrin_ctrl, and the two blocks are joined as the hard macro golrin_macro, which is delivered as GDS, a LEF abstract and the netlist that LVS matched. A second channel for the 5.8 GHz band is designed on transistors as its own top level, golrin_58, and is not part of the macro yet (see [5.8 GHz channel](#58-ghz-channel)).
 
 ```
                          vdd
