@@ -83,21 +83,42 @@ clean:
 
 # Crossings of the specification's ranges outside the sign-off corners, run by hand.
 # signoff sim exits 1 when a row misses, which is a finding here, so the table is
-# written anyway. The script fails on any figure that is missing.
+# written anyway. The script fails on any figure that is missing. The pd bench runs the
+# routed golrin_ctrl, which the script names in the Netlist column of every bench whose
+# deck includes it.
+CROSSINGS_CONFIG  := crossings/golrin_crossings.toml
 CROSSINGS_CORNERS := slow_cold_high,fast_hot_low,fast_cold_high,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
 CROSSINGS_BENCHES := rf bypass stab wake mode pd
 CROSSINGS_JOBS    ?= 3
-CROSSINGS_RUN     := signoff sim crossings/golrin_crossings.toml $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) --samples 0 --out $(BUILD)/crossings -j $(CROSSINGS_JOBS)
+CROSSINGS_ROUTED   = $(FLOW_WORK)/golrin_ctrl.spice
+CROSSINGS_RUN     := signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) --samples 0 --out $(BUILD)/crossings -j $(CROSSINGS_JOBS)
 
-.PHONY: crossings
-crossings: venv cosim gds
-	@start=$$(date +%s); \
-	echo "$(CROSSINGS_RUN)"; \
-	$(CROSSINGS_RUN); status=$$?; \
-	if [ $$status -gt 1 ]; then exit $$status; fi; \
-	python3 crossings/crossings.py crossings/golrin_crossings.toml $(BUILD)/crossings/spec/values.csv \
-	    crossings/results.md --benches $(CROSSINGS_BENCHES) \
-	    --command "$(CROSSINGS_RUN)" --wall-seconds $$(( $$(date +%s) - start ))
+# The 5.8 GHz channel's benches at the same crossings, in their own run folder and table,
+# so that neither run empties the other's. The target can't run yet: rf58, stab58 and
+# wake58 are not benches of signoff/golrin.toml until the second channel adds them, and
+# signoff sim stops on a bench that it does not know.
+CROSSINGS58_CORNERS := $(CROSSINGS_CORNERS)
+CROSSINGS58_BENCHES := rf58 stab58 wake58
+CROSSINGS58_RUN     := signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS58_BENCHES) --corner $(CROSSINGS58_CORNERS) --samples 0 --out $(BUILD)/crossings58 -j $(CROSSINGS_JOBS)
+
+# One crossings run and its table: $(1) the signoff command, $(2) its benches, $(3) its
+# run folder, $(4) the table, $(5) the make target and $(6) the table's title.
+define crossings_table
+@start=$$(date +%s); \
+echo "$(1)"; \
+$(1); status=$$?; \
+if [ $$status -gt 1 ]; then exit $$status; fi; \
+python3 crossings/crossings.py $(CROSSINGS_CONFIG) $(3)/spec/values.csv $(4) \
+    --benches $(2) --routed $(CROSSINGS_ROUTED) --target $(5) --title "$(6)" \
+    --command "$(1)" --wall-seconds $$(( $$(date +%s) - start ))
+endef
+
+.PHONY: crossings crossings58
+crossings: venv cosim gds ctrl_spice
+	$(call crossings_table,$(CROSSINGS_RUN),$(CROSSINGS_BENCHES),$(BUILD)/crossings,crossings/results.md,crossings,Golrin at the crossings)
+
+crossings58: venv cosim gds ctrl_spice
+	$(call crossings_table,$(CROSSINGS58_RUN),$(CROSSINGS58_BENCHES),$(BUILD)/crossings58,crossings/results_58.md,crossings58,Golrin's 5.8 GHz benches at the crossings)
 
 # Control block (drive cells and sequencer) through OpenROAD-flow-scripts on
 # ihp-sg13g2. A change to the RTL or to the flow's settings reruns the whole flow

@@ -54,14 +54,51 @@ def read_drawn(documents):
     return sorted(set(drawn))
 
 
+def read_decks(documents):
+    """Deck of each bench that has one, a later document replacing an earlier one."""
+    decks = {}
+    for document in documents:
+        for bench in document.get("bench", []):
+            if "deck" in bench:
+                decks[bench["name"]] = bench["deck"]
+    return decks
+
+
+def included_files(deck, root):
+    """Files that a deck's .include lines name, resolved from the deck's folder."""
+    path = Path(root) / deck
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise CrossingsError(f"can't read the deck {path}: {error}")
+    included = []
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".include":
+            included.append((path.parent / words[1].strip("'\"")).resolve())
+    return included
+
+
+def routed_blocks(decks, benches, routed, root):
+    """For each bench run, the routed netlists among `routed` that its deck includes, by stem."""
+    routed = {(Path(root) / netlist).resolve(): Path(netlist).stem for netlist in routed}
+    blocks = {}
+    for bench in benches:
+        if bench in decks:
+            included = included_files(decks[bench], root)
+            blocks[bench] = [name for netlist, name in routed.items() if netlist in included]
+    return blocks
+
+
 def read_configuration(path, root):
-    """Rows and drawn cells of the whole include chain, and the corners of the top file alone."""
+    """Rows, drawn cells and bench decks of the whole include chain, and the corners of the
+    top file alone."""
     top = read_toml(path)
     documents = list(include_chain(top, root))
     corners = {corner["name"]: corner for corner in top.get("corner", [])}
     if not corners:
         raise CrossingsError(f"{path} adds no corner")
-    return read_rows(documents), corners, read_drawn(documents)
+    return read_rows(documents), corners, read_drawn(documents), read_decks(documents)
 
 
 def read_values(path):
@@ -142,6 +179,10 @@ def worst_lines(rows, corners, values, benches):
 
     expected = [name for name, row in rows.items()
                 if row["figure"].split(".")[0] in benches and not row.get("samples")]
+    unread = sorted(set(benches) - {rows[name]["figure"].split(".")[0] for name in expected})
+    if unread:
+        raise CrossingsError("no row of the configuration without samples reads bench "
+                             + ", ".join(unread))
     lines = []
     for name in expected:
         for corner in corners:
@@ -194,27 +235,41 @@ def results_table(configuration, lines):
     return table
 
 
-def netlist_name(netlist, drawn):
-    """signoff calls a run with any schematic block a schematic run, so the drawn cells are named."""
+def netlist_name(netlist, drawn, routed=()):
+    """signoff calls a run with any schematic block a schematic run, so the drawn cells are
+    named, and the routed blocks that the bench's deck includes as kit cells in place of
+    their schematics."""
     if netlist == "schematic" and drawn:
+        if routed:
+            return (f"extracted {', '.join(drawn)}, "
+                    f"{', '.join('routed ' + name for name in routed)} as cells")
         return f"extracted {', '.join(drawn)} with the other blocks' schematics"
     return netlist
 
 
+def word_list(words):
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
 def netlist_sentence(lines):
-    netlists = sorted({entry["netlist"] for _, entry in lines})
-    if netlists == ["schematic"]:
-        return "Every figure is from the schematic."
-    if len(netlists) == 1:
-        return f"Every figure is from the {netlists[0]}."
-    return "The figures are from these netlists, as the Netlist column says: " + " and ".join(netlists) + "."
+    """The netlists of the figures, each with the benches that ran it, in the rows' order."""
+    benches = {}
+    for row, entry in lines:
+        names = benches.setdefault(entry["netlist"], [])
+        if row["figure"].split(".")[0] not in names:
+            names.append(row["figure"].split(".")[0])
+    if len(benches) == 1:
+        return f"Every figure is from the {next(iter(benches))}."
+    return ("The figures are from these netlists, as the Netlist column says: "
+            + "; ".join(f"for {word_list(names)} the {netlist}" for netlist, names in benches.items()) + ".")
 
 
-def write_results(output, configuration, values, corners, lines, command, wall_seconds):
+def write_results(output, configuration, values, corners, lines, command, wall_seconds,
+                  target="crossings", title="Golrin at the crossings"):
     missed = [(row, entry) for row, entry in lines
               if entry["value"] is not None and margin(row, entry["value"]) < 0 and not row.get("stretch")]
-    text = ["# Golrin at the crossings", "",
-            f"Generated by `crossings/crossings.py` from `{values}`, which `make crossings` writes "
+    text = [f"# {title}", "",
+            f"Generated by `crossings/crossings.py` from `{values}`, which `make {target}` writes "
             f"with `{command}`.",
             "",
             f"{netlist_sentence(lines)} Each line is the worst over the row's parameter sets, "
@@ -235,16 +290,24 @@ def main(argv):
     parser.add_argument("--benches", required=True, nargs="+", help="the benches run")
     parser.add_argument("--command", required=True, help="the signoff command that made the values")
     parser.add_argument("--wall-seconds", type=float)
+    parser.add_argument("--target", default="crossings", help="the make target that runs it")
+    parser.add_argument("--title", default="Golrin at the crossings")
+    parser.add_argument("--routed", nargs="+", default=[],
+                        help="routed blocks' netlists, named in the Netlist column of the "
+                             "benches whose decks include them")
     parser.add_argument("--root", default=".")
     arguments = parser.parse_args(argv)
 
-    rows, corners, drawn = read_configuration(arguments.configuration, arguments.root)
+    rows, corners, drawn, decks = read_configuration(arguments.configuration, arguments.root)
+    routed = routed_blocks(decks, arguments.benches, arguments.routed, arguments.root)
     values = read_values(arguments.values)
     for entry in values:
-        entry["netlist"] = netlist_name(entry["netlist"], drawn)
+        row = rows.get(entry["row"])
+        bench = row["figure"].split(".")[0] if row else None
+        entry["netlist"] = netlist_name(entry["netlist"], drawn, routed.get(bench, []))
     lines = worst_lines(rows, corners, values, set(arguments.benches))
     write_results(arguments.output, arguments.configuration, arguments.values, corners, lines,
-                  arguments.command, arguments.wall_seconds)
+                  arguments.command, arguments.wall_seconds, arguments.target, arguments.title)
 
     unmeasured = [f"{row['name']} at {entry['corner']}" for row, entry in lines if entry["value"] is None]
     if unmeasured:

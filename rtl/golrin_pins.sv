@@ -34,13 +34,29 @@ module golrin_pins #(
     assign gclk = clk & gate_open;
 
     // sequencer, high gain only
-    // Its flops start unknown and clear on a fall of seq_en, as the RTL has them, so the
-    // testbench must take en low after time zero before the first wake.
+    // The macro's flops are held clear while seq_en is low, but the RTL's flops start
+    // unknown and clear only on a fall of seq_en, which an en held low from time zero never
+    // gives. So the sequencer takes its enable from seq_reset_n, which starts high and
+    // copies seq_en once every process of time zero has started (the #0), so that an
+    // seq_en low at time zero reaches the sequencer as a fall and clears it. From then on
+    // it follows seq_en with no delay. With en high from time zero the flops stay unknown,
+    // as the macro's power-up state is, until en first falls.
     assign seq_en = en & gain;
+
+    logic seq_reset_n;
+
+    initial begin
+        seq_reset_n = 1'b1;
+        #0;
+        forever begin
+            seq_reset_n = seq_en;
+            @(seq_en);
+        end
+    end
 
     golrin_seq seq (
         .gclk        (gclk),
-        .seq_en      (seq_en),
+        .seq_en      (seq_reset_n),
         .fc_cycles   (fc_cycles),
         .fast_charge (),
         .seq_ready   (seq_ready),

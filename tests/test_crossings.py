@@ -196,3 +196,104 @@ def test_figure_missing_in_a_run(tmp_path):
     assert result.returncode != 0
     assert "s21 at ff_wcs_hot" in result.stderr
     assert table(folder)["s21", "ff_wcs_hot"][6] == "not measured"
+
+
+PD_ROW = """
+[[spec]]
+name = "pd_current"
+figure = "pd.idd_ua"
+max = 3
+unit = "uA"
+"""
+
+PD_VALUES = ["pd_current,slow_cold_high,0.41,uA,schematic", "pd_current,ff_wcs_hot,1.01,uA,schematic"]
+
+
+def routed_project(tmp_path, pd_includes):
+    """A project whose pd deck includes the given files, with a drawn core."""
+    folder = project(tmp_path, [HEADER] + VALUES + PD_VALUES)
+    (folder / "limits.toml").write_text(LIMITS + PD_ROW + """
+[[bench]]
+name = "rf"
+deck = "bench/rf.sp"
+
+[[bench]]
+name = "pd"
+deck = "bench/pd.sp"
+""")
+    (folder / "crossings.toml").write_text(
+        CROSSINGS + '\n[[cell]]\nname = "core"\nlayout = "build/gds/core.gds"\n')
+    (folder / "bench").mkdir()
+    (folder / "bench" / "rf.sp").write_text("* rf\n.include ../cells/top.spice\n.include ../cells/ctrl.spice\n")
+    (folder / "bench" / "pd.sp").write_text(
+        "* pd\n.include ../cells/top.spice\n" + "".join(f".include {name}\n" for name in pd_includes))
+    return folder
+
+
+def run_with(folder, *extra, benches=("rf", "wake", "pd")):
+    command = [sys.executable, str(SCRIPT), "crossings.toml", "values.csv", "results.md",
+               "--benches", *benches, "--command", "signoff sim crossings.toml rf wake pd",
+               "--root", ".", *extra]
+    return subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=60)
+
+
+def test_routed_block_is_named_where_its_deck_includes_it(tmp_path):
+    folder = routed_project(tmp_path, ["../build/flow/ctrl.spice"])
+    result = run_with(folder, "--routed", "build/flow/ctrl.spice")
+    assert result.returncode == 0, result.stderr
+    lines = table(folder)
+    assert lines["pd_current", "ff_wcs_hot"][7] == "extracted core, routed ctrl as cells"
+    assert lines["pd_current", "slow_cold_high"][7] == "extracted core, routed ctrl as cells"
+    # rf includes the block's schematic, and wake has no deck in the configuration
+    assert lines["s21", "ff_wcs_hot"][7] == "extracted core with the other blocks' schematics"
+    assert lines["ready_time", "ff_wcs_hot"][7] == "extracted core with the other blocks' schematics"
+    assert ("The figures are from these netlists, as the Netlist column says: for rf and wake the "
+            "extracted core with the other blocks' schematics; for pd the extracted core, routed ctrl "
+            "as cells.") in (
+        folder / "results.md").read_text()
+
+
+@pytest.mark.parametrize("includes, routed", [
+    (["../cells/ctrl.spice"], ["--routed", "build/flow/ctrl.spice"]),
+    (["../build/flow/ctrl.spice"], []),
+    (["../build/flow/other.spice"], ["--routed", "build/flow/ctrl.spice"]),
+], ids=["schematic_included", "not_given", "other_netlist"])
+def test_routed_block_named_only_when_included(tmp_path, includes, routed):
+    folder = routed_project(tmp_path, includes)
+    result = run_with(folder, *routed)
+    assert result.returncode == 0, result.stderr
+    assert table(folder)["pd_current", "ff_wcs_hot"][7] == (
+        "extracted core with the other blocks' schematics")
+
+
+def test_missing_deck_fails(tmp_path):
+    folder = routed_project(tmp_path, [])
+    (folder / "bench" / "pd.sp").unlink()
+    result = run_with(folder, "--routed", "build/flow/ctrl.spice")
+    assert result.returncode != 0
+    assert "bench/pd.sp" in result.stderr
+
+
+def test_target_and_title(tmp_path):
+    folder = project(tmp_path, [HEADER] + VALUES)
+    result = run_with(folder, "--target", "crossings58", "--title", "Second channel at the crossings",
+                      benches=("rf", "wake"))
+    assert result.returncode == 0, result.stderr
+    text = (folder / "results.md").read_text()
+    assert text.startswith("# Second channel at the crossings\n")
+    assert "which `make crossings58` writes with" in text
+
+
+def test_default_target_and_title(tmp_path):
+    folder = project(tmp_path, [HEADER] + VALUES)
+    assert run(folder).returncode == 0
+    text = (folder / "results.md").read_text()
+    assert text.startswith("# Golrin at the crossings\n")
+    assert "which `make crossings` writes with" in text
+
+
+def test_bench_without_rows_fails(tmp_path):
+    # a bench that the configuration has no row for, as rf58 before the second channel's rows
+    result = run_with(project(tmp_path, [HEADER] + VALUES), benches=("rf", "wake", "rf58"))
+    assert result.returncode != 0
+    assert "rf58" in result.stderr

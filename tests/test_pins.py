@@ -94,3 +94,14 @@ def test_missing_simulator_fails(tmp_path):
     assert result.returncode != 0
     assert "iverilog is not on PATH" in result.stderr
     assert failures(result) == []
+
+
+def test_sequencer_without_its_time_zero_fall_fails(tmp_path):
+    # The model as it was before its sequencer took seq_reset_n: with en low from time zero
+    # its flops never clear, and ready is unknown until en falls.
+    folder = project_copy(tmp_path)
+    edit(folder, "rtl/golrin_pins.sv", ".seq_en      (seq_reset_n)", ".seq_en      (seq_en)")
+    result = run_pins(folder)
+    assert result.returncode == 0, result.stderr
+    assert failures(result)[0] > 0
+    assert "into en low from time zero, then the first wake: ready x, reference 0" in result.stdout

@@ -139,9 +139,10 @@ module pins_bench;
         end
     end
 
-    // en and gain start unknown, and the first fall of en clears the sequencer.
-    logic       en;
-    logic       gain;
+    // en low and gain high from time zero, as an SoC testbench holds them, so the first
+    // wake comes with no fall of en before it.
+    logic       en = 1'b0;
+    logic       gain = 1'b1;
     logic [3:0] fc_cycles = 4'd3;
     logic       ready, reference_ready;
 
@@ -369,7 +370,24 @@ module pins_bench;
     endtask
 
     initial begin
-        #1.0;
+        // en low from time zero with the clock running, then the first rise of en: ready
+        // must stay low until it rises on the same edge as the reference's. en rises 1 ns
+        // before the eleventh clk edge, so ready rises on edge hold + 7 from that one. ready
+        // and the reference go from unknown to low at time zero, an edge each that the
+        // recorders may or may not catch, so the edges are taken from 1 ps on.
+        scenario = "en low from time zero, then the first wake";
+        scenario_start = 0.0;
+        comparing = 1'b1;
+        #SETTLE;
+        dut_times.delete();
+        dut_values.delete();
+        reference_times.delete();
+        reference_values.delete();
+        expect_edge(598.75, 1'b1);
+        at(CLK_START + 10 * PERIOD - 1.0);
+        en = 1'b1;
+        at(1000.0);
+        end_scenario();
 
         // gain falling after ready with the clock stopped: ready on the tenth edge, the last
         // before the stop, then the bypass's ready, and ten edges after the clock restarts

@@ -138,9 +138,7 @@ Drawing golrin_analog moved the RF figures as follows, from `signoff sim signoff
 
 The drawn wiring costs 0.02 to 0.04 dB of NF and about 0.5 dB of bypass S21. With the old coils S21 at slow_hot fell to 13.30 dB, and L2 at 0.33 nH and L3 at 1.14 nH bring it back to 13.82 dB with the worst S11 at −12.03 dB. That is 0.18 dB under the plan's 14 dB aim at slow_hot and 1.8 dB above the specification's 12 dB.
 
-The crossings of the specification's ranges beyond the four corners (slow and cold at 1.26 V, fast and hot at 1.14 V, fast and cold at 1.26 V, and ss or ff transistors against passives at the other extreme) were run again after the drawing, in both modes, with `make crossings CROSSINGS_JOBS=6`: the rf, bypass, stab (both modes), wake, mode and pd benches on golrin_analog's extraction. The run took 1594 s of wall time and is not part of CI. No row was missed at any crossing. The closest were S21 at 14.49 dB and NF at 1.70 dB at ff_wcs_hot, S11 at −12.57 dB at ss_bcs_hot, and the bypass S11 at −10.60 dB and bypass mu at 1.12 at slow_cold_high. `crossings/results.md` has every figure and the command that made it.
-
-Once golrin_ctrl was routed, the pd bench ran again at the seven crossings with the routed block, `signoff sim crossings/golrin_crossings.toml pd --corner slow_cold_high,fast_hot_low,fast_cold_high,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot --samples 0 -j 3`. The power-down current is 0.37 to 0.93 µA there, the most at ff_wcs_hot, against the row's 3 µA. `crossings/results.md` still holds the pd figures of the earlier run, with the standalone sequencer beside the drive's schematic.
+The crossings of the specification's ranges beyond the four corners (slow and cold at 1.26 V, fast and hot at 1.14 V, fast and cold at 1.26 V, and ss or ff transistors against passives at the other extreme) were run again once golrin_ctrl was routed, in both modes, with `make crossings CROSSINGS_JOBS=3`: the rf, bypass, stab (both modes), wake and mode benches on golrin_analog's extraction beside the drive's schematic, and the pd bench with the routed golrin_ctrl as kit cells (`build/flow/golrin_ctrl.spice`), as its Netlist column says. The run took 8120 s of wall time on 8 cores that other runs were sharing (the earlier run at 6 jobs took 1594 s) and is not part of CI. No row was missed at any crossing, 0 of 280 lines. The closest were S21 at 14.49 dB and NF at 1.70 dB at ff_wcs_hot, S11 at −12.57 dB at ss_bcs_hot, and the bypass S11 at −10.60 dB and bypass mu at 1.12 at slow_cold_high, the same AC figures as in the earlier run. The power-down current is 0.37 to 0.93 µA, the most at ff_wcs_hot, against the row's 3 µA, where the standalone sequencer beside the drive's schematic gave 0.37 to 1.01 µA. The other transient figures moved by less than 0.2% of their limits from the earlier run. `crossings/results.md` has every figure and the command that made it.
 
 ## Ports
 
@@ -293,7 +291,7 @@ The sequencer drives its own clock gate's enable, `gclk_en`, which is `seq_en` a
 
 `verif/seq.sh` builds both simulations from the RTL in its run folder. The planted fault `seq_ready_count` (ready one edge early) gives 624 failures there (faults check of the CI run above). `flow/flow_figures.py` reads the worst slack at each corner, the clock-gating check, the router's DRC report and the antenna count, and fails on a report that is missing or does not parse.
 
-`rtl/golrin_pins.sv` is a pin model of the macro for the SoC's testbench, with `clk`, `en`, `gain`, `fc_cycles` and `ready` and no analog pins. It runs the sequencer's RTL behind the drive's latch clock gate, so `ready` rises on the same `clk` edge as in the macro in high gain. In bypass, `ready` follows after `BYPASS_READY_NS`, 19 ns by default: the slowest gain-to-ready time of the mode bench, 18.7 ns at slow_cold on the extracted golrin_analog, rounded up. `verif/pins.sh` drives the model through every `en` and `gain` sequence of the mode and wake benches, the clock stopped and started as they do it, and checks `ready` against a reference built from the drive's cells on a 0.1 ns grid and at every edge. The SoC's testbench must drive `en` low after time zero before the first wake, because the sequencer's flops start unknown and clear only when `seq_en` falls. The planted fault `pins_ready` (ready taken from the bypass decode, without its delay) fails that bench.
+`rtl/golrin_pins.sv` is a pin model of the macro for the SoC's testbench, with `clk`, `en`, `gain`, `fc_cycles` and `ready` and no analog pins. It runs the sequencer's RTL behind the drive's latch clock gate, so `ready` rises on the same `clk` edge as in the macro in high gain. In bypass, `ready` follows after `BYPASS_READY_NS`, 19 ns by default: the slowest gain-to-ready time of the mode bench, 18.7 ns at slow_cold on the extracted golrin_analog, rounded up. The macro's flops are held clear while `seq_en` is low, but the RTL's start unknown and clear only when `seq_en` falls, so the model gives its sequencer that fall at time zero when `en` starts low. `ready` is then 0 while `en` is low, and the first rise of `en` wakes the model on the macro's `clk` edge with no fall of `en` before it. With `en` high from time zero, `ready` stays unknown until `en` first falls, where the macro's flops start in any state (seq_bench's power-up cases). `verif/pins.sh` drives the model through a first wake with `en` low from time zero and the clock running, then through every `en` and `gain` sequence of the mode and wake benches, the clock stopped and started as they do it, and checks `ready` against a reference built from the drive's cells on a 0.1 ns grid and at every edge: 22 scenarios and 330,110 samples, with 0 failures. The planted fault `pins_ready` (ready taken from the bypass decode, without its delay) fails that bench with 3037 failures, none of them in the time-zero scenario, which stays in high gain.
 
 ## Running it
 
@@ -343,6 +341,7 @@ Other targets:
 | `make bypass-sweep` | compares the bypass with a switched attenuator ahead of C1 at tt and slow_hot, on the schematic (`sweep/`) |
 | `make datasheet-table` | writes the datasheet's row table from the last `make test` and its pin map from the LEF |
 | `make crossings` | runs rf, bypass, stab, wake, mode and pd at the seven crossings and writes `crossings/results.md` (not part of CI; `CROSSINGS_JOBS` sets the cores, 3 by default) |
+| `make crossings58` | runs the 5.8 GHz channel's rf58, stab58 and wake58 at the same crossings into `build/crossings58` and writes `crossings/results_58.md` with the same script; it stops with SIGNOFF ERROR until those benches are in `signoff/golrin.toml` |
 
 ## Benches
 
@@ -373,6 +372,6 @@ The AC benches hold the sequencer's outputs at their released levels through sg1
 - `doc/design_review.rst`: findings of the plan's review and the run that covers each.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
 - `doc/golrin_macro_layout.png`, `doc/golrin_analog_layout.png` and `doc/golrin_core_layout.png`: the drawn blocks, from `make plot`.
-- `crossings/results.md`: the rows at the crossings in both modes on golrin_analog's extraction, generated by `make crossings`.
+- `crossings/results.md`: the rows at the crossings in both modes on golrin_analog's extraction, with the routed golrin_ctrl in the pd rows, generated by `make crossings`. `make crossings58` will write the 5.8 GHz benches' rows to `crossings/results_58.md`.
 - `sweep/`: the decks of the bypass sweep (`make bypass-sweep`).
 - `sizing/`: scripts and generated tables for npn13G2 and sg13_lv_nmos at the four corners.
