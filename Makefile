@@ -95,9 +95,7 @@ CROSSINGS_ROUTED   = $(FLOW_WORK)/golrin_ctrl.spice
 CROSSINGS_RUN     := signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) --samples 0 --out $(BUILD)/crossings -j $(CROSSINGS_JOBS)
 
 # The 5.8 GHz channel's benches at the same crossings, in their own run folder and table,
-# so that neither run empties the other's. The target can't run yet: rf58, stab58 and
-# wake58 are not benches of signoff/golrin.toml until the second channel adds them, and
-# signoff sim stops on a bench that it does not know.
+# so that neither run empties the other's.
 CROSSINGS58_CORNERS := $(CROSSINGS_CORNERS)
 CROSSINGS58_BENCHES := rf58 stab58 wake58
 CROSSINGS58_RUN     := signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS58_BENCHES) --corner $(CROSSINGS58_CORNERS) --samples 0 --out $(BUILD)/crossings58 -j $(CROSSINGS_JOBS)

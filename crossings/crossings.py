@@ -66,7 +66,7 @@ def read_decks(documents):
 
 def included_files(deck, root):
     """Files that a deck's .include lines name, resolved from the deck's folder."""
-    path = Path(root) / deck
+    path = Path(deck) if Path(deck).is_absolute() else Path(root) / deck
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
@@ -77,6 +77,36 @@ def included_files(deck, root):
         if len(words) >= 2 and words[0].lower() == ".include":
             included.append((path.parent / words[1].strip("'\"")).resolve())
     return included
+
+
+def include_tree(deck, root):
+    """Every file that a deck includes, directly or through the files it includes, as far as they
+    exist."""
+    seen, waiting = set(), [(Path(root) / deck).resolve()]
+    tree = []
+    while waiting:
+        path = waiting.pop()
+        for included in included_files(path, root):
+            if included not in seen:
+                seen.add(included)
+                tree.append(included)
+                if included.is_file():
+                    waiting.append(included)
+    return tree
+
+
+def drawn_blocks(decks, benches, drawn, schematic, root):
+    """For each bench run with a deck, the drawn cells whose schematic its deck includes. A bench
+    with no deck (a command) is taken to hold every drawn cell."""
+    files = {cell: (Path(root) / schematic.format(cell=cell)).resolve() for cell in drawn}
+    blocks = {}
+    for bench in benches:
+        if bench in decks:
+            tree = set(include_tree(decks[bench], root))
+            blocks[bench] = [cell for cell in drawn if files[cell] in tree]
+        else:
+            blocks[bench] = list(drawn)
+    return blocks
 
 
 def routed_blocks(decks, benches, routed, root):
@@ -98,7 +128,10 @@ def read_configuration(path, root):
     corners = {corner["name"]: corner for corner in top.get("corner", [])}
     if not corners:
         raise CrossingsError(f"{path} adds no corner")
-    return read_rows(documents), corners, read_drawn(documents), read_decks(documents)
+    schematic = "cells/{cell}.spice"
+    for document in documents:
+        schematic = document.get("library", {}).get("schematic", schematic)
+    return read_rows(documents), corners, read_drawn(documents), read_decks(documents), schematic
 
 
 def read_values(path):
@@ -298,13 +331,14 @@ def main(argv):
     parser.add_argument("--root", default=".")
     arguments = parser.parse_args(argv)
 
-    rows, corners, drawn, decks = read_configuration(arguments.configuration, arguments.root)
+    rows, corners, drawn, decks, schematic = read_configuration(arguments.configuration, arguments.root)
     routed = routed_blocks(decks, arguments.benches, arguments.routed, arguments.root)
+    extracted = drawn_blocks(decks, arguments.benches, drawn, schematic, arguments.root)
     values = read_values(arguments.values)
     for entry in values:
         row = rows.get(entry["row"])
         bench = row["figure"].split(".")[0] if row else None
-        entry["netlist"] = netlist_name(entry["netlist"], drawn, routed.get(bench, []))
+        entry["netlist"] = netlist_name(entry["netlist"], extracted.get(bench, drawn), routed.get(bench, []))
     lines = worst_lines(rows, corners, values, set(arguments.benches))
     write_results(arguments.output, arguments.configuration, arguments.values, corners, lines,
                   arguments.command, arguments.wall_seconds, arguments.target, arguments.title)

@@ -224,6 +224,8 @@ deck = "bench/pd.sp"
     (folder / "crossings.toml").write_text(
         CROSSINGS + '\n[[cell]]\nname = "core"\nlayout = "build/gds/core.gds"\n')
     (folder / "bench").mkdir()
+    (folder / "cells").mkdir()
+    (folder / "cells" / "top.spice").write_text("* top\n.include core.spice\n")
     (folder / "bench" / "rf.sp").write_text("* rf\n.include ../cells/top.spice\n.include ../cells/ctrl.spice\n")
     (folder / "bench" / "pd.sp").write_text(
         "* pd\n.include ../cells/top.spice\n" + "".join(f".include {name}\n" for name in pd_includes))
@@ -297,3 +299,17 @@ def test_bench_without_rows_fails(tmp_path):
     result = run_with(project(tmp_path, [HEADER] + VALUES), benches=("rf", "wake", "rf58"))
     assert result.returncode != 0
     assert "rf58" in result.stderr
+
+
+def test_drawn_cell_named_only_where_the_deck_holds_it(tmp_path):
+    # a second channel's deck that includes none of the drawn core's files runs on schematics alone
+    folder = routed_project(tmp_path, [])
+    (folder / "cells" / "top58.spice").write_text("* second channel\n.include analog58.spice\n")
+    (folder / "limits.toml").write_text((folder / "limits.toml").read_text().replace(
+        'deck = "bench/rf.sp"', 'deck = "bench/rf58.sp"'))
+    (folder / "bench" / "rf58.sp").write_text("* rf58\n.include ../cells/top58.spice\n")
+    result = run_with(folder, benches=("rf", "wake", "pd"))
+    assert result.returncode == 0, result.stderr
+    lines = table(folder)
+    assert lines["s21", "ff_wcs_hot"][7] == "schematic"
+    assert lines["pd_current", "ff_wcs_hot"][7] == "extracted core with the other blocks' schematics"

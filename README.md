@@ -297,6 +297,8 @@ At the four corners on the schematic, from `signoff sim signoff/golrin.toml rf58
 
 The least mu lies at 0.1 GHz at every corner, where the amplifier is unilateral and Rsh damps the output. The model's NF agrees with the transistors' within 2e-7 dB at every corner, because on the schematic the cascade of the fitted core and the input network is the same circuit. At tt, function58 reads a transient gain of 16.26 dB after `ready`, p1db58 an input P1dB of −17.41 dBm, and ip3_58 an IIP3 of −4.7 dBm with a slope of 3.14 (`signoff sim signoff/golrin.toml function58 p1db58 ip3_58 --corner tt`). Over mismatch at slow_hot the 64 samples give S21 of 14.27 to 14.60 dB, NF of 1.47 to 1.50 dB and a worst S11 of −19.0 dB (`signoff sim signoff/golrin.toml rf58 --corner slow_hot --samples 64`).
 
+The channel's rf58, stab58 and wake58 benches ran once at the seven crossings of the specification's ranges, outside CI, with `signoff sim crossings/golrin_crossings.toml rf58 stab58 wake58 --corner slow_cold_high,fast_hot_low,fast_cold_high,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot --samples 0 --out build/crossings58 -j 2` (what `make crossings58` runs, on the schematic) in 428 s of wall time. No row was missed. The closest were S21 at 14.91 dB at ff_wcs_hot, S11 at −16.2 dB at fast_hot_low and ss_bcs_hot, NF at 1.42 dB at ff_wcs_hot and mu at 1.22. `ready` came at most 375.6 ns after `en`, and the errors from `ready` stayed under 0.014% and 0.005 mV. An earlier run lost wake58's operating point at ff_wcs_hot under KLU, which the deck no longer selects (`doc/failures.rst`). `crossings/results_58.md` has every figure and the command that made it.
+
 ## Layout
 
 ![golrin_macro layout](doc/golrin_macro_layout.png)
