@@ -78,7 +78,7 @@ xsw_ref_n ibias bias_on bline vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0 ad=0 ps=0 
 * bias mirror, 1:24 by current against Q1
 xqb_0 bline qbb qbe vss npn13G2 Nx=1 $ Q1's current density
 xqb_1 bline qbb qbe vss npn13G2 Nx=1 $ same as xqb_0
-xreb qbe vss vss rppd w=11u l=0.5u b=0 $ about 11 ohm, L2's loss 24 times and the base-current make-up, Q1 at 6.0 mA at tt
+xreb qbe vss vss rppd w=11u l=0.5u b=0 $ 18 ohm, L2's loss 24 times and the base-current make-up, Q1 at 6.0 mA at tt
 xrf bline base vss rppd w=1u l=12.5u b=0 $ 3.3 kohm, as in the 2.4 GHz core
 * Rc is 24 units of Rf in series, so that both base drops match over process
 xrc_0 bline rc_1 vss rppd w=1u l=12.5u b=0 $ one Rf unit

@@ -3,7 +3,7 @@
 
 xc3 drain tap cap_cmim w=23.75u l=23.75u $ 0.85 pF, with C4 lifts the port to L3's loss and resonates L3 at 5.8 GHz
 xc4 vss tap cap_cmim w=29.39u l=29.39u $ 1.3 pF, S22 near -22 dB at tt
-xrout tap rfout vss rppd w=20u l=0.5u b=0 $ about 7 ohm, damps the tap above 10 GHz, where C4 shorts it
+xrout tap rfout vss rppd w=20u l=0.5u b=0 $ 10 ohm, damps the tap above 10 GHz, where C4 shorts it
 xrsh rfout vss vss rppd w=2u l=3.3u b=0 $ about 500 ohm, damps S22 at 0.1 GHz
 
 * supply decoupling, two halves within MIM.g
