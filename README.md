@@ -307,7 +307,7 @@ The tests, as CI runs them: `signoff run` whole on each configuration in `signof
 
     make test
 
-`.ci/run` installs what is missing (make, python3-venv), runs `make test` and prints its wall time. Both make targets build the Python venv from `requirements.txt`, the sequencer's Icarus image for d_cosim, the GDS of the core and of golrin_analog, the routed golrin_ctrl (about a minute of OpenROAD) and its netlist, and golrin_macro's GDS and LEF first. Each configuration and pytest write their own log under `build/test/`, which the target prints in turn once all have finished.
+`.ci/run` installs what is missing (make, python3-venv), runs `make test` and prints its wall time and its CPU time, the user and system time of every process it waited for, in CPU minutes, on its last two lines, also when a step fails. Both make targets build the Python venv from `requirements.txt`, the sequencer's Icarus image for d_cosim, the GDS of the core and of golrin_analog, the routed golrin_ctrl (about a minute of OpenROAD) and its netlist, and golrin_macro's GDS and LEF first. Each configuration and pytest write their own log under `build/test/`, which the target prints in turn once all have finished.
 
 While working on one bench, run it at one corner with `signoff sim signoff/golrin.toml BENCH --corner tt`.
 
