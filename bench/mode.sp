@@ -83,8 +83,19 @@ xdut vdd 0 rfin rfout ibias en gain clk code3 code2 code1 code0 ready golrin
 xready_load ready_soc ready vdd_bench 0 sg13g2_buf_1
 
 .control
+* ngspice lowers trtol from 7 to 1 for the whole circuit once it holds an XSPICE device, and
+* every clk edge then takes about 65 steps. We raise it to 3 where a tone runs, because at 7 the
+* steps in the tone grew enough to read the bypass gain 0.05 dB low, and to SPICE's own 7 for
+* the low pulse, which runs no tone.
+if pulse_kind = 1
+  set xtrtol=7
+else
+  set xtrtol=3
+end
 save v(en) v(gain) v(ready) v(source) v(rfout) v(xdut.xmacro.xctrl.gclk) v(xdut.base) i(vsupply) i(vibias)
-tran 500p $&t_run_end
+* Steps of up to 2 ns between edges, while the clock is stopped and before the tone. The error
+* control holds them near 8 ps in the tone, and the edges are breakpoints.
+tran 500p $&t_run_end 0 2n
 let gain_pulse = 0*time + pulse_kind
 set wr_singlescale
 set wr_vecnames

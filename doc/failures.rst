@@ -604,3 +604,25 @@ Fix
    20 ps from the tone's start, so the steps stay at 20 ps while the tone
    runs and only the wake-up before it takes longer ones. The gain then read
    15.79 dB again, and the run took 717 s against 1,210 s.
+
+The mode bench read the bypass gain low with trtol at 7
+-------------------------------------------------------
+
+What failed
+   To shorten the wake and mode runs, trtol was set back from the 1 that
+   ngspice forces on a circuit with XSPICE devices to SPICE's own 7
+   (``set xtrtol=7``). The mode run at tt then took 167 s against 297 s, but
+   the bypass gain of its tone read -3.603 dB against -3.553 dB (``ngspice
+   -b`` on copies of the run folder of ``signoff sim signoff/golrin.toml mode
+   --corner tt``, one thread).
+
+Cause
+   The error control lets the gear steps in the tone grow from a median of
+   5.5 ps to 10 ps, and gear damps a 2.44 GHz tone more at longer steps, as
+   in "The two-tone products read several dB off with gear steps".
+
+Fix
+   The mode bench sets trtol to 3 in its runs with a tone, which holds the
+   steps near 8 ps and the bypass gain within 0.03 dB of trtol at 1, and to 7
+   in the low pulse of ``gain``, which runs no tone. The wake bench runs no
+   tone and takes 7.
