@@ -12,7 +12,7 @@
 .param en_time=20n
 * open-circuit peak of a -40 dBm available 50 ohm source
 .param tone=6.3246m
-.param tone_start=200n
+.param tone_start=260n
 
 * supplies
 vsupply vdd 0 {vdd}
@@ -39,8 +39,9 @@ xref_en_buf ref_en ref_en_drive vdd_bench 0 sg13g2_buf_1
 xref vdd_bench 0 ref_en ibias bench_iref
 
 * RF ports
-* The tone starts in the ready count, after fast charge has ended, so the amplifier still meets it
-* while it wakes.
+* The tone starts in the ready count, about 80 ns after fast charge has ended and 60 ns before
+* ready, so the amplifier still meets it while it wakes. A start at 200 ns gave the same gain within
+* 0.001 dB at tt, with 48% more time steps.
 vtone source 0 dc 0 sin(0 {tone} 2.44g {tone_start})
 rsource source rfin 50
 rload rfout 0 50
@@ -48,7 +49,7 @@ rload rfout 0 50
 * time step
 * The edges of this unloaded pulse set a breakpoint every 20 ps from the tone's start, which holds
 * the trapezoidal steps to 20 ps while the tone runs. Before it the wake-up takes steps of up to
-* 100 ps, which halves the run on the whole extraction.
+* 1 ns between the clk edges.
 vstep step 0 pulse(0 1m {tone_start} 20p 20p 0 40p)
 rstep step 0 1meg
 
@@ -62,7 +63,7 @@ xready_load ready_soc ready vdd_bench 0 sg13g2_buf_1
 option method=trap
 save v(en) v(ready) v(source) v(rfout)
 * Ready rises near 320 ns at tt, which leaves about 30 ns of tone, over 70 periods, to 350 ns.
-tran 100p 350n 0 100p
+tran 100p 350n 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata function.txt v(en) v(ready) v(source) v(rfout)

@@ -626,3 +626,23 @@ Fix
    steps near 8 ps and the bypass gain within 0.03 dB of trtol at 1, and to 7
    in the low pulse of ``gain``, which runs no tone. The wake bench runs no
    tone and takes 7.
+
+The function bench read the tone low at slow_cold with trtol at 7
+-----------------------------------------------------------------
+
+What failed
+   With ``set xtrtol=7`` the function bench's steps in the tone grew from
+   about 8 ps to its largest step, 20 ps, and the run took half the time.
+   The gain read 15.997 dB against 15.981 dB at tt, but 15.724 dB against
+   15.830 dB at slow_cold (``signoff sim signoff/golrin.toml function`` at
+   tt, and ``ngspice -b`` on copies of its run folder at slow_cold, one
+   thread).
+
+Cause
+   The trapezoidal steps of 20 ps read the tone differently at the two
+   corners. Why slow_cold moves six times more than tt was not found.
+
+Fix
+   The function bench keeps the trtol of 1 that ngspice sets with its d_cosim
+   view. It runs once, at tt, so the change would have saved about two CPU
+   minutes of the sign-off.
