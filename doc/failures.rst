@@ -669,3 +669,45 @@ Fix
    at that crossing, with ``ready`` at 282.7 ns and the errors at ``ready``
    0.015% and 0.001 mV, as with gmin raised to 1e-10 or a 1 Tohm shunt on
    every node under KLU. The run takes 67 s at tt against 52 s with KLU.
+
+The mode bench read the bypass gain low with trtol at 7
+-------------------------------------------------------
+
+What failed
+   To shorten the wake and mode runs, trtol was set back from the 1 that
+   ngspice forces on a circuit with XSPICE devices to SPICE's own 7
+   (``set xtrtol=7``). The mode run at tt then took 167 s against 297 s, but
+   the bypass gain of its tone read -3.603 dB against -3.553 dB (``ngspice
+   -b`` on copies of the run folder of ``signoff sim signoff/golrin.toml mode
+   --corner tt``, one thread).
+
+Cause
+   The error control lets the gear steps in the tone grow from a median of
+   5.5 ps to 10 ps, and gear damps a 2.44 GHz tone more at longer steps, as
+   in "The two-tone products read several dB off with gear steps".
+
+Fix
+   The mode bench sets trtol to 3 in its runs with a tone, which holds the
+   steps near 8 ps and the bypass gain within 0.03 dB of trtol at 1, and to 7
+   in the low pulse of ``gain``, which runs no tone. The wake bench runs no
+   tone and takes 7.
+
+The function bench read the tone low at slow_cold with trtol at 7
+-----------------------------------------------------------------
+
+What failed
+   With ``set xtrtol=7`` the function bench's steps in the tone grew from
+   about 8 ps to its largest step, 20 ps, and the run took half the time.
+   The gain read 15.997 dB against 15.981 dB at tt, but 15.724 dB against
+   15.830 dB at slow_cold (``signoff sim signoff/golrin.toml function`` at
+   tt, and ``ngspice -b`` on copies of its run folder at slow_cold, one
+   thread).
+
+Cause
+   The trapezoidal steps of 20 ps read the tone differently at the two
+   corners. Why slow_cold moves six times more than tt was not found.
+
+Fix
+   The function bench keeps the trtol of 1 that ngspice sets with its d_cosim
+   view. It runs once, at tt, so the change would have saved about two CPU
+   minutes of the sign-off.
