@@ -56,7 +56,8 @@ xready_load ready_soc ready vdd_bench 0 sg13g2_buf_1
 
 .control
 * ngspice lowers trtol from 7 to 1 for the whole circuit once it holds an XSPICE device, so
-* every clk edge takes many small steps. We set it back to 7.
+* every clk edge takes many small steps. We set it back to 7. The breakpoints hold the tone's
+* steps to 8 ps whatever trtol is, and the gain read 16.252 dB at tt against 16.256 dB at trtol 1.
 set xtrtol=7
 option method=trap
 save v(en) v(ready) v(source) v(rfout)
