@@ -124,6 +124,9 @@ def test_every_row_of_the_macro_is_in_its_table_with_its_source(tmp_path):
     assert lines["latchup_tie_distance_macro"][6] == "golrin_macro GDS, rule script"
     assert lines["model_nf_bypass"][6] == "model against extracted golrin_analog"
     assert lines["s21_bypass"][6] == "extracted golrin_analog, drive schematic"
+    assert lines["s21_58"][6] == "golrin_58's schematic, drive schematic"
+    assert lines["ready_time_58_slow"][6] == "golrin_58's schematic, drive schematic"
+    assert lines["model_nf_58"][6] == "model against golrin_58's schematic"
 
 
 # stab runs in both gain modes
