@@ -84,7 +84,7 @@ xready_load ready_soc ready vdd_bench 0 sg13g2_buf_1
 
 .control
 * ngspice lowers trtol from 7 to 1 for the whole circuit once it holds an XSPICE device, and
-* every clk edge then takes about 65 steps. We raise it to 3 where a tone runs, because at 7 the
+* every clk edge then takes about 50 steps. We raise it to 3 where a tone runs, because at 7 the
 * steps in the tone grew enough to read the bypass gain 0.05 dB low, and to SPICE's own 7 for
 * the low pulse, which runs no tone.
 if pulse_kind = 1

@@ -73,7 +73,7 @@ xready_load ready_soc ready vdd_bench 0 sg13g2_buf_1
 
 .control
 * ngspice lowers trtol from 7 to 1 for the whole circuit once it holds an XSPICE device, and
-* every clk edge then takes about 65 steps. We set it back to 7, which moves ready_ns by 0.02 ns
+* every clk edge then takes about 50 steps. We set it back to 7, which moves ready_ns by 0.02 ns
 * and the errors by under 0.005 mV and 0.001 %, and halves the run.
 set xtrtol=7
 save v(en) v(gain) v(xdut.xmacro.xctrl.gclk) v(ref_en) v(ready) v(xdut.base) v(xdut.xmacro.fc_on) v(ibias) v(ref_out) v(vdd_bench)

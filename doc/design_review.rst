@@ -712,7 +712,10 @@ held.
        times were measured with ``signoff sim`` at tt on copies of the
        configuration, one change at a time. Under the load of a whole CI
        run the row took 1,023 s, so the bench carries ``minutes = 30``.
-     - CI wall time line.
+       Later the tone moved to 260 ns, still 60 ns before ``ready``, with
+       steps of up to 1 ns before it, which read the same gain in 41% fewer
+       time points (the README's bench times).
+     - CI wall and CPU time lines.
    * - W5
      - The rule script did not measure the logic or the joins of the macro.
      - low

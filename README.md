@@ -325,9 +325,56 @@ The transient benches were timed on golrin_analog's extraction at tt, by running
 | ip3, high gain | 127 s | 201 s | 10 |
 | ip3, bypass | 71 s | 116 s | 10 |
 
-The extraction has about 2,300 resistors and 860 capacitors, most of them in the switches' fingers, and the transients timed on both netlists slow by 1.6 to 4.2 times on it. The p1db bench no longer selects KLU, which stalled its bypass run on the extraction (see `doc/failures.rst`). The other transient benches keep KLU, which halves their time there, and the pd bench cannot find its operating point without it. p1db steps its tone through the power levels in one transient, so each level starts from the bias that the level below left, and p1db, function and ip3 integrate with trapezoidal steps, which read a tone within 0.01 dB of gear at an eighth of the step. The function bench's time step stays near 8 ps while the tone runs with the sequencer in d_cosim, against 20 ps with the released view or without the tone. Its cause was not found, and it sets that bench's time. In the CI run the 48 wake runs took about 53 CPU minutes and the 16 mode runs about 32, which together are over half of the macro's sign-off.
+The extraction has about 2,300 resistors and 860 capacitors, most of them in the switches' fingers, and the transients timed on both netlists slow by 1.6 to 4.2 times on it. The p1db bench no longer selects KLU, which stalled its bypass run on the extraction (see `doc/failures.rst`). The other transient benches keep KLU, which halves their time there, and the pd bench cannot find its operating point without it. p1db steps its tone through the power levels in one transient, so each level starts from the bias that the level below left, and p1db, function and ip3 integrate with trapezoidal steps, which read a tone within 0.01 dB of gear at an eighth of the step. The function bench's time step stays near 8 ps while the tone runs with the sequencer in d_cosim, against 20 ps with the released view or without the tone. The cause is the trtol of 1 that ngspice sets once a circuit holds an XSPICE device, and the bench keeps it, because at 7 the gain read 0.1 dB lower at slow_cold (see `doc/failures.rst`). In the CI run on 889ebf3 the 48 wake runs took about 53 CPU minutes and the 16 mode runs about 32, which together were over half of the macro's sign-off.
 
-golrin_macro's function bench (`bench/macro_function.sp` in `signoff/golrin_macro.toml`) runs on the macro's whole extraction, with 5,445 resistors and 13,061 capacitors, most of them in the logic, and the logic as transistors. With 20 ps steps from the start it took 1,210 CPU seconds at tt. Its tone starts at 200 ns, in the ready count, and the edges of an unloaded pulse hold the steps to 20 ps only while the tone runs, which gives the same gain (15.79 dB) in 717 s of `signoff sim` at tt with the extraction. Over the runs the row read 15.79 to 15.81 dB, because Magic numbers the extracted nodes differently each time. The bench carries `minutes = 30`, because under the load of a whole CI run its row took 1,023 s, and it runs beside `golrin.toml` in `make test`. A capacitance-only extraction of the macro ran in 340 s but read the gain 0.39 dB high, because it leaves out the wire resistance, so the row keeps `parasitics = "rc"`.
+ngspice's trtol scales the bound on the local truncation error, and its value of 1 under d_cosim made every clk edge take about 50 steps of a few picoseconds. The wake bench now sets it back to SPICE's own 7 with `set xtrtol`, and takes steps of up to 4 ns between edges in place of 1 ns. The mode bench sets 3 in its runs with a tone and 7 in the low pulse of `gain`, which runs none, and takes steps of up to 2 ns in place of 0.5 ns. At 7 the error control let the steps in the mode bench's tone grow from 5.5 ps to 10 ps and read the bypass gain 0.05 dB low, and 3 holds them near 8 ps. The edges of clk, `en`, `gain` and the sequencer's outputs are breakpoints, so the steps stay short around every edge. golrin_macro's function bench has no XSPICE device and already ran at 7. It takes steps of up to 1 ns before its tone in place of 100 ps, and its tone starts at 260 ns in place of 200 ns, still 60 ns before `ready`.
+
+Each pair below is one run folder of `signoff sim` at tt, run again with `ngspice -b` and signoff's `.spiceinit` (one thread) before and after the change, on the shared 8 cores while other simulations ran. The time points do not depend on the load. The CPU times do, and they run up to 1.7 times longer in `signoff sim` under heavier load. The CPU minutes saved in CI are the CI run's figures above, split between the mode runs as the pulses took 13 of its 32 minutes, and scaled by the ratio of each pair. The runs here took about twice the CI run's CPU time, so the column before it, a run's saving times the runs of the sign-off, is about twice as large. With both wake pairs the wake's saving would be 26 minutes in place of 23.
+
+| Run at tt | Runs in the sign-off | Time points before | after | CPU a run before | after | Saved, a run times the runs | CPU minutes saved in CI |
+|---|---|---|---|---|---|---|---|
+| wake, `fc_code=15 en_offset=30p` | 48 | 8,308 | 4,303 | 113 s | 65 s | 39 min | 23 of 53 |
+| wake, `fc_code=3 en_offset=-1n` | (same) | 8,208 | 4,269 | 140 s | 65 s | | |
+| mode, default and `gain_fall=135n` | 8 | 18,540 | 12,333 | 334 s | 214 s | 16 min | 7 of 19 |
+| mode, `gain_pulse=1` | 4 | 13,308 | 6,173 | 226 s | 126 s | 7 min | 3 of 6.5 |
+| mode, `gain_pulse=2` | 4 | 16,319 | 11,004 | 239 s | 157 s | 5 min | 2 of 6.5 |
+| golrin_macro's function | 1 | 11,323 | 6,680 | 2,172 s | 1,271 s | 15 min | 7 of 17 |
+| total | | | | | | 82 min | 42 of 102 |
+
+The p1db runs (about 11 CPU minutes) are unchanged. Their trapezoidal steps of 20 ps are set by the tone's accuracy, and KLU, the other solver, stalls their bypass run.
+
+The figures of the benches before and after, from `signoff sim signoff/golrin.toml wake --corner tt --at fc_code=15 --at en_offset=30p` (and the same at slow_cold), `signoff sim signoff/golrin.toml mode --corner tt` (and slow_cold) and `signoff sim signoff/golrin_macro.toml function --corner tt`, all on the extractions, stay within 0.02 ns for the times, 0.005 mV and 0.001 % for the errors, and 0.03 dB for the gains:
+
+| Figure | tt before | tt after | slow_cold before | slow_cold after |
+|---|---|---|---|---|
+| wake ready_ns | 375.49 | 375.51 | 375.60 | 375.61 |
+| wake idd_err_ready_pct | 0.0889 | 0.0881 | 0.1832 | 0.1829 |
+| wake vbase_err_ready_mv | 0.0599 | 0.0592 | 0.0918 | 0.0911 |
+| wake idd_err_pct, from 400 ns | 0.0358 | 0.0362 | 0.0766 | 0.0760 |
+| wake vbase_err_mv, from 400 ns | 0.0251 | 0.0229 | 0.0434 | 0.0395 |
+| wake vbase_release_err_mv | 0.3727 | 0.3727 | 0.4657 | 0.4657 |
+| wake idd_err_ready_pct, `ref_current=225u` | 0.0969 | 0.0964 | 0.1972 | 0.1971 |
+| wake ready_ns, `wake_by=1` | 375.49 | 375.51 | 375.60 | 375.61 |
+| wake idd_err_ready_pct, `wake_by=1` | 0.0875 | 0.0881 | 0.1832 | 0.1829 |
+| wake vbase_err_ready_mv, `wake_by=1` | 0.0599 | 0.0592 | 0.0918 | 0.0911 |
+| mode bypass_ready_ns | 14.963 | 14.964 | 18.744 | 18.745 |
+| mode bypass_ready_err_db | 0.0668 | 0.0665 | 0.0494 | 0.0511 |
+| mode bypass_gain_db | −3.553 | −3.575 | −3.711 | −3.725 |
+| mode gain_ready_ns | 284.30 | 284.31 | 284.44 | 284.43 |
+| mode bypass_ready_err_db, `gain_fall=135n` | 0.0646 | 0.0636 | 0.0487 | 0.0489 |
+| mode gain_ready_ns, `gain_fall=135n` | 310.55 | 310.57 | 310.69 | 310.68 |
+| mode ready_fall_ns, `gain_pulse=1` | 0.558 | 0.570 | 0.695 | 0.713 |
+| mode gain_ready_ns, `gain_pulse=1` | 308.05 | 308.06 | 308.19 | 308.20 |
+| mode idd_err_ready_pct, `gain_pulse=1` | 0.0875 | 0.0871 | 0.1820 | 0.1815 |
+| mode vbase_err_ready_mv, `gain_pulse=1` | 0.0599 | 0.0596 | 0.0919 | 0.0916 |
+| mode ready_fall_ns, `gain_pulse=2` | 0.322 | 0.322 | 0.445 | 0.445 |
+| mode bypass_ready_ns, `gain_pulse=2` | 14.957 | 14.958 | 18.735 | 18.735 |
+| mode bypass_ready_err_db, `gain_pulse=2` | 0.0057 | 0.0131 | 0.0024 | 0.0051 |
+| golrin_macro function gain_db | 15.792 | 15.792 | fails | fails |
+
+golrin_macro's function bench runs only at tt in the sign-off. At slow_cold its operating point fails with the old deck and the new one alike (timestep too small at an npn13G2 of the extraction), before the first time step, so the change could not be compared there. The wake pair with `fc_code=3 en_offset=-1n` gave release_ns 157.786 and 157.802 ns and ready_ns 282.773 and 282.789 ns. The switches' kick at release (vbase_kick_mv, printed and judged by no row) moved most, from 1.487 to 1.369 mV at slow_cold, because it is a peak under a nanosecond wide.
+
+golrin_macro's function bench (`bench/macro_function.sp` in `signoff/golrin_macro.toml`) runs on the macro's whole extraction, with 5,445 resistors and 13,061 capacitors, most of them in the logic, and the logic as transistors. With 20 ps steps from the start it took 1,210 CPU seconds at tt. Its tone starts at 260 ns, in the ready count, and the edges of an unloaded pulse hold the steps to 20 ps only while the tone runs, which gives the same gain (15.79 dB) as 20 ps steps from the start. With the tone from 200 ns and steps of up to 100 ps before it, the run took 717 s of `signoff sim` at tt with the extraction. Over the runs the row read 15.79 to 15.81 dB, because Magic numbers the extracted nodes differently each time. The bench carries `minutes = 30`, because under the load of a whole CI run its row took 1,023 s, and it runs beside `golrin.toml` in `make test`. A capacitance-only extraction of the macro ran in 340 s but read the gain 0.39 dB high, because it leaves out the wire resistance, so the row keeps `parasitics = "rc"`.
 
 Other targets:
 
