@@ -372,7 +372,7 @@ The figures of the benches before and after, from `signoff sim signoff/golrin.to
 | mode bypass_ready_err_db, `gain_pulse=2` | 0.0057 | 0.0131 | 0.0024 | 0.0051 |
 | golrin_macro function gain_db | 15.792 | 15.792 | fails | fails |
 
-golrin_macro's function bench runs only at tt in the sign-off. At slow_cold its operating point fails with the old deck and the new one alike (timestep too small at an npn13G2 of the extraction), before the first time step, so the change could not be compared there. The wake pair with `fc_code=3 en_offset=-1n` gave release_ns 157.786 and 157.802 ns and ready_ns 282.773 and 282.789 ns. The switches' kick at release (vbase_kick_mv, printed and judged by no row) moved most, from 1.487 to 1.369 mV at slow_cold, because it is a peak under a nanosecond wide.
+At slow_hot and fast_hot the new decks ran the same wake settings and all four mode runs to the end. Against the CI run above, whose extraction was another, ready_ns at slow_hot reads 375.65 against 375.62 ns, the bypass S21 error after ready at fast_hot 0.0839 against 0.0853 dB, and the bypass pulse's 0.0154 against 0.0063 dB. golrin_macro's function bench runs only at tt in the sign-off. At slow_cold its operating point fails with the old deck and the new one alike (timestep too small at an npn13G2 of the extraction), before the first time step, so the change could not be compared there. The wake pair with `fc_code=3 en_offset=-1n` gave release_ns 157.786 and 157.802 ns and ready_ns 282.773 and 282.789 ns. The switches' kick at release (vbase_kick_mv, printed and judged by no row) moved most, from 1.487 to 1.369 mV at slow_cold, because it is a peak under a nanosecond wide.
 
 golrin_macro's function bench (`bench/macro_function.sp` in `signoff/golrin_macro.toml`) runs on the macro's whole extraction, with 5,445 resistors and 13,061 capacitors, most of them in the logic, and the logic as transistors. With 20 ps steps from the start it took 1,210 CPU seconds at tt. Its tone starts at 260 ns, in the ready count, and the edges of an unloaded pulse hold the steps to 20 ps only while the tone runs, which gives the same gain (15.79 dB) as 20 ps steps from the start. With the tone from 200 ns and steps of up to 100 ps before it, the run took 717 s of `signoff sim` at tt with the extraction. Over the runs the row read 15.79 to 15.81 dB, because Magic numbers the extracted nodes differently each time. The bench carries `minutes = 30`, because under the load of a whole CI run its row took 1,023 s, and it runs beside `golrin.toml` in `make test`. A capacitance-only extraction of the macro ran in 340 s but read the gain 0.39 dB high, because it leaves out the wire resistance, so the row keeps `parasitics = "rc"`.
 
