@@ -113,13 +113,14 @@ def terminations(nx, cex, ghz=DEFAULT_GHZ):
 
 
 def series_elements(zs, ghz=DEFAULT_GHZ):
-    """Inductance and capacitance that give the reactance of zs at the sweep's frequency."""
+    """Inductance and capacitance that give the reactance of zs at the sweep's frequency.
+
+    Both reactances are kept near |zs|. A 1 F block or a 1 fH coil in series with the base
+    lost the base current to rounding in ngspice's solve, by up to a few percent for one emitter.
+    """
     omega = 2 * math.pi * ghz * 1e9
-    if zs.imag > 0:
-        return zs.imag / omega, 1.0
-    if zs.imag < 0:
-        return 1e-15, 1.0 / (omega * -zs.imag)
-    return 1e-15, 1.0
+    blocking = abs(zs.imag) + zs.real
+    return (zs.imag + blocking) / omega, 1.0 / (omega * blocking)
 
 
 def coil(ghz):
@@ -142,17 +143,18 @@ def deck(corner, nx, sweep):
              f"vcc vc 0 {collector_voltage(corner):.4f}",
              f"vbdc bdc 0 {BASE_VOLTAGE}", ""]
 
-    # intrinsic device, driven from a zero-impedance source
-    lines += ["vmi vc ci 0", "vbi bdc bim 0", "lchi bim bi 1", "vai ai 0 dc 0 ac 1", "cai ai bi 1"]
+    # intrinsic device, driven in series with its base supply
+    lines += ["vmi vc ci 0", "vbi bdc bim 0", "vai bi bim dc 0 ac 1"]
     lines += transistor("xqi", "ci", "bi", "ei", nx, sweep)
     lines += ["lchei ei eidc 1", "iei eidc 0 dc 1m", "cei ei 0 1", ""]
 
     # devices with Cex and L2, each with its own source termination
     variants = sweep.variants()
+    inductance, capacitance = series_elements(complex(50, 0), sweep.ghz)
     for k, (cex, l2) in enumerate(variants):
         lines += [f"vm{k} vc c{k} 0", f"h{k} s{k} 0 vm{k} 1", f"lch{k} bdc b{k} 1",
                   f"vs{k} in{k} 0 dc 0 ac 1", f"rs{k} in{k} x{k} 50 noisy=0",
-                  f"ls{k} x{k} y{k} 1e-15", f"cs{k} y{k} b{k} 1"]
+                  f"ls{k} x{k} y{k} {inductance:.6g}", f"cs{k} y{k} b{k} {capacitance:.6g}"]
         lines += transistor(f"xq{k}", f"c{k}", f"b{k}", f"e{k}", nx, sweep)
         lines += [f"lche{k} e{k} edc{k} 1", f"ie{k} edc{k} 0 dc 1m", f"cf{k} f{k} 0 1"]
         if cex > 0:
@@ -175,7 +177,7 @@ def deck(corner, nx, sweep):
                     f"print ic_{i} ib_{i} vbe_{i} vce_{i}",
                     "ac lin 1 1meg 1meg", f"let gm_{i} = real(i(vmi))", f"print gm_{i}",
                     f"ac lin 1 {frequency} {frequency}",
-                    f"let y11r_{i} = real(-i(vai))", f"let y11i_{i} = imag(-i(vai))",
+                    f"let y11r_{i} = real(i(vbi))", f"let y11i_{i} = imag(i(vbi))",
                     f"let y21r_{i} = real(i(vmi))", f"let y21i_{i} = imag(i(vmi))",
                     f"print y11r_{i} y11i_{i} y21r_{i} y21i_{i}"]
         for k in range(len(variants)):
@@ -186,8 +188,8 @@ def deck(corner, nx, sweep):
             for k, (cex, _) in enumerate(variants):
                 zs = terminations(nx, cex, sweep.ghz)[t]
                 inductance, capacitance = series_elements(zs, sweep.ghz)
-                control += [f"alter rs{k} = {zs.real:.6g}", f"alter ls{k} = {inductance:.6g}",
-                            f"alter cs{k} = {capacitance:.6g}"]
+                control += [f"alter rs{k} = {zs.real:.9g}", f"alter ls{k} = {inductance:.9g}",
+                            f"alter cs{k} = {capacitance:.9g}"]
             for k in range(len(variants)):
                 control += [f"noise v(s{k}) vs{k} lin 1 {frequency} {frequency}",
                             f"let vn_{i}_{k}_{t} = inoise_spectrum", f"print vn_{i}_{k}_{t}"]

@@ -1,7 +1,11 @@
+import dataclasses
 import math
+import re
+import shutil
 
 import pytest
 
+import noise_parameters
 import npn13g2
 import spice_run
 
@@ -14,9 +18,9 @@ def test_cmim_side_inverts_area_and_edge():
 def test_series_elements_give_the_reactance():
     omega = 2 * math.pi * 2.44e9
     inductance, capacitance = npn13g2.series_elements(complex(50, 100))
-    assert omega * inductance - 1 / (omega * capacitance) == pytest.approx(100, rel=1e-6)
+    assert omega * inductance - 1 / (omega * capacitance) == pytest.approx(100, rel=1e-9)
     inductance, capacitance = npn13g2.series_elements(complex(50, -100))
-    assert omega * inductance - 1 / (omega * capacitance) == pytest.approx(-100, rel=1e-6)
+    assert omega * inductance - 1 / (omega * capacitance) == pytest.approx(-100, rel=1e-9)
 
 
 def test_terminations_surround_the_expected_optimum():
@@ -58,7 +62,16 @@ def test_unknown_corner_fails():
 def test_series_elements_give_the_reactance_at_5p8_ghz(reactance):
     omega = 2 * math.pi * 5.8e9
     inductance, capacitance = npn13g2.series_elements(complex(20, reactance), 5.8)
-    assert omega * inductance - 1 / (omega * capacitance) == pytest.approx(reactance, rel=1e-4)
+    assert omega * inductance - 1 / (omega * capacitance) == pytest.approx(reactance, rel=1e-9)
+
+
+@pytest.mark.parametrize("zs", [complex(1600, 0), complex(5, 0), complex(20, 300), complex(20, -300)])
+def test_series_elements_stay_near_the_termination(zs):
+    omega = 2 * math.pi * 5.8e9
+    inductance, capacitance = npn13g2.series_elements(zs, 5.8)
+    assert omega * inductance - 1 / (omega * capacitance) == pytest.approx(zs.imag, abs=1e-9 * abs(zs))
+    assert 0 < omega * inductance <= 2 * abs(zs) + zs.real
+    assert 0 < 1 / (omega * capacitance) <= abs(zs) + zs.real
 
 
 @pytest.mark.parametrize("nx, cex", [(1, 0), (4, 0), (4, 20), (10, 50)])
@@ -90,7 +103,7 @@ def test_5p8_ghz_sweep_has_its_own_table_and_grid():
 
 def test_5p8_ghz_deck_runs_at_its_own_frequency():
     text = npn13g2.deck("tt", 2, npn13g2.Sweep(5.8))
-    assert "2.44" not in text
+    assert not re.search(r"2\.44e\+?0?9", text)
     analyses = [line for line in text.splitlines() if line.startswith(("ac lin", "noise "))]
     assert len(analyses) == 9 * (2 + 5 * 28)
     assert sum(line.endswith("lin 1 5.8e+09 5.8e+09") for line in analyses) == 9 * (1 + 5 * 28)
@@ -125,3 +138,47 @@ def test_frequency_outside_the_bands_is_refused():
         npn13g2.Sweep(2.0)
     with pytest.raises(ValueError):
         npn13g2.Sweep(5.9)
+
+
+def sp_figures(corner, nx, current_ma, cex, l2, ghz):
+    """Fmin (IEEE, dB), Rn and Zopt of one device from ngspice's own .sp noise analysis."""
+    emitter_current = current_ma * nx * 1e-3
+    lines = [f"* npn13G2 .sp check at {corner}", spice_run.corner_header(corner), npn13g2.coil(ghz),
+             f"v1 b 0 dc {npn13g2.BASE_VOLTAGE} portnum=1 z0=50",
+             f"xq c b e 0 npn13G2 Nx={nx}",
+             f"lche e edc 1", f"ie edc 0 dc {emitter_current:.6g}", "cf f 0 1",
+             f"v2 c 0 dc {npn13g2.collector_voltage(corner) + 50 * emitter_current:.6f} portnum=2 z0=50"]
+    if cex > 0:
+        side = npn13g2.cmim_side_um(cex * nx)
+        lines.append(f"xcex b e cap_cmim w={side:.3f}u l={side:.3f}u")
+    lines.append(f"xl2 e f sweep_coil l={l2}n" if l2 > 0 else "rl2 e f 1e-3 noisy=0")
+    frequency = f"{ghz * 1e9:g}"
+    lines += [".control", "op", f"sp lin 1 {frequency} {frequency} 1",
+              "let nfmin_db = real(nfmin)", "let rn_ohm = real(rn)",
+              "let sopt_re = real(sopt)", "let sopt_im = imag(sopt)",
+              "print nfmin_db rn_ohm sopt_re sopt_im", ".endc", ".end"]
+    values = spice_run.parse_values(spice_run.run_deck("\n".join(lines) + "\n"))
+
+    # .sp takes the source at the circuit's temperature, so convert through Te
+    temperature = spice_run.CORNERS[corner][2] + 273.15
+    excess = temperature * (10 ** (values["nfmin_db"] / 10) - 1)
+    gamma = complex(values["sopt_re"], values["sopt_im"])
+    return (float(noise_parameters.to_db(1 + excess / noise_parameters.T0)),
+            values["rn_ohm"] * temperature / noise_parameters.T0, 50 * (1 + gamma) / (1 - gamma))
+
+
+@pytest.mark.parametrize("corner, nx, current_ma, cex, l2, ghz", [
+    ("tt", 1, 0.1, 0, 0, 2.44),
+    ("slow_hot", 2, 0.2, 20, 0.15, 5.8),
+])
+def test_sweep_agrees_with_the_sp_noise_analysis(corner, nx, current_ma, cex, l2, ghz):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    sweep = npn13g2.Sweep(ghz)
+    sweep.grid = dataclasses.replace(sweep.grid, emitters=(nx,), arrays=(), current_per_emitter_ma=(current_ma,),
+                                     cex_per_emitter_ff=(cex,), l2_nh=(l2,))
+    [row] = npn13g2.rows_from_log(corner, nx, sweep, spice_run.run_deck(npn13g2.deck(corner, nx, sweep)))
+    fmin_db, rn, zopt = sp_figures(corner, nx, current_ma, cex, l2, ghz)
+    assert 10 ** (row["fmin_db"] / 10) - 1 == pytest.approx(10 ** (fmin_db / 10) - 1, rel=2e-3)
+    assert row["rn_ohm"] == pytest.approx(rn, rel=2e-3)
+    assert abs(complex(row["zopt_re"], row["zopt_im"]) - zopt) < 2e-3 * abs(zopt)
