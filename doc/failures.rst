@@ -604,3 +604,37 @@ Fix
    20 ps from the tone's start, so the steps stay at 20 ps while the tone
    runs and only the wake-up before it takes longer ones. The gain then read
    15.79 dB again, and the run took 717 s against 1,210 s.
+
+npn13G2 sizing figures lost to rounding
+---------------------------------------
+
+What failed
+   The 2.44 GHz sizing table moved in most of its rows when only the order
+   of its deck's lines changed. Moving the intrinsic device to the end of
+   the netlist changed the imaginary part of its y21 by up to 72% and its
+   fT and Cin by a few percent for one emitter at slow_hot. The noise fit,
+   which a linear two-port satisfies exactly, left residuals up to 2.5e-3
+   (``python3 sizing/npn13g2.py`` as it was, against copies of its decks).
+
+Cause
+   The base was driven through a 1 F block, and each source termination was
+   built from a 1 F capacitor or a 1 fH coil in series. At 2.44 GHz the
+   block's admittance is 1.5e10 S against about 1e-4 S at the base of one
+   emitter, so the base current came out of the difference of two nearly
+   equal terms with two or three digits left, and those digits followed
+   the solver's pivot order.
+
+Fix
+   The intrinsic device is driven by an AC source in series with its base
+   supply, and the series L and C of each termination are held to reactances
+   of the order of the termination itself. Reordering the deck (tried on one
+   emitter at slow_hot and at fast_hot) now moves no printed figure by more
+   than 2e-10, and the fit residuals are below 2e-7 in both tables. At tt, on
+   one emitter at 0.1 mA, Fmin, Rn and Zopt agree with ngspice's own ``.sp``
+   noise analysis within 5e-5 (0.2601 dB, 316.65 ohm, 7878+j4640 ohm), where
+   the table had read 0.2345 dB and 8205+j5503 ohm. Across the regenerated
+   table Fmin moved by up to 21% of its dB value, Zopt's reactance by up to
+   25% and fT and Cin by up to 2.5%, the largest changes falling on one or
+   two emitters without Cex. The rows of 4 emitters at tt that golrin_core
+   cites moved by at most 2.4% in Fmin and 4.4% in Zopt's reactance. Q1 was
+   finally set by the macro's NF, which does not use this table.
