@@ -13,7 +13,7 @@
 * gives 16.3 dB, 14.4 dB and -17.4 dBm (rf58 and p1db58 benches).
 
 * Q1, 48 single-emitter instances
-xq1_0 col base emit vss npn13G2 Nx=1 $ 0.125 mA per emitter, sizing/npn13g2_5p80ghz.csv rows tt nx=1 ic_per_emitter_ma=0.1 and 0.15
+xq1_0 col base emit vss npn13G2 Nx=1 $ 0.125 mA per emitter, fT 93 to 124 GHz and Cin 5.6 to 5.9 fF per emitter, sizing/npn13g2_5p80ghz.csv rows tt nx=40 ic_per_emitter_ma=0.1 and 0.15
 xq1_1 col base emit vss npn13G2 Nx=1 $ same as xq1_0
 xq1_2 col base emit vss npn13G2 Nx=1 $ same as xq1_0
 xq1_3 col base emit vss npn13G2 Nx=1 $ same as xq1_0
@@ -61,7 +61,7 @@ xq1_44 col base emit vss npn13G2 Nx=1 $ same as xq1_0
 xq1_45 col base emit vss npn13G2 Nx=1 $ same as xq1_0
 xq1_46 col base emit vss npn13G2 Nx=1 $ same as xq1_0
 xq1_47 col base emit vss npn13G2 Nx=1 $ same as xq1_0
-xcex base emit cap_cmim w=8.11u l=8.11u $ 0.1 pF, about 2 fF per emitter, which holds the match's reactance within -9 to +4 ohm over the corners
+xcex base emit cap_cmim w=8.11u l=8.11u $ 0.1 pF, about 2 fF per emitter, between rows tt nx=40 cex_ff=0 and 200 l2_nh=0.15 of sizing/npn13g2_5p80ghz.csv, holds the match's reactance within -9 to +4 ohm over the corners
 
 * cascode
 xm1 drain vcas col vss sg13_lv_nmos w=160u l=0.13u ng=32 as=0 ad=0 ps=0 pd=0 $ 37 uA/um at 6 mA, sizing/sg13_lv_nmos.csv rows l_um=0.13 vsb_v=0.6 vgs_v=0.7 (tt) and 0.75 (slow_cold)

@@ -252,7 +252,7 @@ The specification's second channel, for the 5.8 GHz band (5.725 to 5.875 GHz, ce
 | ibias | input | 250 µA ±10% | reference from the SoC, gated with `en`, within 1% 20 ns after `en` rises |
 | en, clk, fc_cycles[3:0], ready | | CMOS | as the 2.4 GHz channel's, through the same golrin_ctrl |
 
-The operating point was set by hand before any sizing (review finding F4, `doc/design_review.rst`). At the 2.4 GHz channel's 4 mA and load, fT,eff = gm/(2πCin) would be only about 9 times the carrier and S21 would fall under 12 dB at slow_hot. Q1 therefore runs 6.0 mA on 48 emitters, the 2.4 GHz core's current density, with a Cex of only 0.1 pF, so Cin is near 0.37 pF and fT,eff near 14 times the carrier. L3 of 1.1 nH at Q 10 gives a parallel loss of about 400 Ω, against 175 Ω in the 2.4 GHz channel, and the tap brings the 50 Ω port up to it. The higher load costs compression, because the drain's swing at compression is about the same, so the input P1dB is near −17 dBm. The chosen figures and what they predicted are in the head of `cells/golrin_core_58.spice`. The 2.4 GHz channel's emitter and coil sizes came from correlated `.noise` sweeps at 2.44 GHz, and the sizing table at 5.80 GHz is `sizing/npn13g2_5p80ghz.csv`.
+The operating point was set by hand before any sizing (review finding F4, `doc/design_review.rst`). At the 2.4 GHz channel's 4 mA and load, fT,eff = gm/(2πCin) would be only about 9 times the carrier and S21 would fall under 12 dB at slow_hot. Q1 therefore runs 6.0 mA on 48 emitters, the 2.4 GHz core's current density, with a Cex of only 0.1 pF, so Cin is near 0.37 pF and fT,eff near 14 times the carrier. L3 of 1.1 nH at Q 10 gives a parallel loss of about 400 Ω, against 175 Ω in the 2.4 GHz channel, and the tap brings the 50 Ω port up to it. The higher load costs compression, because the drain's swing at compression is about the same, so the input P1dB is near −17 dBm. The chosen figures and what they predicted are in the head of `cells/golrin_core_58.spice`. The sizing table at 5.80 GHz, `sizing/npn13g2_5p80ghz.csv`, holds arrays of 20 to 40 single emitters as Q1 is built. At tt, 40 emitters at 0.15 mA each with L2 of 0.15 nH have an Fmin of 0.34 dB at 104 + j86 Ω without Cex, and of 0.38 dB at 36 + j63 Ω with 5 fF of Cex per emitter. The whole channel's fit at its base (model58 below) gives 0.69 dB, because it holds the cascode, the load and the bias network as well.
 
 | Budget at tt | Figure | Run |
 |---|---|---|
