@@ -745,3 +745,27 @@ Fix
    two emitters without Cex. The rows of 4 emitters at tt that golrin_core
    cites moved by at most 2.4% in Fmin and 4.4% in Zopt's reactance. Q1 was
    finally set by the macro's NF, which does not use this table.
+
+Time-outs of the 2.4 GHz transients in a whole CI run
+-----------------------------------------------------
+
+What failed
+   The first two whole CI runs with the 5.8 GHz channel ended in SIGNOFF FAIL
+   for ``signoff/golrin.toml``, because the function and ip3 runs (first
+   run) and the function and p1db runs (second run) had not finished within
+   their time-outs of 10 and 15 minutes. Every row that ran was met, and
+   every fault was caught.
+
+Cause
+   On this machine, in a whole CI run with the four configurations side by
+   side, these transients on golrin_analog's extraction take two to three
+   times the times that the README gives from earlier runs (the function
+   bench near 250 s and p1db near 380 s at tt). The first run also shared the
+   machine with a sizing sweep.
+
+Fix
+   The time-outs are now about three times a run's time under that load:
+   function 30, p1db 40, ip3 30 and model 40 minutes in
+   ``signoff/golrin.toml``, 20 minutes for each 5.8 GHz bench that had 10, and
+   60 minutes for golrin_macro's function run. No row, setting or limit
+   changed.
