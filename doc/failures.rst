@@ -751,10 +751,11 @@ Time-outs of the 2.4 GHz transients in a whole CI run
 
 What failed
    The first two whole CI runs with the 5.8 GHz channel ended in SIGNOFF FAIL
-   for ``signoff/golrin.toml``, because the function and ip3 runs (first
-   run) and the function and p1db runs (second run) had not finished within
-   their time-outs of 10 and 15 minutes. Every row that ran was met, and
-   every fault was caught.
+   for ``signoff/golrin.toml``, because the function and ip3 runs had not
+   finished within their time-outs of 10 minutes, and the second also for
+   ``signoff/golrin_macro.toml``, whose function run passed its 30 minutes.
+   The high-gain p1db run finished within about a minute of its 15. Every
+   row that ran was met, and every fault was caught.
 
 Cause
    On this machine, in a whole CI run with the four configurations side by

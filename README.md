@@ -33,7 +33,7 @@ The signal path is a common-emitter npn13G2 stage (Q1) with inductive emitter de
 
 The tables below are `spec/table.md` from `signoff run` of the four configurations in `signoff/` in a run of `.ci/run` on commit 889ebf3 in a fresh clone with an empty HOME, which took 1466 s of wall time on 8 cores. All four runs end in SIGNOFF PASS, and `signoff/pending` is empty.
 
-The 5.8 GHz channel's rows have not yet passed a whole CI run. Two runs of `.ci/run` in fresh clones with an empty HOME on this machine, on commits f507aa4 (while a sizing sweep shared the machine) and ebabf99, ended in SIGNOFF PASS for golrin_core and golrin_analog and in SIGNOFF FAIL for `signoff/golrin.toml`, and the second also for `signoff/golrin_macro.toml`, only because the 2.4 GHz function, p1db and ip3 runs and golrin_macro's function run did not finish within their time-outs of 10, 15, 10 and 30 minutes. Every row that ran was met, the 5.8 GHz rows among them, and all six faults were caught. The two runs took 3279 s and 2683 s of wall time and 263.5 and 287.8 CPU minutes, over the aim of 180 CPU minutes. On this machine these transients take two to three times the times below, and the runs that time out spin until they are stopped. The time-outs have since been raised to about three times a run's time under that load (see `doc/failures.rst`), and no whole CI run has been made on them yet.
+The 5.8 GHz channel's rows have not yet passed a whole CI run. Two runs of `.ci/run` in fresh clones with an empty HOME on this machine, on commits f507aa4 (while a sizing sweep shared the machine) and ebabf99, ended in SIGNOFF PASS for golrin_core and golrin_analog and in SIGNOFF FAIL for `signoff/golrin.toml`, and the second also for `signoff/golrin_macro.toml`, only because the 2.4 GHz function and ip3 runs (both runs) and golrin_macro's function run (the second) did not finish within their time-outs of 10, 10 and 30 minutes, while p1db finished within about a minute of its 15. Every row that ran was met, the 5.8 GHz rows among them, and all six faults were caught. The two runs took 3279 s and 2683 s of wall time and 263.5 and 287.8 CPU minutes, over the aim of 180 CPU minutes. On this machine these transients take two to three times the times below, and the runs that time out spin until they are stopped. The time-outs have since been raised to about three times a run's time under that load (see `doc/failures.rst`), and no whole CI run has been made on them yet.
 
 `signoff/golrin.toml` holds the rows of the specification and the project's own. They run over the four corners (tt, slow_cold at ss, 1.14 V and −40 °C, slow_hot at ss, 1.14 V and 85 °C, fast_hot at ff, 1.26 V and 85 °C), with 16 mismatch samples at typical and 64 at slow_hot. golrin_analog (the core, C1, the load's tap and the bypass) is simulated from its extracted layout, with wire resistance and capacitance, in every row. The coils are lumped models, and the logic is golrin_ctrl's schematic, the drive's kit cells with the sequencer as a released view in the AC benches and in d_cosim in the wake, mode and function benches. The pd bench runs the routed golrin_ctrl as kit cells, and the flow rows read golrin_ctrl's run, though their wording, from the locked limits, still names the routed sequencer. The sign-off calls such a run "on the schematic" because the logic is not extracted there, so the Netlist column says what was. The five planted faults are caught where they are simulated: `l2_decimal_slip` (L2 typed as 3.3 nH at the top level) by s11, which it leaves at −4.23 to −3.33 dB, `fast_charge_swap` (fc_on and fc_onb swapped where golrin_ctrl joins golrin_analog in golrin_macro) by model_nf at 1.14 to 1.66 dB, `shunt_polarity` (the bypass's shunt switch on the wrong control, in the schematic and in the layout script alike, with the GDS rebuilt) by s21_bypass at −6.89 to −6.69 dB, `seq_ready_count` by seq_bench with 624 failures, and `pins_ready` by pins_bench with 3037 failures.
 
