@@ -95,29 +95,23 @@ def include_tree(deck, root):
     return tree
 
 
-def drawn_blocks(decks, benches, drawn, schematic, root):
+def deck_trees(decks, benches, root):
+    """The include tree of each bench run that has a deck."""
+    return {bench: set(include_tree(decks[bench], root)) for bench in benches if bench in decks}
+
+
+def drawn_blocks(trees, benches, drawn, schematic, root):
     """For each bench run with a deck, the drawn cells whose schematic its deck includes. A bench
     with no deck (a command) is taken to hold every drawn cell."""
     files = {cell: (Path(root) / schematic.format(cell=cell)).resolve() for cell in drawn}
-    blocks = {}
-    for bench in benches:
-        if bench in decks:
-            tree = set(include_tree(decks[bench], root))
-            blocks[bench] = [cell for cell in drawn if files[cell] in tree]
-        else:
-            blocks[bench] = list(drawn)
-    return blocks
+    return {bench: [cell for cell in drawn if files[cell] in trees[bench]] if bench in trees else list(drawn)
+            for bench in benches}
 
 
-def routed_blocks(decks, benches, routed, root):
-    """For each bench run, the routed netlists among `routed` that its deck includes, by stem."""
+def routed_blocks(trees, routed, root):
+    """For each bench run with a deck, the routed netlists among `routed` that its deck includes, by stem."""
     routed = {(Path(root) / netlist).resolve(): Path(netlist).stem for netlist in routed}
-    blocks = {}
-    for bench in benches:
-        if bench in decks:
-            included = included_files(decks[bench], root)
-            blocks[bench] = [name for netlist, name in routed.items() if netlist in included]
-    return blocks
+    return {bench: [name for netlist, name in routed.items() if netlist in tree] for bench, tree in trees.items()}
 
 
 def read_configuration(path, root):
@@ -332,8 +326,9 @@ def main(argv):
     arguments = parser.parse_args(argv)
 
     rows, corners, drawn, decks, schematic = read_configuration(arguments.configuration, arguments.root)
-    routed = routed_blocks(decks, arguments.benches, arguments.routed, arguments.root)
-    extracted = drawn_blocks(decks, arguments.benches, drawn, schematic, arguments.root)
+    trees = deck_trees(decks, arguments.benches, arguments.root)
+    routed = routed_blocks(trees, arguments.routed, arguments.root)
+    extracted = drawn_blocks(trees, arguments.benches, drawn, schematic, arguments.root)
     values = read_values(arguments.values)
     for entry in values:
         row = rows.get(entry["row"])

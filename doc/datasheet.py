@@ -313,14 +313,13 @@ MACRO_SOURCES = {
     "rules_macro": "golrin_macro GDS, rule script",
     "pins": "pin model RTL in logic simulation",
     "model58": "model against golrin_58's schematic",
+    **{bench: "golrin_58's schematic, drive schematic"
+       for bench in ("rf58", "stab58", "wake58", "function58", "p1db58", "ip3_58")},
 }
-CHANNEL_58_BENCHES = ("rf58", "stab58", "wake58", "function58", "p1db58", "ip3_58")
 
 
 def macro_source(row):
     bench = row.get("figure", "").split(".")[0]
-    if bench in CHANNEL_58_BENCHES:
-        return "golrin_58's schematic, drive schematic"
     return MACRO_SOURCES.get(bench, "extracted golrin_analog, drive schematic")
 
 
