@@ -22,15 +22,25 @@ path. The three coils are off the macro, on its pins ``tap``, ``base``,
 Operating conditions
 --------------------
 
-=====================  ==========================  ==========================================
+=====================  ==========================  =====================================================
 Condition              Range                       Note
-=====================  ==========================  ==========================================
+=====================  ==========================  =====================================================
 Supply ``vdd``         1.14 to 1.26 V
 Temperature            −40 to 85 °C                junction, all four corners reach both ends
 Reference ``ibias``    250 µA ±10%                 within 1% no later than 20 ns after ``en``
 Clock ``clk``          32 MHz                      runs from a rise of ``en`` or ``gain`` until ``ready``
-Source and load        50 Ω                        RF ports, DC-blocked input
-=====================  ==========================  ==========================================
+Power-up               ``en`` low while vdd rises  with ``en`` high the sequencer starts in any state,
+                                                   and ``ready`` can be high at once, with fast charge
+                                                   on and the bias not settled
+Source and load        50 Ω, returned to the       RF ports, DC-blocked input
+                       macro's vss
+=====================  ==========================  =====================================================
+
+Every figure is for vdd and vss ideal at the macro's pins. Any inductance
+between vss and the ground of the RF source and load adds to L2 and is
+shared by the input and the output, so even a small one can take S11 past
+its limit and mu below 1. vdd must be decoupled at the macro, because L3
+returns through it.
 
 Ports
 -----
@@ -47,7 +57,8 @@ base            coil       RF, about 0.8 V                   Q1's base, the othe
 emit            coil       RF, a few mV                      Q1's emitter, to L2 (0.33 nH) and vss
 drain           coil       RF, at vdd through L3             M1's drain, to L3 (1.14 nH) and vdd
 ibias           input      250 µA into the pin, 0.78–0.92 V  reference current, gated by the SoC
-en              input      CMOS, asynchronous                high is active, low is power-down
+en              input      CMOS, asynchronous                high is active, low is power-down,
+                                                             held low while vdd rises
 gain            input      CMOS, static                      high is the amplifier, low the bypass
 clk             input      CMOS, 32 MHz                      sequencer clock, gated inside the macro
 fc_cycles[3:0]  input      CMOS, static                      fast-charge hold, clamped to 3 to 5

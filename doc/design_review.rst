@@ -723,6 +723,13 @@ held.
        its own. LU.b is 17.6 um (in golrin_analog, as before) and the least
        wide-line margin 0 um, in the logic's standard cells.
      - ``latchup_tie_distance_macro`` and ``wide_line_space_macro`` (CI).
+   * - W6
+     - The datasheet left out two conditions of its figures: ``en`` low
+       while vdd rises, and vdd and vss ideal at the macro's pins.
+     - low
+     - The datasheet's operating conditions and the README's port table
+       state both.
+     - Documents only.
 
 The 5.8 GHz channel on transistors
 ----------------------------------

@@ -31,6 +31,8 @@ The signal path is a common-emitter npn13G2 stage (Q1) with inductive emitter de
 
 ## Results
 
+Every figure of the macro and of golrin_58 in this README is for a 50 Ω source and load returned to vss, with vdd and vss ideal at the pins, as every bench drives them. No bench puts inductance in either supply (see the vdd and vss rows of [Ports](#ports)).
+
 The tables below are `spec/table.md` from `signoff run` of the four configurations in `signoff/` in a run of `.ci/run` on commit 889ebf3 in a fresh clone with an empty HOME, which took 1466 s of wall time on 8 cores. All four runs end in SIGNOFF PASS, and `signoff/pending` is empty.
 
 The 5.8 GHz channel's rows have not yet passed a whole CI run. Two runs of `.ci/run` in fresh clones with an empty HOME on this machine, on commits f507aa4 (while a sizing sweep shared the machine) and ebabf99, ended in SIGNOFF PASS for golrin_core and golrin_analog and in SIGNOFF FAIL for `signoff/golrin.toml`, and the second also for `signoff/golrin_macro.toml`, only because the 2.4 GHz function and ip3 runs (both runs) and golrin_macro's function run (the second) did not finish within their time-outs of 10, 10 and 30 minutes, while p1db finished within about a minute of its 15. Every row that ran was met, the 5.8 GHz rows among them, and all six faults were caught. The two runs took 3279 s and 2683 s of wall time and 263.5 and 287.8 CPU minutes, over the aim of 180 CPU minutes. On this machine these transients take two to three times the times below, and the runs that time out spin until they are stopped. The time-outs have since been raised to about three times a run's time under that load (see `doc/failures.rst`), and no whole CI run has been made on them yet.
@@ -146,8 +148,8 @@ The crossings of the specification's ranges beyond the four corners (slow and co
 
 | Port | Direction | Level | Function |
 |---|---|---|---|
-| vdd | supply | 1.14 to 1.26 V | supply of the core, drivers and logic |
-| vss | ground | 0 V | |
+| vdd | supply | 1.14 to 1.26 V | supply of the core, drivers and logic, and the return of L3, so it must be decoupled at the macro |
+| vss | ground | 0 V | return of L2 and of the 50 Ω source and load. Any inductance between vss and the ground of the source and load adds to L2 and is shared by the input and the output, so even a small one can take S11 past its limit and mu below 1 |
 | rfin | input | RF, 50 Ω | DC-blocked inside |
 | rfout | output | RF, 50 Ω | held at 0 V by Rsh |
 | tap | coil | RF, at the base's DC level through L1 | C1's output, one end of the base coil L1 (3.4 nH, Q 10) |
@@ -155,7 +157,7 @@ The crossings of the specification's ranges beyond the four corners (slow and co
 | emit | coil | RF, a few mV | Q1's emitter, one end of the degeneration coil L2 (0.33 nH, Q 10), whose other end is vss |
 | drain | coil | RF, at vdd through L3 | M1's drain and C3, one end of the load coil L3 (1.14 nH, Q 10), whose other end is vdd |
 | ibias | input | 250 µA ±10% into the pin, pin at 0.78 to 0.92 V | reference current from the SoC's bias generator, gated by the SoC with `en`, or with `en` and `gain`; it must be within 1% of its final value no later than 20 ns after `en` or `gain` rises. The macro leaves the pin open in bypass |
-| en | input | CMOS, asynchronous | high is active, low is power-down |
+| en | input | CMOS, asynchronous | high is active, low is power-down. It must be held low while vdd rises, because the sequencer's flops have no power-on reset |
 | gain | input | CMOS, static | high selects the amplifier, low the bypass; a rise wakes the amplifier as `en` does |
 | clk | input | CMOS, 32 MHz | sequencer clock. It must run from every rise of `en` or `gain` until `ready` is high, and may then be stopped, in either mode. It may keep running in power-down and bypass, where the macro gates it |
 | fc_cycles[3:0] | input | CMOS, static | fast-charge hold in clk cycles after the synchroniser, clamped to 3 to 5 (codes 0 to 2 act as 3, codes 6 to 15 as 5); default 3 |
